@@ -1,0 +1,43 @@
+# Akepyr build and test entry points
+
+PYTHON ?= python3
+CONFIG := signoff/akepyr.toml
+COSIM  := build/cosim/akepyr_ctrl.so
+RTL    := rtl/akepyr_ctrl.sv
+BENCH  ?= convert_mid
+CORNER ?= typ
+
+.PHONY: all cosim test check sim convert signoff clean
+
+all: cosim
+
+# vlnggen names its library after a .v source and finds none among .sv files, so it writes
+# .so and we rename it
+$(COSIM): cosim/akepyr_ctrl_cosim.sv $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wall --top-module akepyr_ctrl_cosim \
+		../../cosim/akepyr_ctrl_cosim.sv ../../rtl/akepyr_ctrl.sv
+	mv build/cosim/.so $@
+
+cosim: $(COSIM)
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+# the README's test command: unit tests, then every sign-off configuration whole
+check: test
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || exit 1; \
+	done
+
+sim: cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+convert: cosim
+	signoff sim $(CONFIG) convert --corner typ
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

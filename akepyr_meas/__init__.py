@@ -1,0 +1,1 @@
+"""Code extraction and figures from Akepyr transient runs."""

@@ -1,0 +1,111 @@
+"""Figures of the whole-channel decks, run by signoff after each deck.
+
+    python3 -m akepyr_meas.post convert    worst code error of the planned steps (err_pct)
+    python3 -m akepyr_meas.post ripple     largest code shift against the unrippled step
+    python3 -m akepyr_meas.post settle     frames until the code settles after each event
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from .codes import CODE_BITS, conversion_after, conversions, error_pct, ideal_code, worst
+from .plan import read_plan
+from .waveforms import WaveformError, read_wrdata
+
+FULL_SCALE_PC = {0: 0.6, 1: 2.4}
+WAVEFORMS = "channel.dat"
+PLAN = "plan.txt"
+SIGNALS = ["ramp_rst", "az", "valid"] + CODE_BITS
+
+
+def load(folder):
+    waves = read_wrdata(folder / WAVEFORMS, SIGNALS)
+    steps = read_plan(folder / PLAN)
+    return waves, steps
+
+
+def logic_high():
+    value = os.environ.get("SIGNOFF_VDDD")
+    if value is None:
+        raise WaveformError("SIGNOFF_VDDD is not set")
+    return float(value)
+
+
+def convert_figures(waves, steps, high):
+    found = conversions(waves, high)
+    figures = {}
+    errors = []
+    for step in steps:
+        conversion = conversion_after(found, step.time)
+        ideal = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range])
+        error = error_pct(conversion.code, ideal) if conversion.valid else 100.0
+        figures[f"code_{step.tag}"] = conversion.code
+        figures[f"valid_{step.tag}"] = int(conversion.valid)
+        errors.append(error)
+    figures["err_pct"] = worst(errors)
+    return figures
+
+
+def ripple_figures(waves, steps, high):
+    found = conversions(waves, high)
+    codes = {}
+    for step in steps:
+        conversion = conversion_after(found, step.time)
+        if not conversion.valid:
+            raise WaveformError(f"conversion '{step.tag}' is not valid")
+        codes[step.tag] = conversion.code
+    if "ref" not in codes or len(codes) < 2:
+        raise WaveformError("the ripple plan needs a 'ref' step and at least one rippled step")
+    figures = {f"code_{tag}": code for tag, code in codes.items()}
+    figures["code_shift_lsb"] = worst(code - codes["ref"] for tag, code in codes.items() if tag != "ref")
+    figures["code_shift_lsb"] = abs(figures["code_shift_lsb"])
+    return figures
+
+
+def settle_figures(waves, steps, high):
+    """Each step tag starts an event ('power_up', 'range'); the code settles once it stays within
+    1 LSB of the last code of that event, with valid high."""
+    found = conversions(waves, high)
+    figures = {}
+    for index, step in enumerate(steps):
+        end = steps[index + 1].time if index + 1 < len(steps) else float("inf")
+        run = [c for c in found if step.time < c.sample_time < end]
+        if len(run) < 2:
+            raise WaveformError(f"event '{step.tag}' has fewer than two conversions")
+        final = run[-1].code
+        if not run[-1].valid:
+            raise WaveformError(f"event '{step.tag}' ends with an invalid code")
+        frames = len(run)
+        for count in range(len(run), 0, -1):
+            conversion = run[count - 1]
+            if conversion.valid and abs(conversion.code - final) <= 1:
+                frames = count - 1
+            else:
+                break
+        figures[f"frames_{step.tag}"] = frames
+        figures[f"final_code_{step.tag}"] = final
+    return figures
+
+
+KINDS = {"convert": convert_figures, "ripple": ripple_figures, "settle": settle_figures}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print(f"usage: python3 -m akepyr_meas.post {{{'|'.join(KINDS)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        waves, steps = load(folder)
+        figures = KINDS[argv[0]](waves, steps, logic_high())
+    except (WaveformError, ValueError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

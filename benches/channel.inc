@@ -1,0 +1,53 @@
+* Whole-channel harness: Akepyr with its conversion logic in d_cosim and the bench levels.
+* The deck supplies vdda, vddd, range_src, rstn_src and the detector current into in.
+.include $ROOT/spice/charge_amp.spice
+.include $ROOT/spice/akepyr.spice
+
+.param tclk=3.125u frame=1m
+
+* A charge step of q coulomb into node as a 10 us pulse with 1 us edges at time at, taken back
+* by the opposite pulse after time back, once the sample has been taken
+.subckt charge_step node at=0 q=0 back=200u
+istep 0 node pwl(0 0 {at} 0 {at+1u} {q/10u} {at+10u} {q/10u} {at+11u} 0
++ {at+back} 0 {at+back+1u} {-q/10u} {at+back+10u} {-q/10u} {at+back+11u} 0)
+.ends charge_step
+
+* bench levels
+vvbase vbase_src 0 0.8
+rvbase vbase_src vbase 1k
+vvrst vrst_src 0 0.25
+rvrst vrst_src vrst 1k
+iiref vdda iref 0.5u
+vclk clk_src 0 pulse(0 {vddd} 0 2n 2n {0.5*tclk-2n} {tclk})
+rclk clk_src clk 1k
+rrange range_src range 1k
+rrstn rstn_src rstn 1k
+cdet in 0 20p
+
+xchip vdda 0 in vbase vrst iref range ramp_rst az sel settle comp vout akepyr
+
+* The logic's flops are all 0 at the operating point (no reset edge has happened yet), so az is
+* low and the comparator inputs float; 1e16 Ohm from every node lets the operating point solve
+* and leaks 0.08 fA at 0.8 V.
+.options rshunt=1e16
+
+* logic inputs: bridges read at 30 and 70 % of vddd, 1 ns after the edge
+abr_in [comp range rstn clk] [d_comp d_range d_rstn d_clk] bridge_in
+.model bridge_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n
+cw_comp comp 0 5f
+
+* the logic; vlnggen takes vector bits in the order listed, most significant first
+actrl [d_comp d_range d_rstn d_clk]
++ [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_settle d_sel d_az d_ramp_rst]
++ ctrl
+.model ctrl d_cosim simulation="$ROOT/build/cosim/akepyr_ctrl.so"
+
+* logic outputs: 2 ns edges, 1 kOhm drivers into the analog controls
+abr_out [d_ramp_rst d_az d_sel d_settle] [ramp_rst_drv az_drv sel_drv settle_drv] bridge_out
+abr_code [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [valid code7 code6 code5 code4 code3 code2 code1 code0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
+rramp_rst ramp_rst_drv ramp_rst 1k
+raz az_drv az 1k
+rsel sel_drv sel 1k
+rsettle settle_drv settle 1k

@@ -1,0 +1,108 @@
+comparator trip error along the ramp
+
+.param tclk=3.125u t0={64*tclk} slope=566
+.options method=gear reltol=1e-4
+
+* shared stimulus, each instance gets its own 1 kOhm
+vvbase nbase 0 0.8
+vvrst nrst 0 0.25
+vramp nramp 0 pwl(0 0.25 {t0} 0.25 1050u {0.25+slope*(1050u-t0)})
+vhold nhold 0 0.25
+vaz naz 0 pwl(0 {vddd} {61*tclk} {vddd} {61*tclk+2n} 0)
+vsel nsel 0 pwl(0 0 {62*tclk} 0 {62*tclk+2n} {vddd})
+vsup vdda 0 {vdd}
+vsup2 vdda2 0 {vdd}
+vhalf nhalf 0 {vddd/2}
+
+* one comparator per sample level, d = 0.8 - vs
+.subckt leg vdda nbase nrst nramp naz nsel comp ramp params: vs=0.8
+vlevel lv 0 {vs}
+rout lv vout 1k
+rbase nbase vbase 1k
+rrst nrst vrst 1k
+rramp nramp ramp 1k
+raz naz az 1k
+rsel nsel sel 1k
+ibc ibc 0 0.5u
+xdut vdda 0 vout vbase ramp vrst az sel comp ibc comparator
+cload comp 0 5f
+.ends leg
+
+xd20 vdda nbase nrst nramp naz nsel c20 r20 leg vs=0.78
+xd100 vdda nbase nrst nramp naz nsel c100 r100 leg vs=0.70
+xd200 vdda2 nbase nrst nramp naz nsel c200 r200 leg vs=0.60
+xd300 vdda nbase nrst nramp naz nsel c300 r300 leg vs=0.50
+xd400 vdda nbase nrst nramp naz nsel c400 r400 leg vs=0.40
+xd450 vdda nbase nrst nramp naz nsel c450 r450 leg vs=0.35
+xzero vdda nbase nrst nramp naz nsel czero rzero leg vs=0.805
+
+* held ramp, for the drift of X and Y over 800 us
+xhold vdda nbase nrst nhold naz nsel chold rhold leg vs=0.35
+
+.control
+save v(nhalf) v(c20) v(c100) v(c200) v(c300) v(c400) v(c450) v(czero) v(r20) v(r100) v(r200) v(r300) v(r400) v(r450) i(vsup2) v(xhold.xdut.x) v(xhold.xdut.y)
+tran 0.1u 1050u 0 0.5u
+
+let half = v(nhalf)[0]
+let tstart = 64*3.125u
+let errmax = -1e9
+let errmin = 1e9
+let nok = 0
+foreach d 20 100 200 300 400 450
+  let tc = -1
+  let low0 = -1
+  meas tran low0 find v(c$d) at=199u
+  meas tran tc when v(c$d)=v(nhalf) rise=1 td=200u
+  let vtrip = -1
+  if tc > 0
+    meas tran vtrip find v(r$d) at=$&tc
+    meas tran vbegin find v(r$d) at=199u
+    let err = (vtrip - vbegin - $d*1m)*1e3
+    if low0 < half and vtrip > 0
+      echo "trip_err_mv_$d = $&err"
+      let nok = nok + 1
+      if err > errmax
+        let errmax = err
+      end
+      if err < errmin
+        let errmin = err
+      end
+      if $d = 200
+        let delay = (tc - tstart - 0.2/566)*1e6
+        echo "delay_us = $&delay"
+      end
+    else
+      echo "comp already high at ramp start, d = $d mV"
+    end
+  else
+    echo "no trip at d = $d mV"
+  end
+end
+if nok = 6
+  let span = errmax - errmin
+  echo "trip_err_span_mv = $&span"
+end
+
+let czero0 = -1
+meas tran czero0 find v(czero) at=200u
+if czero0 > half
+  echo "zero_high = 1"
+else
+  echo "zero_high = 0"
+end
+
+meas tran isup avg i(vsup2) from=0 to=1000u
+let idd = -isup*1e6
+echo "idd_ua = $&idd"
+
+meas tran x0 find v(xhold.xdut.x) at=200u
+meas tran x1 find v(xhold.xdut.x) at=1000u
+meas tran y0 find v(xhold.xdut.y) at=200u
+meas tran y1 find v(xhold.xdut.y) at=1000u
+let driftx = (x1 - x0)*1e3
+let drifty = (y1 - y0)*1e3
+echo "hold_x_level_v = $&x1"
+echo "hold_x_drift_mv = $&driftx"
+echo "hold_y_drift_mv = $&drifty"
+.endc
+.end

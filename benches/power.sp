@@ -1,0 +1,30 @@
+Akepyr whole channel: analog supply power over one conversion frame
+* Frame 2 converts a mid-scale step; the vdda current is averaged over that whole frame,
+* the bench reference current included.
+.include $ROOT/benches/channel.inc
+
+.param t0=3.125u
+.param at_mid={t0 + 2*frame + 10*tclk}
+.param t_from={t0 + 2*frame}
+.param t_to={t0 + 3*frame}
+.csparam t_from={t_from}
+.csparam t_to={t_to}
+.csparam supply={vdd}
+
+vvdda vdda 0 {vdd}
+vrstn rstn_src 0 pwl(0 0 5u 0 5.002u {vddd})
+vrange range_src 0 0
+xmid in charge_step at={at_mid} q=0.3p
+
+.options method=gear reltol=1e-4
+.save i(vvdda)
+
+.control
+tran 50n $&t_to 0 250n
+meas tran idd_avg avg i(vvdda) from=$&t_from to=$&t_to
+if idd_avg < 0
+  let vdda_uw = -1e6 * supply * idd_avg
+  echo "vdda_uw = $&vdda_uw"
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+* ca_ota: NMOS-input folded-cascode OTA, single-ended
+.subckt ca_ota vdda vssa inp inn out vbn vcn vbp vcp
+
+* tail and input pair
+* inn drains the output-side fold node, so out falls as inn rises.
+xmtail tail vbn vssa vssa sg13_lv_nmos w=16u l=8u ng=8    ; 8 bias units, 4 uA
+* At 2 uA and a fold node near 1.07 V the channel tunnelling into the inn gate (about +16 fA at typ)
+* cancels the overlap tunnelling of the open settle switch into in. L and W set that balance, so change
+* them only together with the leakage check.
+xminp fold1 inp tail vssa sg13_lv_nmos w=32u l=0.7u ng=4  ; weak inversion
+xminn fold2 inn tail vssa sg13_lv_nmos w=32u l=0.7u ng=4
+
+* folding sources
+xmsrc1 fold1 vbp vdda vdda sg13_lv_pmos w=96u l=4u ng=8   ; 3 uA, long for output resistance
+xmsrc2 fold2 vbp vdda vdda sg13_lv_pmos w=96u l=4u ng=8
+
+* PMOS cascodes
+xmpc1 mirror vcp fold1 vdda sg13_lv_pmos w=32u l=2u ng=4  ; 1 uA, wide for headroom
+xmpc2 out vcp fold2 vdda sg13_lv_pmos w=32u l=2u ng=4
+
+* NMOS cascode mirror
+xmnc1 mirror vcn low1 vssa sg13_lv_nmos w=32u l=4u ng=4  ; long, NMOS DIBL limits the gain
+xmnc2 out vcn low2 vssa sg13_lv_nmos w=32u l=4u ng=4
+xmlow1 low1 mirror vssa vssa sg13_lv_nmos w=32u l=16u ng=4 ; wide for low Vdsat, long for gain
+xmlow2 low2 mirror vssa vssa sg13_lv_nmos w=32u l=16u ng=4
+.ends ca_ota

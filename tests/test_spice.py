@@ -1,0 +1,40 @@
+import pytest
+
+from akepyr_meas.spice import named_values, typical_header
+from akepyr_meas.waveforms import WaveformError
+
+SLOW = """* slow_cold
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1
+.temp -40
+.param vdd=1.08
+.param vddd=1.08
+"""
+
+
+def test_typical_header_from_slow_cold():
+    text = typical_header(SLOW)
+    for line in ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", ".temp 27",
+                 ".param vdd=1.2", ".param vddd=1.2"):
+        assert line in text
+    for line in ("mos_ss", "wcs", "-40", "1.08"):
+        assert line not in text
+
+
+def test_typical_header_drops_mismatch():
+    text = typical_header(SLOW.replace("mos_ss", "mos_tt_mismatch").replace("cap_wcs", "cap_typ_mismatch"))
+    assert "mismatch" not in text
+
+
+def test_typical_header_without_temperature_fails():
+    with pytest.raises(WaveformError):
+        typical_header(SLOW.replace(".temp -40\n", ""))
+
+
+def test_named_values_last_wins_and_skips_noise():
+    text = "rest_mv = 801.5\nNo. of Data Rows : 1\nrest_mv = 802\nvalue = nan\n"
+    assert named_values(text) == {"rest_mv": 802.0}
