@@ -1,18 +1,18 @@
 Akepyr whole channel: 10, 50 and 90 % steps in each range, each from rest
 * The logic leaves reset at 5 us, so frame f starts at t0 + f ms. Frames 0 and 1 settle.
 * Each step is taken back after its sample, so the next frame starts from rest again.
-* The range changes early in frame 5 and settles through frames 5 and 6.
+* The range changes early in frame 5 and settles through frames 5, 6 and 7.
 .include $ROOT/benches/channel.inc
 
 .param t0=3.125u
 .param at_lo1={t0 + 2*frame + 10*tclk}
 .param at_lo2={t0 + 3*frame + 10*tclk}
 .param at_lo3={t0 + 4*frame + 10*tclk}
-.param at_hi1={t0 + 7*frame + 10*tclk}
-.param at_hi2={t0 + 8*frame + 10*tclk}
-.param at_hi3={t0 + 9*frame + 10*tclk}
+.param at_hi1={t0 + 8*frame + 10*tclk}
+.param at_hi2={t0 + 9*frame + 10*tclk}
+.param at_hi3={t0 + 10*frame + 10*tclk}
 .param t_range={t0 + 5*frame + 5*tclk}
-.param t_stop={t0 + 10*frame + 12*tclk}
+.param t_stop={t0 + 11*frame + 12*tclk}
 .csparam at_lo1={at_lo1}
 .csparam at_lo2={at_lo2}
 .csparam at_lo3={at_lo3}

@@ -1,13 +1,13 @@
 Akepyr whole channel: one mid-scale step in each range
 * The logic leaves reset at 5 us, so frame f starts at t0 + f ms. Frames 0 and 1 settle.
-* The range changes early in frame 3 and settles through frames 3 and 4.
+* The range changes early in frame 3 and settles through frames 3, 4 and 5.
 .include $ROOT/benches/channel.inc
 
 .param t0=3.125u
 .param at_lo={t0 + 2*frame + 10*tclk}
-.param at_hi={t0 + 5*frame + 10*tclk}
+.param at_hi={t0 + 6*frame + 10*tclk}
 .param t_range={t0 + 3*frame + 5*tclk}
-.param t_stop={t0 + 6*frame + 12*tclk}
+.param t_stop={t0 + 7*frame + 12*tclk}
 .csparam at_lo={at_lo}
 .csparam at_hi={at_hi}
 .csparam t_stop={t_stop}

@@ -6,7 +6,7 @@ Akepyr whole channel: start-up from a vdda ramp and one change of range
 
 .param t0=150u
 .param t_range={t0 + 5*frame + 5*tclk}
-.param t_stop={t0 + 9*frame + 12*tclk}
+.param t_stop={t0 + 10*frame + 12*tclk}
 .csparam t_range={t_range}
 .csparam t_stop={t_stop}
 

@@ -71,7 +71,8 @@ module akepyr_ctrl (
 
     wire range_changed = (range_sync != range_last);
 
-    // settle: held through reset, then until two frame starts have passed after the last event
+    // settle: held through reset and the two frames after it, and after a change of range
+    // through the rest of that frame and the two frames after it
     logic [1:0] settle_left;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -79,7 +80,7 @@ module akepyr_ctrl (
             settle_left <= 2'(SETTLE_FRAMES);
             settle      <= 1'b1;
         end else if (range_changed) begin
-            settle_left <= 2'(SETTLE_FRAMES);
+            settle_left <= 2'(SETTLE_FRAMES + 1);
             settle      <= 1'b1;
         end else if (last_clock && settle_left != 0) begin
             settle_left <= settle_left - 2'd1;
