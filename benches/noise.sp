@@ -1,6 +1,4 @@
 * charge_amp output noise, 0.6 pC range, 1 Hz to 10 kHz
-* A 1e12 H inductor from out to in holds the rest point that the input gate current would otherwise push
-* to the rail. It is open above 0.1 Hz against C_F and carries no noise of its own.
 
 .include $ROOT/spice/charge_amp.spice
 
@@ -21,7 +19,6 @@ rsettle settle0 settle 1k
 
 cdet in 0 20p
 idet 0 in dc 0 ac 1
-lhold out in 1e12
 
 xamp vdda 0 in out vbase range settle vbn vcn vbp vcp charge_amp
 

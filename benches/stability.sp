@@ -1,7 +1,6 @@
 * charge_amp loop gain in each range, vout loaded by C_S and unloaded
-* The loop is broken at the OTA's inn gate (a high-impedance node) by a large L, and the test signal
-* enters through a large C. A second large L from out to in holds the DC point only, because the input
-* gate current would otherwise drive out to the rail at rest (below 1 Hz it has no effect here).
+* The loop is broken at the OTA's inn gate by a 1e9 H inductor that holds the DC point and opens the loop
+* for the AC analysis, and the test signal enters through a 1 F capacitor.
 .param rangev=0 csload=1
 
 
@@ -23,7 +22,6 @@ rsettle settle0 settle 1k
 lbreak in inn 1e9
 cinject inn inject 1
 vinject inject 0 dc 0 ac 1
-lhold out in 1e12
 
 xota vdda 0 vbase inn out vbn vcn vbp vcp ca_ota
 xcore vdda 0 in out vbase range settle ca_core

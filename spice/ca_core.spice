@@ -2,25 +2,27 @@
 .subckt ca_core vdda vssa in out vbase range settle
 
 * inner Cf units, always in (0.6 pC range)
-* Every unit has its top plate (PLUS) on in, so in is routed on the MIM top plate.
-xcf1 in out cap_cmim w=14.8u l=14.8u
-xcf2 in out cap_cmim w=14.8u l=14.8u
-xcf3 in out cap_cmim w=14.8u l=14.8u
-xcf4 in out cap_cmim w=14.8u l=14.8u
+* Every unit has its bottom plate (MINUS) on in. The kit's cap_cmim puts 55 mOhm in series with PLUS,
+* and on in that resistor's round-off alone is a few fA per unit, which hides the fA balance at in and
+* stops the operating point from converging.
+xcf1 out in cap_cmim w=14.8u l=14.8u
+xcf2 out in cap_cmim w=14.8u l=14.8u
+xcf3 out in cap_cmim w=14.8u l=14.8u
+xcf4 out in cap_cmim w=14.8u l=14.8u
 
 * outer Cf units, far plate z
-xcf5 in z cap_cmim w=14.8u l=14.8u
-xcf6 in z cap_cmim w=14.8u l=14.8u
-xcf7 in z cap_cmim w=14.8u l=14.8u
-xcf8 in z cap_cmim w=14.8u l=14.8u
-xcf9 in z cap_cmim w=14.8u l=14.8u
-xcf10 in z cap_cmim w=14.8u l=14.8u
-xcf11 in z cap_cmim w=14.8u l=14.8u
-xcf12 in z cap_cmim w=14.8u l=14.8u
-xcf13 in z cap_cmim w=14.8u l=14.8u
-xcf14 in z cap_cmim w=14.8u l=14.8u
-xcf15 in z cap_cmim w=14.8u l=14.8u
-xcf16 in z cap_cmim w=14.8u l=14.8u
+xcf5 z in cap_cmim w=14.8u l=14.8u
+xcf6 z in cap_cmim w=14.8u l=14.8u
+xcf7 z in cap_cmim w=14.8u l=14.8u
+xcf8 z in cap_cmim w=14.8u l=14.8u
+xcf9 z in cap_cmim w=14.8u l=14.8u
+xcf10 z in cap_cmim w=14.8u l=14.8u
+xcf11 z in cap_cmim w=14.8u l=14.8u
+xcf12 z in cap_cmim w=14.8u l=14.8u
+xcf13 z in cap_cmim w=14.8u l=14.8u
+xcf14 z in cap_cmim w=14.8u l=14.8u
+xcf15 z in cap_cmim w=14.8u l=14.8u
+xcf16 z in cap_cmim w=14.8u l=14.8u
 
 * range switches
 xmrinv_n range_b range vssa vssa sg13_lv_nmos w=0.5u l=0.13u

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while building Akepyr: what was seen, why, and what was done.
+Figures come from schematic simulations at the corner named.
+
+## Charge amplifier
+
+**Output at the rail at rest.** With a 40u/2u NMOS input pair at about 2 uA, vout rested at 1.06 V at typ instead of near vbase. The input device on `inn` draws about 1.25 pA of gate tunnelling current (tox about 2.2 nm), while the self-biased stack carries at most its Vgs = 0 current, about 11 to 17 fA at typ for a 0.15u/20u to 30u element. Gate-to-channel tunnelling grows with the channel charge, so the pair was moved to a short channel where it nearly cancels against the gate-to-drain overlap current.
+
+**Stack nodes pulled to ground by the well diodes.** An isolbox stand-in for each element's n-well to substrate diode added about 4 pS through ngspice's gmin across each junction, about 3.2 pA at 0.8 V, at every corner. Lowering gmin stopped the operating point from converging. The diodes were taken out of the schematic and the case is open (signoff/pending). The kit model alone gives about 4.2 fA per 2.2 x 62 um well at typ and 8.65 pA at fast_hot, more than an element carries at fast_hot.
+
+**Bias line vbn floating.** `ibc` gave 0.10 uA with vbn at 0.16 V because vbn and iref were separate nets. The reference became a stacked diode with vbn at the bottom device.
+
+**Sink currents 43 % high.** Plain NMOS sinks gave 0.715 uA at 1.0 V drain against 0.5 uA at 0.14 V, from DIBL even at L = 4 um. Every sink is cascoded, and its cascode gate is the iref node, so every bottom device sees the reference's Vds. ibc and ibr are now within 0.7 % at all three corners.
+
+**OTA gain 59 dB.** The 1 um NMOS cascode had a gm/gds of about 22 and the mirror was in triode with vcn too low. The cascodes became 32u/4u, the mirror 32u/16u, and the vcn diode was resized.
+
+**`ddnwpsub` rejected by the sign-off tool.** It is not in the tool's device list. isolbox stood in, with its p-well pin shorted to its n-well.
+
+## Ramp generator
+
+**1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
+
+**Output resistance 36 GOhm at fast_hot.** The 2u/2u output cascode's gate-drain tunnelling changes as the ramp rises. A 0.3u/2u cascode gives 208 GOhm with the reset switch.
+
+**Diode-side cascode in triode at fast_hot (64 mV across it).** The mirror units' Vsg was too low for the set drain voltage. Mirror units became 0.5u/40u and the bias diode 0.3u/30u, leaving 0.11 V.
+
+**Slope 578 V/s at typ with a 9/1000 ratio.** The loaded ramp node holds 23.5 units, not 24. The ratio became 5/17 x 3/10 x 1/10 (4.41 nA), 567 V/s.
+
+**Reset switch leaking 5.7 pA at fast_hot with L = 0.5 um.** Long NMOS have the lower threshold. A 0.5u/0.13u switch leaks 1.25 pA.
+
+## Comparator
+
+**Wide single-finger PMOS with a higher Vgs than a narrower one.** A 40u/2u single finger showed 0.49 V against 0.41 V for 20u at ss and -40 C. Wide devices are split into fingers of 10 um or less.
+
+**Reset switch leaking 1.6 pA at fast_hot with L = 1 um.** Minimum length gives 0.3 pA.
+
+**Trip error growing with the sample level (6.5 mV span at typ with a 40u/1u pair).** Gate tunnelling of the PMOS pair charges Y and discharges X during the conversion. The pair was cut to 12u/2u, which gives a 3.6 mV span at typ and 14.9 mV at fast_hot. Still open (signoff/pending).
+
+**Supply current 3.0 uA at fast_hot.** With X = Y during reset, out2 rests mid-rail and the short output inverter conducted. Inverter lengths of 2 um bring it to 1.4 uA.
+
+**Offset about -4 mV at fast_hot.** The out1 level at which stage 2 trips did not match the mirror node. The stage-2 NMOS now has the mirror's W/L.
+
+## Whole channel
+
+**Operating point not found with the logic in d_cosim.** The logic's flops are all 0 at the operating point, before any reset edge, so az is low and the comparator inputs X and Y are held by capacitors only. The decks set rshunt to 1e16 Ohm, which leaks 0.08 fA at 0.8 V.
+
+**vlnggen writing `.so`.** The script names its library after a `.v` source and finds none among `.sv` files. The Makefile renames the library.
