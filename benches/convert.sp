@@ -1,10 +1,11 @@
 Akepyr whole channel: 10, 50 and 90 % steps in each range, each from rest
-* The logic leaves reset at 5 us, so frame f starts at t0 + f ms. Frames 0 and 1 settle.
+* vdda rises from 0 over 20 us and the logic leaves reset at 29 us, so frame f starts at
+* t0 + f ms. Frames 0 and 1 settle.
 * Each step is taken back after its sample, so the next frame starts from rest again.
 * The range changes early in frame 5 and settles through frames 5, 6 and 7.
 .include $ROOT/benches/channel.inc
 
-.param t0=3.125u
+.param t0=28.125u
 .param at_lo1={t0 + 2*frame + 10*tclk}
 .param at_lo2={t0 + 3*frame + 10*tclk}
 .param at_lo3={t0 + 4*frame + 10*tclk}
@@ -21,8 +22,8 @@ Akepyr whole channel: 10, 50 and 90 % steps in each range, each from rest
 .csparam at_hi3={at_hi3}
 .csparam t_stop={t_stop}
 
-vvdda vdda 0 {vdd}
-vrstn rstn_src 0 pwl(0 0 5u 0 5.002u {vddd})
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 pwl(0 0 {t_range} 0 {t_range+2n} {vddd})
 
 xlo1 in charge_step at={at_lo1} q=0.06p

@@ -1,9 +1,10 @@
 Akepyr whole channel: one mid-scale step in each range
-* The logic leaves reset at 5 us, so frame f starts at t0 + f ms. Frames 0 and 1 settle.
+* vdda rises from 0 over 20 us and the logic leaves reset at 29 us, so frame f starts at
+* t0 + f ms. Frames 0 and 1 settle.
 * The range changes early in frame 3 and settles through frames 3, 4 and 5.
 .include $ROOT/benches/channel.inc
 
-.param t0=3.125u
+.param t0=28.125u
 .param at_lo={t0 + 2*frame + 10*tclk}
 .param at_hi={t0 + 6*frame + 10*tclk}
 .param t_range={t0 + 3*frame + 5*tclk}
@@ -12,8 +13,8 @@ Akepyr whole channel: one mid-scale step in each range
 .csparam at_hi={at_hi}
 .csparam t_stop={t_stop}
 
-vvdda vdda 0 {vdd}
-vrstn rstn_src 0 pwl(0 0 5u 0 5.002u {vddd})
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 pwl(0 0 {t_range} 0 {t_range+2n} {vddd})
 
 xlo in charge_step at={at_lo} q=0.3p

@@ -1,9 +1,10 @@
 Akepyr whole channel: analog supply power over one conversion frame
-* Frame 2 converts a mid-scale step; the vdda current is averaged over that whole frame,
+* vdda rises over 20 us and the logic leaves reset at 29 us. Frame 2 converts a mid-scale
+* step, and the vdda current is averaged over that whole frame,
 * the bench reference current included.
 .include $ROOT/benches/channel.inc
 
-.param t0=3.125u
+.param t0=28.125u
 .param at_mid={t0 + 2*frame + 10*tclk}
 .param t_from={t0 + 2*frame}
 .param t_to={t0 + 3*frame}
@@ -11,8 +12,8 @@ Akepyr whole channel: analog supply power over one conversion frame
 .csparam t_to={t_to}
 .csparam supply={vdd}
 
-vvdda vdda 0 {vdd}
-vrstn rstn_src 0 pwl(0 0 5u 0 5.002u {vddd})
+vvdda vdda 0 pwl(0 0 20u {vdd})
+vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
 xmid in charge_step at={at_mid} q=0.3p
 

@@ -1,9 +1,10 @@
 Akepyr whole channel: mid-scale code shift under 10 mV pp ripple at 320 kHz on vdda
-* Frame 2 converts a mid-scale step without ripple; frames 3 to 10 convert the same step with
+* vdda rises over 20 us and the logic leaves reset at 29 us. Frame 2 converts a mid-scale step
+* without ripple, and frames 3 to 10 convert the same step with
 * the ripple at eight phases 45 degrees apart against the clock, one phase per frame.
 .include $ROOT/benches/channel.inc
 
-.param t0=3.125u
+.param t0=28.125u
 .param fripple=320k
 .param ripple=5m
 .param t_stop={t0 + 11*frame + 12*tclk}
@@ -29,7 +30,7 @@ Akepyr whole channel: mid-scale code shift under 10 mV pp ripple at 320 kHz on v
 .csparam at10={at10}
 
 * the ripple is gated per frame; a gate is 0 or 1, so each frame sees one phase
-bvdda vdda 0 v = vdd + ripple * (0
+bvdda vdda 0 v = vdd * min(time / 20u, 1) + ripple * (0
 + + ((time >= t0 + 3*frame) && (time < t0 + 4*frame)) * sin(2*pi*fripple*time + 0*pi/180)
 + + ((time >= t0 + 4*frame) && (time < t0 + 5*frame)) * sin(2*pi*fripple*time + 45*pi/180)
 + + ((time >= t0 + 5*frame) && (time < t0 + 6*frame)) * sin(2*pi*fripple*time + 90*pi/180)
@@ -39,7 +40,7 @@ bvdda vdda 0 v = vdd + ripple * (0
 + + ((time >= t0 + 9*frame) && (time < t0 + 10*frame)) * sin(2*pi*fripple*time + 270*pi/180)
 + + ((time >= t0 + 10*frame) && (time < t0 + 11*frame)) * sin(2*pi*fripple*time + 315*pi/180)
 + )
-vrstn rstn_src 0 pwl(0 0 5u 0 5.002u {vddd})
+vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
 
 x2 in charge_step at={at2} q=0.3p
