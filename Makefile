@@ -7,7 +7,7 @@ RTL    := rtl/akepyr_ctrl.sv
 BENCH  ?= convert_mid
 CORNER ?= typ
 
-.PHONY: all cosim test check sim convert signoff clean
+.PHONY: all setup cosim test check demo sim convert signoff clean
 
 all: cosim
 
@@ -19,9 +19,12 @@ $(COSIM): cosim/akepyr_ctrl_cosim.sv $(RTL)
 		../../cosim/akepyr_ctrl_cosim.sv ../../rtl/akepyr_ctrl.sv
 	mv build/cosim/.so $@
 
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 cosim: $(COSIM)
 
-test: cosim
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # the README's test command: unit tests, then every sign-off configuration whole
@@ -29,6 +32,10 @@ check: test
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
+
+# one mid-scale conversion in each range at typ, from power-up
+demo: setup cosim
+	signoff sim $(CONFIG) convert_mid --corner typ --samples 0
 
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

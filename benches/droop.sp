@@ -35,230 +35,60 @@ xcs3 out cs cap_cmim w=14.8u l=14.8u
 option method=gear reltol=1e-4
 save out in xamp.xcore.s1 xamp.xcore.s2 xamp.xcore.s3 xamp.xcore.s4 xamp.xcore.s5
 
-* values kept in shell variables, because every tran starts a new plot
-* 0.6 pC range
-let pct = -1
-let emax = -1
-let pre = -1
-let top = -1
-let late = -1
-tran 0.2u 1.03m 0 1u
-meas tran pre find v(out) at=4u
-meas tran top find v(out) at=27u
-meas tran late find v(out) at=1.027m
-let swing = pre - top
-if pre > 0
-  if top > 0
-    if late > 0
-      if swing > 0.1
-        let pct = (late - top) / swing * 100
+* Figures are carried in shell variables because every tran starts a new plot; a figure that
+* cannot be measured is not printed, so the run gives no value.
+set ok = 1
+set element_mv = 0
+foreach range 0 1
+  if $range = 1
+    alterparam rangev = 1
+    alterparam iamp = 240n
+    reset
+  end
+  tran 0.2u 1.03m 0 1u
+  let pre = -1
+  let top = -1
+  let late = -1
+  meas tran pre find v(out) at=4u
+  meas tran top find v(out) at=27u
+  meas tran late find v(out) at=1.027m
+  let swing = pre - top
+  if pre < 0 | top < 0 | late < 0 | swing < 0.1
+    set ok = 0
+  end
+  let pct = (late - top) / swing * 100
+  if $range = 0
+    set pct_lo = $&pct
+  else
+    set pct_hi = $&pct
+  end
+
+  * element voltages at rest and 10 us after the step
+  let d1 = abs(v(out) - v(xamp.xcore.s1))
+  let d2 = abs(v(xamp.xcore.s1) - v(xamp.xcore.s2))
+  let d3 = abs(v(xamp.xcore.s2) - v(xamp.xcore.s3))
+  let d4 = abs(v(xamp.xcore.s3) - v(xamp.xcore.s4))
+  let d5 = abs(v(xamp.xcore.s4) - v(xamp.xcore.s5))
+  let d6 = abs(v(xamp.xcore.s5) - v(in))
+  foreach element d1 d2 d3 d4 d5 d6
+    foreach at 4u 27u
+      let e = -1
+      meas tran e find $element at=$at
+      if e < 0
+        set ok = 0
+      end
+      let e_mv = 1e3 * e
+      if e_mv > $element_mv
+        set element_mv = $&e_mv
       end
     end
   end
 end
 
-* element voltages at rest and 10 us after the step
-let emax = 0
-let d1 = abs(v(out) - v(xamp.xcore.s1))
-let d2 = abs(v(xamp.xcore.s1) - v(xamp.xcore.s2))
-let d3 = abs(v(xamp.xcore.s2) - v(xamp.xcore.s3))
-let d4 = abs(v(xamp.xcore.s3) - v(xamp.xcore.s4))
-let d5 = abs(v(xamp.xcore.s4) - v(xamp.xcore.s5))
-let d6 = abs(v(xamp.xcore.s5) - v(in))
-let e = -1
-meas tran e find d1 at=4u
-if e < 0
-  let emax = 1
+if $ok = 1
+  echo "lo_pct = $pct_lo"
+  echo "hi_pct = $pct_hi"
+  echo "element_max_mv = $element_mv"
 end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d1 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d2 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d2 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d3 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d3 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d4 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d4 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d5 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d5 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d6 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d6 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let emv = emax * 1e3
-set pct_lo = $&pct
-set rest_lo = $&pre
-set elem_lo = $&emv
-
-* 2.4 pC range
-alterparam rangev = 1
-alterparam iamp = 240n
-reset
-let pct = -1
-let emax = -1
-let pre = -1
-let top = -1
-let late = -1
-tran 0.2u 1.03m 0 1u
-meas tran pre find v(out) at=4u
-meas tran top find v(out) at=27u
-meas tran late find v(out) at=1.027m
-let swing = pre - top
-if pre > 0
-  if top > 0
-    if late > 0
-      if swing > 0.1
-        let pct = (late - top) / swing * 100
-      end
-    end
-  end
-end
-
-* element voltages at rest and 10 us after the step
-let emax = 0
-let d1 = abs(v(out) - v(xamp.xcore.s1))
-let d2 = abs(v(xamp.xcore.s1) - v(xamp.xcore.s2))
-let d3 = abs(v(xamp.xcore.s2) - v(xamp.xcore.s3))
-let d4 = abs(v(xamp.xcore.s3) - v(xamp.xcore.s4))
-let d5 = abs(v(xamp.xcore.s4) - v(xamp.xcore.s5))
-let d6 = abs(v(xamp.xcore.s5) - v(in))
-let e = -1
-meas tran e find d1 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d1 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d2 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d2 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d3 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d3 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d4 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d4 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d5 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d5 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d6 at=4u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let e = -1
-meas tran e find d6 at=27u
-if e < 0
-  let emax = 1
-end
-let emax = max(emax, e)
-let emv = emax * 1e3
-set pct_hi = $&pct
-set rest_hi = $&pre
-set elem_hi = $&emv
-
-let ev = vector(2)
-let ev[0] = $elem_lo
-let ev[1] = $elem_hi
-let element_max_mv = vecmax(ev)
-echo "lo_pct = $pct_lo"
-echo "hi_pct = $pct_hi"
-echo "element_max_mv = $&element_max_mv"
-echo "rest_lo_v = $rest_lo"
-echo "rest_hi_v = $rest_hi"
 .endc
 .end

@@ -43,6 +43,10 @@ Figures come from schematic simulations at the corner named.
 
 ## Whole channel
 
+**vout creeping up by 3 mV/ms after the first charge step.** Codes fell by about 1.7 LSB a frame, so a 90 % step read 224 instead of 230 and the ripple bench read 14 LSB of shift that was not ripple. The block alone behaved once a floating probe node was removed, and the drift went away with ideal capacitors, with zero-volt probes on the input, or with the solver's pivot threshold raised from 1e-3 to 0.9. No tolerance setting (reltol, abstol, vntol, chgtol, trtol) changed it. Each cap_cmim has 55 mOhm in series with its top plate, so the matrix holds 18 S beside fA-level device conductances, and the sparse solver's round-off put a few pA into the amplifier input. Every simulation now runs with `pivrel=0.9` (the `[spice]` options of the sign-off configuration).
+
+**Capacitor plates swapped on the input.** With the top plates on `in`, the operating point fell back to a transient one and the currents at `in` failed to balance by about 20 fA, for the same 18 S reason. The bank now has its bottom plates on `in`. The plan routes `in` on the top plate, so the drawn bank must settle this.
+
 **Operating point not found with the logic in d_cosim.** The logic's flops are all 0 at the operating point, before any reset edge, so az is low and the comparator inputs X and Y are held by capacitors only. The decks set rshunt to 1e16 Ohm, which leaks 0.08 fA at 0.8 V.
 
 **vlnggen writing `.so`.** The script names its library after a `.v` source and finds none among `.sv` files. The Makefile renames the library.
