@@ -31,9 +31,9 @@ xchip vdda 0 in vbase vrst iref range ramp_rst az sel settle comp vout akepyr
 * and leaks 0.08 fA at 0.8 V.
 .options rshunt=1e16
 
-* logic inputs: bridges read at 30 and 70 % of vddd, 1 ns after the edge
+* logic inputs: input buffers switching at 30 and 70 % of vddd, 200 ps after the edge
 abr_in [comp range rstn clk] [d_comp d_range d_rstn d_clk] bridge_in
-.model bridge_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n
+.model bridge_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=200p fall_delay=200p
 cw_comp comp 0 5f
 
 * the logic; vlnggen takes vector bits in the order listed, most significant first

@@ -27,7 +27,7 @@ xota vdda 0 vbase inn out vbn vcn vbp vcp ca_ota
 xcore vdda 0 in out vbase range settle ca_core
 cdet in 0 20p
 
-* C_S, switched in by the load parameter
+* C_S, switched in by the load parameter (1 in, 1e-12 out)
 vcs cs0 0 0.25
 rcs cs0 cs 1k
 xcs1 out csl cap_cmim w=14.8u l=14.8u
@@ -38,72 +38,29 @@ rcsl csl cs {1/csload - 1 + 1m}
 .control
 save in inn out
 
-* each case keeps its margin in a shell variable, because every ac starts a new plot
-let pm = -1
-ac dec 40 10 100meg
-let t = -v(in) / v(inn)
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-meas ac pm find tph when tdb=0
-set lo_cs = $&pm
-
-alterparam csload = 1e-12
-reset
-let pm = -1
-ac dec 40 10 100meg
-let t = -v(in) / v(inn)
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-meas ac pm find tph when tdb=0
-set lo_open = $&pm
-
-alterparam rangev = 1
-alterparam csload = 1
-reset
-let pm = -1
-ac dec 40 10 100meg
-let t = -v(in) / v(inn)
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-meas ac pm find tph when tdb=0
-set hi_cs = $&pm
-
-alterparam csload = 1e-12
-reset
-let pm = -1
-ac dec 40 10 100meg
-let t = -v(in) / v(inn)
-let tdb = db(t)
-let tph = cph(t) * 180 / pi
-meas ac pm find tph when tdb=0
-set hi_open = $&pm
-
-* phase of T at crossover, turned into margin; a failed measure stays at -1
-let p = vector(4)
-let p[0] = $lo_cs
-let p[1] = $lo_open
-let p[2] = $hi_cs
-let p[3] = $hi_open
-let m = p + 180
-let m1 = m[0]
-let m2 = m[1]
-let m3 = m[2]
-let m4 = m[3]
-if p[0] = -1
-  let m1 = -1
+* Margins are carried in shell variables because every ac starts a new plot. A case whose
+* crossover cannot be found prints nothing, so the run gives no value.
+set printed = ""
+foreach range 0 1
+  foreach load 1 1e-12
+    alterparam rangev = $range
+    alterparam csload = $load
+    reset
+    ac dec 40 10 100meg
+    let t = -v(in) / v(inn)
+    let tdb = db(t)
+    let tph = cph(t) * 180 / pi
+    let pm = -1000
+    meas ac pm find tph when tdb=0
+    if pm > -1000
+      let margin = pm + 180
+      if $range = 0
+        echo "pm_lo_deg = $&margin"
+      else
+        echo "pm_hi_deg = $&margin"
+      end
+    end
+  end
 end
-if p[1] = -1
-  let m2 = -1
-end
-if p[2] = -1
-  let m3 = -1
-end
-if p[3] = -1
-  let m4 = -1
-end
-echo "pm_lo_deg = $&m1"
-echo "pm_lo_deg = $&m2"
-echo "pm_hi_deg = $&m3"
-echo "pm_hi_deg = $&m4"
 .endc
 .end
