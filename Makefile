@@ -29,6 +29,8 @@ test: setup cosim
 
 # the README's test command: unit tests, then every sign-off configuration whole
 check: test
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
