@@ -58,8 +58,7 @@ def ripple_figures(waves, steps, high):
     if "ref" not in codes or len(codes) < 2:
         raise WaveformError("the ripple plan needs a 'ref' step and at least one rippled step")
     figures = {f"code_{tag}": code for tag, code in codes.items()}
-    figures["code_shift_lsb"] = worst(code - codes["ref"] for tag, code in codes.items() if tag != "ref")
-    figures["code_shift_lsb"] = abs(figures["code_shift_lsb"])
+    figures["code_shift_lsb"] = abs(worst(code - codes["ref"] for tag, code in codes.items() if tag != "ref"))
     return figures
 
 
