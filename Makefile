@@ -7,7 +7,7 @@ RTL    := rtl/akepyr_ctrl.sv
 BENCH  ?= convert_mid
 CORNER ?= typ
 
-.PHONY: all setup cosim test check demo sim convert signoff clean
+.PHONY: all setup cosim test check demo sim clean
 
 all: cosim
 
@@ -41,12 +41,6 @@ demo: setup cosim
 
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-convert: cosim
-	signoff sim $(CONFIG) convert --corner typ
-
-signoff: cosim
-	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
