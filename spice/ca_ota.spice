@@ -4,11 +4,10 @@
 * tail and input pair
 * inn drains the output-side fold node, so out falls as inn rises.
 xmtail tail vbn vssa vssa sg13_lv_nmos w=16u l=8u ng=8    ; 8 bias units, 4 uA
-* At 2 uA and a fold node near 1.07 V the channel tunnelling into the inn gate (about +16 fA at typ)
-* cancels the overlap tunnelling of the open settle switch into in. L and W set that balance, so change
-* them only together with the leakage check.
-xminp fold1 inp tail vssa sg13_lv_nmos w=34u l=0.7u ng=4  ; weak inversion
-xminn fold2 inn tail vssa sg13_lv_nmos w=34u l=0.7u ng=4
+* The pair is thick oxide because a thin-oxide gate on inn tunnels 0.2 to 1.8 pA over the
+* corners, more than any DC path that meets the droop limit can carry within the baseline limit.
+xminp fold1 inp tail vssa sg13_hv_nmos w=128u l=1u ng=16  ; W/L 128 keeps the tail above 0.1 V at slow_cold
+xminn fold2 inn tail vssa sg13_hv_nmos w=128u l=1u ng=16  ; 128 um2 for flicker noise
 
 * folding sources
 xmsrc1 fold1 vbp vdda vdda sg13_lv_pmos w=96u l=4u ng=8   ; 3 uA, long for output resistance
