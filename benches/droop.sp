@@ -1,69 +1,43 @@
 * charge_amp droop in 1 ms after a full-scale step from rest, in each range
 
-.include $ROOT/spice/charge_amp.spice
-.param rangev=0 iamp=60n
+.include $ROOT/benches/amp.inc
+.param iamp=60n
 
+* detector: full scale in 10 us, edges 1 us, 40 us after settle opens
+idet 0 in pulse(0 {iamp} 100u 1u 1u 9u 1)
 
-vdda vdda 0 {vdd}
-iref vdda iref 0.5u
-xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
-rbc ibc 0 1meg
-rbr ibr 0 1meg
-
-* vbase and controls
-vb vb0 0 0.8
-rb vb0 vbase 1k
-vrange range0 0 {rangev*vddd}
-rrange range0 range 1k
-vsettle settle0 0 0
-rsettle settle0 settle 1k
-
-* detector: full scale in 10 us, edges 1 us
-cdet in 0 20p
-idet 0 in pulse(0 {iamp} 5u 1u 1u 9u 1)
-
-xamp vdda 0 in out vbase range settle vbn vcn vbp vcp charge_amp
-
-* C_S load
-vcs cs0 0 0.25
-rcs cs0 cs 1k
-xcs1 out cs cap_cmim w=14.8u l=14.8u
-xcs2 out cs cap_cmim w=14.8u l=14.8u
-xcs3 out cs cap_cmim w=14.8u l=14.8u
+.options method=gear reltol=1e-4
 
 .control
-option method=gear reltol=1e-4
 save out in xamp.xcore.s1 xamp.xcore.s2 xamp.xcore.s3 xamp.xcore.s4 xamp.xcore.s5
 
 * Figures are carried in shell variables because every tran starts a new plot; a figure that
 * cannot be measured is not printed, so the run gives no value.
 set ok = 1
-set element_mv = 0
+set static_mv = 0
+set early_mv = 0
 foreach range 0 1
   if $range = 1
     alterparam rangev = 1
     alterparam iamp = 240n
     reset
   end
-  tran 0.2u 1.03m 0 1u
+  tran 0.2u 1.13m 0 1u
   let pre = -1
   let top = -1
   let late = -1
-  meas tran pre find v(out) at=4u
-  meas tran top find v(out) at=27u
-  meas tran late find v(out) at=1.027m
+  meas tran pre find v(out) at=99u
+  meas tran top find v(out) at=122u
+  meas tran late find v(out) at=1.122m
   let swing = pre - top
   if pre < 0 | top < 0 | late < 0 | swing < 0.1
     set ok = 0
   end
   let pct = (late - top) / swing * 100
-  if $range = 0
-    set pct_lo = $&pct
-  else
-    set pct_hi = $&pct
-  end
+  set pct_$range = $&pct
 
-  * element voltages at rest and 10 us after the step
+  * element voltages 10 us after the step and at the end of the millisecond, when the well
+  * ladder has settled
   let d1 = abs(v(out) - v(xamp.xcore.s1))
   let d2 = abs(v(xamp.xcore.s1) - v(xamp.xcore.s2))
   let d3 = abs(v(xamp.xcore.s2) - v(xamp.xcore.s3))
@@ -71,24 +45,32 @@ foreach range 0 1
   let d5 = abs(v(xamp.xcore.s4) - v(xamp.xcore.s5))
   let d6 = abs(v(xamp.xcore.s5) - v(in))
   foreach element d1 d2 d3 d4 d5 d6
-    foreach at 4u 27u
-      let e = -1
-      meas tran e find $element at=$at
-      if e < 0
-        set ok = 0
-      end
-      let e_mv = 1e3 * e
-      if e_mv > $element_mv
-        set element_mv = $&e_mv
-      end
+    let e = -1
+    meas tran e find $element at=122u
+    if e < 0
+      set ok = 0
+    end
+    let e_mv = 1e3 * e
+    if e_mv > $early_mv
+      set early_mv = $&e_mv
+    end
+    let e = -1
+    meas tran e find $element at=1.122m
+    if e < 0
+      set ok = 0
+    end
+    let e_mv = 1e3 * e
+    if e_mv > $static_mv
+      set static_mv = $&e_mv
     end
   end
 end
 
 if $ok = 1
-  echo "lo_pct = $pct_lo"
-  echo "hi_pct = $pct_hi"
-  echo "element_max_mv = $element_mv"
+  echo "lo_pct = $pct_0"
+  echo "hi_pct = $pct_1"
+  echo "element_max_mv = $static_mv"
+  echo "element_10us_mv = $early_mv"
 end
 .endc
 .end

@@ -2,7 +2,9 @@
 """Rest output of the charge amplifier at this corner against the typical 27 C value.
 
 signoff runs this as a command bench; the same decks run with the corner's header and with
-the typical one, in this folder, and the shift is printed in mV for each range."""
+the typical one, in this folder, and the shift is printed in mV for each range. The rest point
+is the one that the settle switch leaves after a ramped power-up, read 340 us after it opens,
+because ngspice finds no direct operating point for the stack's POhm nodes at every corner."""
 
 import os
 import sys
@@ -18,23 +20,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = """Akepyr rest output, {label}
 .include {header}
 .include {netlist}
-.include {root}/spice/charge_amp.spice
-vvdda vdda 0 {{vdd}}
-vvbase vbase_src 0 0.8
-rvbase vbase_src vbase 1k
-iiref vdda iref 0.5u
-xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
-xloadc ibc ibc vdda vdda sg13_lv_pmos w=2u l=4u
-xloadr ibr ibr vdda vdda sg13_lv_pmos w=2u l=4u
-vrange range_src 0 {range_level}
-rrange range_src range 1k
-vsettle settle_src 0 0
-rsettle settle_src settle 1k
-xamp vdda 0 in out vbase range settle vbn vcn vbp vcp charge_amp
-cdet in 0 20p
+{harness}
+.options method=gear reltol=1e-4
 .control
-op
-let rest_mv = 1000 * v(out)
+save out
+tran 0.5u 400u 0 1u
+meas tran rest avg v(out) from=350u to=400u
+let rest_mv = 1000 * rest
 echo "rest_mv = $&rest_mv"
 .endc
 .end
@@ -47,12 +39,13 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     (folder / "typical.spice").write_text(typical_header(header.read_text()))
     spiceinit(folder)
+    harness = (ROOT / "benches" / "amp.inc").read_text().replace("$ROOT", str(ROOT))
     shifts = []
-    for range_name, level in (("lo", "0"), ("hi", "{vddd}")):
+    for range_name, level in (("lo", "0"), ("hi", "1")):
         rest = {}
         for label, used in (("corner", header), ("typical", folder / "typical.spice")):
             deck = DECK.format(label=f"{label}, range {range_name}", header=used, netlist=netlist,
-                               root=ROOT, range_level=level)
+                               harness=harness.replace("rangev=0", f"rangev={level}"))
             rest[label] = run_deck(folder, f"rest_{range_name}_{label}", deck, ["rest_mv"])["rest_mv"]
         print(f"rest_{range_name}_mv = {rest['corner']:.3f}")
         shifts.append(rest["corner"] - rest["typical"])

@@ -36,41 +36,44 @@ xmzb_p z range vbase vdda sg13_lv_pmos w=2u l=0.13u
 * pseudo-resistor stack, out to in
 * Each element is two PMOS back to back with the gate on the middle node and the well on the
 * matching ladder node, so no well leakage flows through the stack.
-xmr1a out m1 m1 w1 sg13_lv_pmos w=0.15u l=32u       ; L for at most 1.8 pA at full swing, fast_hot
-xmr1b s1 m1 m1 w1 sg13_lv_pmos w=0.15u l=32u
-xmr2a s1 m2 m2 w2 sg13_lv_pmos w=0.15u l=32u
-xmr2b s2 m2 m2 w2 sg13_lv_pmos w=0.15u l=32u
-xmr3a s2 m3 m3 w3 sg13_lv_pmos w=0.15u l=32u
-xmr3b s3 m3 m3 w3 sg13_lv_pmos w=0.15u l=32u
-xmr4a s3 m4 m4 w4 sg13_lv_pmos w=0.15u l=32u
-xmr4b s4 m4 m4 w4 sg13_lv_pmos w=0.15u l=32u
-xmr5a s4 m5 m5 w5 sg13_lv_pmos w=0.15u l=32u
-xmr5b s5 m5 m5 w5 sg13_lv_pmos w=0.15u l=32u
-xmr6a s5 m6 m6 w6 sg13_lv_pmos w=0.15u l=32u
-xmr6b in m6 m6 w6 sg13_lv_pmos w=0.15u l=32u
+xmr1a out m1 m1 w1 sg13_lv_pmos w=0.15u l=40u       ; L for at most 1.8 pA at full swing, fast_hot
+xmr1b s1 m1 m1 w1 sg13_lv_pmos w=0.15u l=40u
+xmr2a s1 m2 m2 w2 sg13_lv_pmos w=0.15u l=40u
+xmr2b s2 m2 m2 w2 sg13_lv_pmos w=0.15u l=40u
+xmr3a s2 m3 m3 w3 sg13_lv_pmos w=0.15u l=40u
+xmr3b s3 m3 m3 w3 sg13_lv_pmos w=0.15u l=40u
+xmr4a s3 m4 m4 w4 sg13_lv_pmos w=0.15u l=40u
+xmr4b s4 m4 m4 w4 sg13_lv_pmos w=0.15u l=40u
+xmr5a s4 m5 m5 w5 sg13_lv_pmos w=0.15u l=40u
+xmr5b s5 m5 m5 w5 sg13_lv_pmos w=0.15u l=40u
+xmr6a s5 m6 m6 w6 sg13_lv_pmos w=0.15u l=40u
+xmr6b in m6 m6 w6 sg13_lv_pmos w=0.15u l=40u
 
 * well ladder, out to vbase
-* The stack's elements 30 times wider, so the ladder splits out - vbase as the stack splits
-* out - in, and its current feeds every well's leakage to substrate.
-xml1a out n1 n1 w1 sg13_lv_pmos w=4.5u l=32u
-xml1b w1 n1 n1 w1 sg13_lv_pmos w=4.5u l=32u
-xml2a w1 n2 n2 w2 sg13_lv_pmos w=4.5u l=32u
-xml2b w2 n2 n2 w2 sg13_lv_pmos w=4.5u l=32u
-xml3a w2 n3 n3 w3 sg13_lv_pmos w=4.5u l=32u
-xml3b w3 n3 n3 w3 sg13_lv_pmos w=4.5u l=32u
-xml4a w3 n4 n4 w4 sg13_lv_pmos w=4.5u l=32u
-xml4b w4 n4 n4 w4 sg13_lv_pmos w=4.5u l=32u
-xml5a w4 n5 n5 w5 sg13_lv_pmos w=4.5u l=32u
-xml5b w5 n5 n5 w5 sg13_lv_pmos w=4.5u l=32u
-xml6a w5 n6 n6 w6 sg13_lv_pmos w=4.5u l=32u
-xml6b vbase n6 n6 w6 sg13_lv_pmos w=4.5u l=32u
+* Each element's middle node wk is its own gate, source and well, and the well of stack element k.
+* Uniform like the stack, the ladder splits out - vbase as the stack splits out - in, and its
+* current feeds every well's leakage to substrate from out and vbase. Short devices keep the gate
+* area on each floating node small, because the kit's gate-current model steps in units that grow
+* with gate area and a wide long ladder left no operating point that Newton could settle.
+xml1a out w1 w1 w1 sg13_lv_pmos w=0.5u l=1u      ; 130 times the stack's W/L, small gate area (see above)
+xml1b l1 w1 w1 w1 sg13_lv_pmos w=0.5u l=1u
+xml2a l1 w2 w2 w2 sg13_lv_pmos w=0.5u l=1u
+xml2b l2 w2 w2 w2 sg13_lv_pmos w=0.5u l=1u
+xml3a l2 w3 w3 w3 sg13_lv_pmos w=0.5u l=1u
+xml3b l3 w3 w3 w3 sg13_lv_pmos w=0.5u l=1u
+xml4a l3 w4 w4 w4 sg13_lv_pmos w=0.5u l=1u
+xml4b l4 w4 w4 w4 sg13_lv_pmos w=0.5u l=1u
+xml5a l4 w5 w5 w5 sg13_lv_pmos w=0.5u l=1u
+xml5b l5 w5 w5 w5 sg13_lv_pmos w=0.5u l=1u
+xml6a l5 w6 w6 w6 sg13_lv_pmos w=0.5u l=1u
+xml6b vbase w6 w6 w6 sg13_lv_pmos w=0.5u l=1u
 
 * settle T: in to t to out, t held at vbase while open
 * Open, both series gates sit at vdda, so the thick-oxide device on in is beyond cutoff with no
 * gate current, and the thin-oxide device leaks into t, which the hold switch ties to vbase.
 xmsinv_n settle_b settle vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xmsinv_p settle_b settle vdda vdda sg13_lv_pmos w=1u l=0.13u
-xmst_in in settle_b t vbase sg13_hv_pmos w=2u l=0.45u        ; thick oxide, minimum length
+xmst_in in settle_b t vbase sg13_hv_pmos w=0.5u l=1u         ; thick oxide, off conductance well below the stack's
 xmst_out t settle_b out vbase sg13_lv_pmos w=1u l=0.13u
 xmst_hold t settle vbase vbase sg13_lv_pmos w=0.5u l=0.13u   ; on while settle is low
 
