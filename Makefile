@@ -6,8 +6,10 @@ COSIM  := build/cosim/akepyr_ctrl.so
 RTL    := rtl/akepyr_ctrl.sv
 BENCH  ?= convert_mid
 CORNER ?= typ
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout/ca_core.gds
 
-.PHONY: all setup cosim test check demo sim clean
+.PHONY: all setup cosim layout test check demo sim clean
 
 all: cosim
 
@@ -19,6 +21,14 @@ $(COSIM): cosim/akepyr_ctrl_cosim.sv $(RTL)
 		../../cosim/akepyr_ctrl_cosim.sv ../../rtl/akepyr_ctrl.sv
 	mv build/cosim/.so $@
 
+# ca_core drawn headless from its script; Magic writes the generated device cells beside it
+$(LAYOUT): layout/ca_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ca_core.tcl > magic.log 2>&1
+	test -s $@
+
+layout: $(LAYOUT)
+
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -28,7 +38,7 @@ test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # the README's test command: unit tests, then every sign-off configuration whole
-check: test
+check: test layout
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -73,9 +73,4 @@ xmsinv_p settle_b settle vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmst_in in settle_b t vbase sg13_hv_pmos w=2u l=0.45u        ; thick oxide, minimum length
 xmst_out t settle_b out vbase sg13_lv_pmos w=1u l=0.13u
 xmst_hold t settle vbase vbase sg13_lv_pmos w=0.5u l=0.13u   ; on while settle is low
-
-* wire loads
-cwin in vssa 20f       ; estimated wire
-cwout out vssa 30f     ; estimated wire
-cwz z vssa 20f         ; estimated wire
 .ends ca_core
