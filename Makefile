@@ -8,8 +8,9 @@ BENCH  ?= convert_mid
 CORNER ?= typ
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim layout test check demo sim clean
+.PHONY: all setup cosim layout layout-png test check demo sim clean
 
 all: cosim
 
@@ -28,6 +29,10 @@ $(LAYOUT): layout/ca_core.tcl
 	test -s $@
 
 layout: $(LAYOUT)
+
+# the layout figure in doc/, rendered by KLayout's Python module without a display
+layout-png: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/render.py $(LAYOUT) doc/ca_core_layout.png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

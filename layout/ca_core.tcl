@@ -1,10 +1,11 @@
 # ca_core layout, drawn from the kit's device generators (run by `make layout`)
 #
-# Every active Cf unit has its bottom plate (Metal5, MINUS) on in, as in the schematic. The
-# extraction puts about 15 fF of Metal5 to substrate on in this way (see the report of the
-# first extraction); against the detector's 20 pF that is nothing, while the top plate on in
+# Every active Cf unit has its bottom plate (Metal5, MINUS) on in, as in the schematic. In the
+# first extraction in carries 44 fF to substrate, most of it the bottom plates, which is 0.2 %
+# of the detector's 20 pF and moves neither the gain nor the noise gain. The top plate on in
 # would bring the kit's 55 mOhm PLUS resistor onto in, whose round-off alone is a few fA per
-# unit. The top plates (out, z) are driven nodes and take the routing above the bank.
+# unit in simulation, and would put in's routing under the out and z wiring. So the quieter top
+# plates take out and z, which are driven, and their exits run on TopMetal2 above the bank.
 
 # device sizes
 set unit_side      14.8
