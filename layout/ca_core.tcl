@@ -1,7 +1,7 @@
 # ca_core layout, drawn from the kit's device generators (run by `make layout`)
 #
 # Every active Cf unit has its bottom plate (Metal5, MINUS) on in, as in the schematic. In the
-# first extraction in carries 44 fF to substrate, most of it the bottom plates, which is 0.2 %
+# first extraction in carries 44 fF to substrate (bottom plates and trunk together), which is 0.2 %
 # of the detector's 20 pF and moves neither the gain nor the noise gain. The top plate on in
 # would bring the kit's 55 mOhm PLUS resistor onto in, whose round-off alone is a few fA per
 # unit in simulation, and would put in's routing under the out and z wiring. So the quieter top
@@ -116,12 +116,6 @@ proc port_label {name layer x y} {
 # Cf bank: 6 x 6 units, 4 x 4 active in the middle, a ring of dummies around them
 # ---------------------------------------------------------------------------------------------
 
-proc unit_role {i j} {
-    if {$i == 0 || $j == 0 || $i == 5 || $j == 5} { return dummy }
-    if {$i >= 2 && $i <= 3 && $j >= 2 && $j <= 3} { return inner }
-    return outer
-}
-
 box 0 0 0 0
 magic::gencell sg13g2::cap_cmim cu_0_0 w $unit_side l $unit_side
 set unit_cell [instance list celldef cu_0_0]
@@ -205,7 +199,6 @@ wire m5 1.0 [expr {4 * $pitch + 8}] $y_in_exit $x_in $y_in_exit
 vias $x_in $y_in_exit 4 5
 
 # out: TopVia2 on the inner tab between (3,2) and (3,3), TopMetal2 to its trunk
-set y_out_exit [expr {3 * $pitch - 1.2 + ($top_inset - 0.6)}]
 set y_out_exit [expr {(2 * $pitch + $plate - $top_inset + 3 * $pitch + $top_inset) / 2.0}]
 set x_out_via [expr {3 * $pitch + $plate / 2.0}]
 vias $x_out_via $y_out_exit 6 7
@@ -500,7 +493,6 @@ stub $end(sr6) $x_in
 stub $end(lr6) $x_vbase
 
 # trunks
-set y_low [expr {$y_below(range_b) - 0.5}]
 wire m4 1.0 $x_in $y_above(in) $x_in [expr {max($y_in_exit, [lindex $end(sr6) 1])}]
 wire m4 1.0 $x_vbase $y_below(vbase) $x_vbase [lindex $end(lr6) 1]
 wire m4 1.0 $x_out $y_below(out) $x_out [expr {max($y_out_exit, [lindex $begin(lr1) 1])}]
