@@ -12,12 +12,12 @@ istep 0 node pwl(0 0 {at} 0 {at+1u} {q/10u} {at+10u} {q/10u} {at+11u} 0
 + {at+back} 0 {at+back+1u} {-q/10u} {at+back+10u} {-q/10u} {at+back+11u} 0)
 .ends charge_step
 
-* bench levels
-vvbase vbase_src 0 0.8
+* bench levels, ramped with the supply so that the operating point at t = 0 is all zero
+vvbase vbase_src 0 pwl(0 0 20u 0.8)
 rvbase vbase_src vbase 1k
-vvrst vrst_src 0 0.25
+vvrst vrst_src 0 pwl(0 0 20u 0.25)
 rvrst vrst_src vrst 1k
-iiref vdda iref 0.5u
+iiref vdda iref pwl(0 0 20u 0.5u)
 vclk clk_src 0 pulse(0 {vddd} 0 2n 2n {0.5*tclk-2n} {tclk})
 rclk clk_src clk 1k
 rrange range_src range 1k

@@ -2,6 +2,7 @@
 * The loop is opened at inn: a DC sweep of inn (and of in, the same net) gives vout against vinn, and the
 * slope at each output level is the gain with the stack, the switches and C_S all in place.
 
+.include $ROOT/spice/charge_amp.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -23,7 +24,8 @@ rsettle settle0 settle 1k
 vinn drive 0 0.8
 vig drive inn 0
 xota vdda_ota 0 vbase inn out vbn vcn vbp vcp ca_ota
-xcore vdda 0 drive out vbase range settle ca_core
+xcore vdda 0 drive out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 cdet drive 0 20p
 
 * C_S to a 0.25 V node

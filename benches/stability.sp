@@ -3,6 +3,7 @@
 * for the AC analysis, and the test signal enters through a 1 F capacitor.
 .param rangev=0 csload=1
 
+.include $ROOT/spice/charge_amp.spice
 
 vdda vdda 0 {vdd}
 iref vdda iref 0.5u
@@ -24,7 +25,8 @@ cinject inn inject 1
 vinject inject 0 dc 0 ac 1
 
 xota vdda 0 vbase inn out vbn vcn vbp vcp ca_ota
-xcore vdda 0 in out vbase range settle ca_core
+xcore vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 cdet in 0 20p
 
 * C_S, switched in by the load parameter (1 in, 1e-12 out)

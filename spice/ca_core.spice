@@ -35,19 +35,22 @@ xmzb_p z range vbase vdda sg13_lv_pmos w=2u l=0.13u
 
 * pseudo-resistor stack, out to in
 * Each element is two PMOS back to back with the gate on the middle node and the well on the
-* matching ladder node, so no well leakage flows through the stack.
-xmr1a out m1 m1 w1 sg13_lv_pmos w=0.15u l=40u       ; L for at most 1.8 pA at full swing, fast_hot
-xmr1b s1 m1 m1 w1 sg13_lv_pmos w=0.15u l=40u
-xmr2a s1 m2 m2 w2 sg13_lv_pmos w=0.15u l=40u
-xmr2b s2 m2 m2 w2 sg13_lv_pmos w=0.15u l=40u
-xmr3a s2 m3 m3 w3 sg13_lv_pmos w=0.15u l=40u
-xmr3b s3 m3 m3 w3 sg13_lv_pmos w=0.15u l=40u
-xmr4a s3 m4 m4 w4 sg13_lv_pmos w=0.15u l=40u
-xmr4b s4 m4 m4 w4 sg13_lv_pmos w=0.15u l=40u
-xmr5a s4 m5 m5 w5 sg13_lv_pmos w=0.15u l=40u
-xmr5b s5 m5 m5 w5 sg13_lv_pmos w=0.15u l=40u
-xmr6a s5 m6 m6 w6 sg13_lv_pmos w=0.15u l=40u
-xmr6b in m6 m6 w6 sg13_lv_pmos w=0.15u l=40u
+* matching ladder node, so no well leakage flows through the stack. The devices are thick oxide:
+* a thin-oxide stack long enough for the droop limit (0.15u/40u) tunnels through its gate overlap
+* and carries 6 um2 of gate per device, whose modelled gate current steps in units of about
+* 0.5 fA, so ngspice found no operating point of the stack at typ.
+xmr1a out m1 m1 w1 sg13_hv_pmos w=0.3u l=2u       ; 0.6 pA at full swing, fast_hot
+xmr1b s1 m1 m1 w1 sg13_hv_pmos w=0.3u l=2u
+xmr2a s1 m2 m2 w2 sg13_hv_pmos w=0.3u l=2u
+xmr2b s2 m2 m2 w2 sg13_hv_pmos w=0.3u l=2u
+xmr3a s2 m3 m3 w3 sg13_hv_pmos w=0.3u l=2u
+xmr3b s3 m3 m3 w3 sg13_hv_pmos w=0.3u l=2u
+xmr4a s3 m4 m4 w4 sg13_hv_pmos w=0.3u l=2u
+xmr4b s4 m4 m4 w4 sg13_hv_pmos w=0.3u l=2u
+xmr5a s4 m5 m5 w5 sg13_hv_pmos w=0.3u l=2u
+xmr5b s5 m5 m5 w5 sg13_hv_pmos w=0.3u l=2u
+xmr6a s5 m6 m6 w6 sg13_hv_pmos w=0.3u l=2u
+xmr6b in m6 m6 w6 sg13_hv_pmos w=0.3u l=2u
 
 * well ladder, out to vbase
 * Each element's middle node wk is its own gate, source and well, and the well of stack element k.
@@ -55,7 +58,7 @@ xmr6b in m6 m6 w6 sg13_lv_pmos w=0.15u l=40u
 * current feeds every well's leakage to substrate from out and vbase. Short devices keep the gate
 * area on each floating node small, because the kit's gate-current model steps in units that grow
 * with gate area and a wide long ladder left no operating point that Newton could settle.
-xml1a out w1 w1 w1 sg13_lv_pmos w=0.5u l=1u      ; 130 times the stack's W/L, small gate area (see above)
+xml1a out w1 w1 w1 sg13_lv_pmos w=0.5u l=1u      ; thin oxide, short: small gate area on each node
 xml1b l1 w1 w1 w1 sg13_lv_pmos w=0.5u l=1u
 xml2a l1 w2 w2 w2 sg13_lv_pmos w=0.5u l=1u
 xml2b l2 w2 w2 w2 sg13_lv_pmos w=0.5u l=1u
@@ -73,7 +76,7 @@ xml6b vbase w6 w6 w6 sg13_lv_pmos w=0.5u l=1u
 * gate current, and the thin-oxide device leaks into t, which the hold switch ties to vbase.
 xmsinv_n settle_b settle vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xmsinv_p settle_b settle vdda vdda sg13_lv_pmos w=1u l=0.13u
-xmst_in in settle_b t vbase sg13_hv_pmos w=0.5u l=1u         ; thick oxide, off conductance well below the stack's
+xmst_in in settle_b t vbase sg13_hv_pmos w=0.3u l=8u         ; thick oxide, off conductance well below the stack's
 xmst_out t settle_b out vbase sg13_lv_pmos w=1u l=0.13u
 xmst_hold t settle vbase vbase sg13_lv_pmos w=0.5u l=0.13u   ; on while settle is low
 .ends ca_core
