@@ -34,19 +34,30 @@ xrsty y az vrst vssa sg13_lv_nmos w=0.15u l=0.13u $ twin of the X switch
 
 * bias diode on ibc and its mirrors
 xbias ibc ibc vdda vdda sg13_lv_pmos w=10u l=4u ng=2 $ 0.5 uA, low overdrive
-xtail tail ibc vdda vdda sg13_lv_pmos w=10u l=4u ng=2 $ 0.5 uA, 0.12 V headroom at slow_cold
-xload out2 ibc vdda vdda sg13_lv_pmos w=5u l=4u $ 0.25 uA, half the diode
+xsrcx sx ibc vdda vdda sg13_lv_pmos w=1u l=20u $ 1/50 of the diode, long for matching
+xsrcy sy ibc vdda vdda sg13_lv_pmos w=1u l=20u $ twin of xsrcx
+xnfeed nbias ibc vdda vdda sg13_lv_pmos w=2u l=4u $ 0.1 uA into the NMOS diode
+xndio nbias nbias vssa vssa sg13_lv_nmos w=2u l=10u $ NMOS bias diode
+xtail tail nbias vssa vssa sg13_lv_nmos w=4u l=10u $ 0.2 uA, twice the diode
+xload out2 nbias vssa vssa sg13_lv_nmos w=2u l=10u $ 0.1 uA, same as the diode
 
-* stage 1, pair in its own well on the tail
-* Gate tunnelling of the pair leaks pA onto X and Y, roughly in proportion to W, so W is
-* kept at the least that holds the offset.
-xinx out1 x tail tail sg13_lv_pmos w=12u l=2u ng=2 $ 24 um2 for matching, weak inversion
-xiny mir y tail tail sg13_lv_pmos w=12u l=2u ng=2 $ twin of xinx
-xmird mir mir vssa vssa sg13_lv_nmos w=2u l=40u $ 80 um2, low gm against the pair
-xmiro out1 mir vssa vssa sg13_lv_nmos w=2u l=40u $ twin of xmird
+* stage 1, one source follower on each of X and Y
+* A differential pair on X and Y leaves one gate in an on device and the other in an
+* off device during the ramp, and their unequal tunnelling spreads the trip error. Each
+* follower here runs at its own fixed current whatever the other side does, so the two
+* gates leak alike and the difference cancels at the trip. Narrow, because the part of
+* the gate current that moves with the gate voltage scales with W.
+xfx vssa x sx sx sg13_lv_pmos w=1u l=3u $ 3 um2 for matching, own well
+xfy vssa y sy sy sg13_lv_pmos w=1u l=3u $ twin of xfx
 
-* stage 2 and output inverter
-xcs out2 out1 vssa vssa sg13_lv_nmos w=0.5u l=10u $ same W/L as the mirror, small gate on out1
+* stage 2, NMOS pair on the follower outputs with a PMOS mirror
+xpx out1 sx tail vssa sg13_lv_nmos w=4u l=16u $ 64 um2 for matching, long for a large Vgs
+xpy mir sy tail vssa sg13_lv_nmos w=4u l=16u $ twin of xpx
+xmird mir mir vdda vdda sg13_lv_pmos w=16u l=4u $ weak inversion, keeps the pair's drains high
+xmiro out1 mir vdda vdda sg13_lv_pmos w=16u l=4u $ twin of xmird
+
+* stage 3 and output inverter
+xcs out2 out1 vdda vdda sg13_lv_pmos w=8u l=2u $ same W/L as the mirror, so it balances the load at zero input
 xoutn comp out2 vssa vssa sg13_lv_nmos w=0.3u l=2u $ long, caps crossover current
 xoutp comp out2 vdda vdda sg13_lv_pmos w=0.6u l=2u $ long, caps crossover current
 
