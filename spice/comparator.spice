@@ -34,12 +34,12 @@ xrsty y az vrst vssa sg13_lv_nmos w=0.15u l=0.13u $ twin of the X switch
 
 * bias diode on ibc and its mirrors
 xbias ibc ibc vdda vdda sg13_lv_pmos w=10u l=4u ng=2 $ 0.5 uA, low overdrive
-xsrcx sx ibc vdda vdda sg13_lv_pmos w=1u l=20u $ 1/50 of the diode, long for matching
-xsrcy sy ibc vdda vdda sg13_lv_pmos w=1u l=20u $ twin of xsrcx
-xnfeed nbias ibc vdda vdda sg13_lv_pmos w=2u l=4u $ 0.1 uA into the NMOS diode
+xsrcx sx ibc vdda vdda sg13_lv_pmos w=1u l=10u $ about 24 nA, long for matching
+xsrcy sy ibc vdda vdda sg13_lv_pmos w=1u l=10u $ twin of xsrcx
+xnfeed nbias ibc vdda vdda sg13_lv_pmos w=2u l=4u $ about 0.1 uA into the NMOS diode
 xndio nbias nbias vssa vssa sg13_lv_nmos w=2u l=10u $ NMOS bias diode
-xtail tail nbias vssa vssa sg13_lv_nmos w=4u l=10u $ 0.2 uA, twice the diode
-xload out2 nbias vssa vssa sg13_lv_nmos w=2u l=10u $ 0.1 uA, same as the diode
+xtail tail nbias vssa vssa sg13_lv_nmos w=4u l=10u $ twice the diode, about 0.28 uA
+xload out2 nbias vssa vssa sg13_lv_nmos w=2u l=10u $ same as the diode, about 0.14 uA
 
 * stage 1, one source follower on each of X and Y
 * A differential pair on X and Y leaves one gate in an on device and the other in an
