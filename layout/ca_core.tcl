@@ -10,11 +10,11 @@
 # device sizes
 set unit_side      14.8
 set stack_w        0.15
-set stack_l        32
-set ladder_w       4.5
-set ladder_l       32
-set settle_in_w    2
-set settle_in_l    0.45
+set stack_l        40
+set ladder_w       0.5
+set ladder_l       1
+set settle_in_w    0.5
+set settle_in_l    1
 set settle_out_w   1
 set settle_out_l   0.13
 set settle_hold_w  0.5
@@ -392,24 +392,25 @@ foreach net {range_b settle_b} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# pseudo-resistor stack and well ladder: six wells, element k of both in well k (node wk),
-# snaking so that each element ends where the next one begins
+# pseudo-resistor stack and well ladder: six wells, element k of both in well k (node wk)
 # ---------------------------------------------------------------------------------------------
 
-set x_elem [expr {$x_dev + 1.0}]
+# The short ladder element sits beside the long stack element in one row, so that it adds
+# its width and not its height to the well. Both snake in step, flipped on even rows, so
+# every element ends straight below where the next one begins.
+set ladder_gap 0.5
+set x_ladder [expr {$x_dev + 1.0}]
 set y_well [expr {$y_above_top + 2.0}]
 set well_gap 2.0
 
-set prev_s out
-set prev_l out
 for {set k 1} {$k <= 6} {incr k} {
     set y0 $y_well
-    device sr$k sg13_lv_pmos $x_elem $y0 w $stack_w l $stack_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
-    set bs [bbox sr$k]
-    device lr$k sg13_lv_pmos $x_elem [expr {[lindex $bs 3] + 1.2}] \
-        w $ladder_w l $ladder_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
-    if {$k % 2 == 0} { flip sr$k; flip lr$k }
+    device lr$k sg13_lv_pmos $x_ladder $y0 w $ladder_w l $ladder_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
     set bl [bbox lr$k]
+    set x_stack [expr {[lindex $bl 2] + $ladder_gap}]
+    device sr$k sg13_lv_pmos $x_stack $y0 w $stack_w l $stack_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
+    if {$k % 2 == 0} { flip sr$k; flip lr$k }
+    set bs [bbox sr$k]
 
     # gates to the middle node
     foreach e [list sr$k lr$k] {
@@ -433,69 +434,67 @@ for {set k 1} {$k <= 6} {incr k} {
         rect m1 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
     }
 
-    # well tap along the whole element, so that no P+ lies more than 20 um from it (LU.a),
-    # joined to the ladder at the end of the element
-    lassign $end(lr$k) xe ye
-    set dir [expr {$k % 2 == 1 ? 1 : -1}]
-    set x_tap [expr {$xe - $dir * 1.5}]
-    set y_tap [expr {[lindex $bl 3] + 0.8}]
-    set x1 [expr {min([lindex $bs 0], [lindex $bl 0])}]
-    set x2 [expr {max([lindex $bs 2], [lindex $bl 2])}]
+    # well tap along the whole row, so that no P+ lies more than 20 um from it (LU.a), tied
+    # to the ladder's middle node
+    lassign [pin lr$k S1] x_tap y_mid_ladder
+    set x1 [lindex $bl 0]
+    set x2 [lindex $bs 2]
+    set y_tap [expr {max([lindex $bs 3], [lindex $bl 3]) + 0.8}]
     rect nsd [expr {$x1 + 0.5}] [expr {$y_tap - 0.25}] [expr {$x2 - 0.5}] [expr {$y_tap + 0.25}]
     rect nsc [expr {$x1 + 0.65}] [expr {$y_tap - 0.08}] [expr {$x2 - 0.65}] [expr {$y_tap + 0.08}]
     rect m1 [expr {$x1 + 0.6}] [expr {$y_tap - 0.13}] [expr {$x2 - 0.6}] [expr {$y_tap + 0.13}]
     vias $x_tap $y_tap 1 2
+    wire m2 0.3 $x_tap $y_tap $x_tap $y_mid_ladder
     rect nwell $x1 $y0 $x2 [expr {$y_tap + 0.6}]
     port_label w$k m1 $x_tap $y_tap
-    if {$k < 6} {
-        # the well is the ladder node after this element
-        wire m2 0.3 $x_tap $y_tap $xe $y_tap
-        wire m2 0.3 $xe $y_tap $xe $ye
-    }
+    set well($k) [list $x1 $y0 $x2 [expr {$y_tap + 0.6}]]
 
     set tops($k) [expr {$y_tap + 0.6}]
     set y_well [expr {$tops($k) + $well_gap}]
 }
 
-# columns that join element k to element k+1 beside the wells: stack on Metal3 close in,
-# ladder further out, reached on Metal2 under the stack column
+# element k ends straight below where element k+1 begins: one Metal3 column each
 for {set k 1} {$k < 6} {incr k} {
     set n [expr {$k + 1}]
-    set dir [expr {$k % 2 == 1 ? 1 : -1}]
-    lassign $end(sr$k) xa ya
-    lassign $begin(sr$n) xb yb
-    set xc [expr {$xa + $dir * 2.0}]
-    vias $xa $ya 2 3
-    vias $xb $yb 2 3
-    wire m3 0.3 $xa $ya $xc $ya
-    wire m3 0.3 $xb $yb $xc $yb
-    wire m3 0.3 $xc $ya $xc $yb
-    lassign $end(lr$k) xa ya
-    lassign $begin(lr$n) xb yb
-    set xc [expr {$xa + $dir * 4.5}]
-    wire m2 0.3 $xa $ya $xc $ya
-    wire m2 0.3 $xb $yb $xc $yb
-    vias $xc $ya 2 3
-    vias $xc $yb 2 3
-    wire m3 0.3 $xc $ya $xc $yb
+    foreach e {sr lr} {
+        lassign $end($e$k) xa ya
+        lassign $begin($e$n) xb yb
+        vias $xa $ya 2 3
+        vias $xb $yb 2 3
+        wire m3 0.3 $xa $ya $xb $yb
+    }
 }
 
-# out into element 1 of both, in and vbase out of element 6, on Metal3 stubs to the trunks
-proc stub {node x_trunk} {
-    lassign $node x y
+# out into element 1 of both from a Metal3 track under the first row, so that it passes
+# under the ladder column that leaves element 1
+set y_out_feed [expr {[lindex $well(1) 1] - 0.6}]
+foreach e {sr1 lr1} {
+    lassign $begin($e) x y
     vias $x $y 2 3
-    wire m3 0.3 $x_trunk $y $x $y
-    vias $x_trunk $y 3 4
+    wire m3 0.3 $x $y_out_feed $x $y
 }
-stub $begin(sr1) $x_out
-stub $begin(lr1) $x_out
-stub $end(sr6) $x_in
-stub $end(lr6) $x_vbase
+wire m3 0.3 $x_out $y_out_feed [lindex $begin(sr1) 0] $y_out_feed
+vias $x_out $y_out_feed 3 4
+
+# vbase out of ladder element 6 on a Metal3 stub; in out of stack element 6 over the top
+# of the last well, clear of the ladder
+lassign $end(lr6) x y
+vias $x $y 2 3
+wire m3 0.3 $x_vbase $y $x $y
+vias $x_vbase $y 3 4
+set y_vbase_end $y
+
+set y_in_feed [expr {$tops(6) + 0.6}]
+lassign $end(sr6) x y
+vias $x $y 2 3
+wire m3 0.3 $x $y $x $y_in_feed
+wire m3 0.3 $x_in $y_in_feed $x $y_in_feed
+vias $x_in $y_in_feed 3 4
 
 # trunks
-wire m4 1.0 $x_in $y_above(in) $x_in [expr {max($y_in_exit, [lindex $end(sr6) 1])}]
-wire m4 1.0 $x_vbase $y_below(vbase) $x_vbase [lindex $end(lr6) 1]
-wire m4 1.0 $x_out $y_below(out) $x_out [expr {max($y_out_exit, [lindex $begin(lr1) 1])}]
+wire m4 1.0 $x_in $y_above(in) $x_in [expr {max($y_in_exit, $y_in_feed)}]
+wire m4 1.0 $x_vbase $y_below(vbase) $x_vbase $y_vbase_end
+wire m4 1.0 $x_out $y_below(out) $x_out [expr {max($y_out_exit, $y_out_feed)}]
 wire m4 1.0 $x_z $y_below(z) $x_z $y_z_exit
 
 # ---------------------------------------------------------------------------------------------
@@ -505,7 +504,7 @@ wire m4 1.0 $x_z $y_below(z) $x_z $y_z_exit
 port_label vssa m1 $x_vssa $y_vssa
 port_label vdda m1 $x_vdda $y_vdda
 port_label in m4 $x_in $y_in_exit
-port_label out m4 $x_out [lindex $begin(lr1) 1]
+port_label out m4 $x_out $y_out_feed
 port_label vbase m4 $x_vbase $y_dummy_tie
 port_label range m3 [expr {$x_dev - 3.5}] $y_mid(range)
 port_label settle m3 [expr {$x_dev - 3.5}] $y_mid(settle)
