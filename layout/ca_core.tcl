@@ -398,7 +398,9 @@ foreach net {range_b settle_b} {
 # The short ladder element sits beside the long stack element in one row, so that it adds
 # its width and not its height to the well. Both snake in step, flipped on even rows, so
 # every element ends straight below where the next one begins.
-set ladder_gap 0.5
+set ladder_gap 0
+set tap_space 0.35
+set tap_enclosure 0.5
 set x_ladder [expr {$x_dev + 1.0}]
 set y_well [expr {$y_above_top + 2.0}]
 set well_gap 2.0
@@ -409,6 +411,13 @@ for {set k 1} {$k <= 6} {incr k} {
     set bl [bbox lr$k]
     set x_stack [expr {[lindex $bl 2] + $ladder_gap}]
     device sr$k sg13_lv_pmos $x_stack $y0 w $stack_w l $stack_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
+
+    # tops level, so that the taller ladder cell hangs below the row and not the whole well above it
+    set drop [expr {[lindex [bbox sr$k] 3] - [lindex $bl 3]}]
+    select cell lr$k
+    move to [um [lindex $bl 0]] [um [expr {$y0 + $drop}]]
+    select clear
+    set bl [bbox lr$k]
     if {$k % 2 == 0} { flip sr$k; flip lr$k }
     set bs [bbox sr$k]
 
@@ -439,17 +448,19 @@ for {set k 1} {$k <= 6} {incr k} {
     lassign [pin lr$k S1] x_tap y_mid_ladder
     set x1 [lindex $bl 0]
     set x2 [lindex $bs 2]
-    set y_tap [expr {max([lindex $bs 3], [lindex $bl 3]) + 0.8}]
+    set y_tap [expr {max([lindex $bs 3], [lindex $bl 3]) + $tap_space}]
     rect nsd [expr {$x1 + 0.5}] [expr {$y_tap - 0.25}] [expr {$x2 - 0.5}] [expr {$y_tap + 0.25}]
     rect nsc [expr {$x1 + 0.65}] [expr {$y_tap - 0.08}] [expr {$x2 - 0.65}] [expr {$y_tap + 0.08}]
     rect m1 [expr {$x1 + 0.6}] [expr {$y_tap - 0.13}] [expr {$x2 - 0.6}] [expr {$y_tap + 0.13}]
     vias $x_tap $y_tap 1 2
-    wire m2 0.3 $x_tap $y_tap $x_tap $y_mid_ladder
-    rect nwell $x1 $y0 $x2 [expr {$y_tap + 0.6}]
+    lassign [pin lr$k G0] xg0 yg
+    lassign [pin lr$k G1] xg1 yg
+    rect m2 [expr {min($xg0, $xg1) - 0.1}] [expr {$y_mid_ladder - 0.1}] [expr {max($xg0, $xg1) + 0.1}] [expr {$y_tap + 0.2}]
+    rect nwell $x1 $y0 $x2 [expr {$y_tap + $tap_enclosure}]
     port_label w$k m1 $x_tap $y_tap
-    set well($k) [list $x1 $y0 $x2 [expr {$y_tap + 0.6}]]
+    set well($k) [list $x1 $y0 $x2 [expr {$y_tap + $tap_enclosure}]]
 
-    set tops($k) [expr {$y_tap + 0.6}]
+    set tops($k) [expr {$y_tap + $tap_enclosure}]
     set y_well [expr {$tops($k) + $well_gap}]
 }
 
