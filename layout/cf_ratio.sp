@@ -21,7 +21,7 @@ rw6 w6 vbase 1e12
 
 xdut vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 
-* The operating point of the long stack and ladder devices at zero bias does not converge by
+* The operating point of the stack and ladder devices at zero bias does not converge by
 * gmin or source stepping, so ngspice takes its transient operating point. The MIM units carry
 * no bias dependence and the switch states follow range, so the ratio does not rest on it.
 
