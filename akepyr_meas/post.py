@@ -1,7 +1,8 @@
 """Figures of the whole-channel decks, run by signoff after each deck.
 
     python3 -m akepyr_meas.post convert    worst code error of the planned steps (err_pct)
-    python3 -m akepyr_meas.post ripple     largest code shift against the unrippled step
+    python3 -m akepyr_meas.post ripple     largest code shift against the unrippled step, and the
+                                           drift of the unrippled step over the run
     python3 -m akepyr_meas.post settle     frames until the code settles after each event
 """
 
@@ -55,10 +56,12 @@ def ripple_figures(waves, steps, high):
         if not conversion.valid:
             raise WaveformError(f"conversion '{step.tag}' is not valid")
         codes[step.tag] = conversion.code
-    if "ref" not in codes or len(codes) < 2:
-        raise WaveformError("the ripple plan needs a 'ref' step and at least one rippled step")
+    rippled = {tag: code for tag, code in codes.items() if tag not in ("ref", "ref_end")}
+    if "ref" not in codes or "ref_end" not in codes or not rippled:
+        raise WaveformError("the ripple plan needs 'ref' and 'ref_end' steps and at least one rippled step")
     figures = {f"code_{tag}": code for tag, code in codes.items()}
-    figures["code_shift_lsb"] = abs(worst(code - codes["ref"] for tag, code in codes.items() if tag != "ref"))
+    figures["code_shift_lsb"] = abs(worst(code - codes["ref"] for code in rippled.values()))
+    figures["drift_lsb"] = codes["ref_end"] - codes["ref"]
     return figures
 
 

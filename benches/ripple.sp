@@ -2,12 +2,14 @@ Akepyr whole channel: mid-scale code shift under 10 mV pp ripple at 320 kHz on v
 * vdda rises over 20 us and the logic leaves reset at 29 us. Frame 2 converts a mid-scale step
 * without ripple, and frames 3 to 10 convert the same step with
 * the ripple at eight phases 45 degrees apart against the clock, one phase per frame.
+* Frame 11 repeats the step without ripple, so the post can tell a drift of the rest point
+* over the run (drift_lsb) from the shift that the ripple causes.
 .include $ROOT/benches/channel.inc
 
 .param t0=28.125u
 .param fripple=320k
 .param ripple=5m
-.param t_stop={t0 + 11*frame + 12*tclk}
+.param t_stop={t0 + 12*frame + 12*tclk}
 .csparam t_stop={t_stop}
 
 .param at2={t0 + 2*frame + 10*tclk}
@@ -28,6 +30,8 @@ Akepyr whole channel: mid-scale code shift under 10 mV pp ripple at 320 kHz on v
 .csparam at9={at9}
 .param at10={t0 + 10*frame + 10*tclk}
 .csparam at10={at10}
+.param at11={t0 + 11*frame + 10*tclk}
+.csparam at11={at11}
 
 * the ripple is gated per frame; a gate is 0 or 1, so each frame sees one phase
 bvdda vdda 0 v = vdd * min(time / 20u, 1) + ripple * (0
@@ -52,6 +56,7 @@ x7 in charge_step at={at7} q=0.3p
 x8 in charge_step at={at8} q=0.3p
 x9 in charge_step at={at9} q=0.3p
 x10 in charge_step at={at10} q=0.3p
+x11 in charge_step at={at11} q=0.3p
 
 .options method=gear reltol=1e-4
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
@@ -68,5 +73,6 @@ echo "step $&at7 0 0.3 phase180" >> plan.txt
 echo "step $&at8 0 0.3 phase225" >> plan.txt
 echo "step $&at9 0 0.3 phase270" >> plan.txt
 echo "step $&at10 0 0.3 phase315" >> plan.txt
+echo "step $&at11 0 0.3 ref_end" >> plan.txt
 .endc
 .end
