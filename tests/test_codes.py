@@ -83,9 +83,9 @@ def test_convert_figures_worst_in_either_order(tmp_path):
 
 
 def test_ripple_shift_either_sign():
-    for codes, shift in (([128, 130, 127], 2), ([128, 127, 131], 3)):
+    for codes, shift in (([128, 130, 127, 128], 2), ([128, 127, 131, 128], 3)):
         waves = logic_waves(codes)
-        steps = read_plan_lines([(2, "ref"), (3, "p0"), (4, "p90")])
+        steps = read_plan_lines([(2, "ref"), (3, "p0"), (4, "p90"), (5, "ref_end")])
         assert post.ripple_figures(waves, steps, HIGH)["code_shift_lsb"] == shift
 
 
