@@ -7,7 +7,7 @@ RTL    := rtl/akepyr_ctrl.sv
 BENCH  ?= convert_mid
 CORNER ?= typ
 
-.PHONY: all setup cosim test check demo sim clean
+.PHONY: all setup cosim test check demo sim crossings clean
 
 all: cosim
 
@@ -41,6 +41,23 @@ demo: setup cosim
 
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One shortest bench per block at each corner crossing, outside CI. A run that fails is kept
+# with its exit status, so the report lists it instead of losing it.
+CROSSING_CONFIG   := crossings/akepyr.toml
+CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_bcs_passives ff_wcs_passives
+CROSSING_BENCHES  := ota_gain bias ramp comp_trip gain
+
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+				--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+			echo "exit $$?" >> build/crossings/$$bench.$$corner.log; \
+		done; \
+	done
+	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
 
 clean:
 	rm -rf build
