@@ -42,21 +42,19 @@ demo: setup cosim
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# One shortest bench per block at each corner crossing, outside CI. A run that fails is kept
-# with its exit status, so the report lists it instead of losing it.
+# One shortest bench per block at each corner crossing, outside CI, two runs at a time. A run
+# that fails is kept with its exit status, so the report lists it instead of losing it.
 CROSSING_CONFIG   := crossings/akepyr.toml
 CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_bcs_passives ff_wcs_passives
-CROSSING_BENCHES  := ota_gain bias ramp comp_trip gain
+CROSSING_BENCHES  := gain ota_gain bias ramp comp_trip
 
 crossings:
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-		for corner in $(CROSSING_CORNERS); do \
-			signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
-				--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-			echo "exit $$?" >> build/crossings/$$bench.$$corner.log; \
-		done; \
-	done
+		for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; \
+	done | xargs -P 2 -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
+		--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
+		echo "exit $$?" >> build/crossings/$$0.$$1.log'
 	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
 
 clean:
