@@ -71,6 +71,12 @@ class Run:
         if self.error is None and not self.figures:
             self.error = "printed nothing"
 
+        # a run that stopped part way may still have printed a few figures before it did
+        run_log = self.folder / "spec" / bench / corner / "run.log"
+        if self.error is not None and run_log.exists():
+            for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", run_log.read_text()):
+                self.figures[match.group(1)] = f"{match.group(2)} (failed run)"
+
         for match in re.finditer(r"(?m)^row (\w+), ([^:]+):", self.log):
             self.verdicts[match.group(1)] = match.group(2)
         values_path = self.folder / "spec" / "values.csv"
