@@ -50,6 +50,7 @@ CROSSING_BENCHES  := gain ota_gain bias ramp comp_trip
 
 crossings:
 	rm -rf build/crossings && mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/revision
 	for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; \
 	done | xargs -P 2 -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --samples 0 -j 1 \

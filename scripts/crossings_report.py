@@ -2,7 +2,6 @@
 
 import csv
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -64,7 +63,8 @@ class Run:
         else:
             text = summary.group(1)
             pairs = [item.split("=", 1) for item in text.split(", ")]
-            if text.startswith("ngspice:") or not all(len(pair) == 2 for pair in pairs):
+            figure = re.compile(r"\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?$")
+            if not all(figure.match(item) for item in text.split(", ")):
                 self.error = text
             else:
                 self.figures = {name.strip(): value.strip() for name, value in pairs}
@@ -105,12 +105,9 @@ def cell(text):
     return str(text).replace("|", "\\|").replace("\n", " ")
 
 
-def revision():
-    try:
-        return subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+def revision(build):
+    path = build / "revision"
+    return path.read_text().strip() if path.exists() else "unrecorded"
 
 
 def report(build):
@@ -125,7 +122,7 @@ def report(build):
              "charge amplifier is ca_ota with ca_core. "
              "A row is met or missed as signoff sim printed it, and a run that failed or printed "
              "nothing is listed as such.", "",
-             f"The runs were made on revision {revision()}.", "",
+             f"The runs were made on revision {revision(build)}.", "",
              "| corner | process | vdda (V) | vddd (V) | temp (C) | res, cap, hbt |",
              "|---|---|---|---|---|---|"]
     for corner in corners:
