@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim layout layout-png test check demo sim clean
+.PHONY: all setup cosim layout layout-png test check demo sim crossings clean
 
 all: cosim
 
@@ -56,6 +56,22 @@ demo: setup cosim
 
 sim: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One shortest bench per block at each corner crossing, outside CI, two runs at a time. A run
+# that fails is kept with its exit status, so the report lists it instead of losing it.
+CROSSING_CONFIG   := crossings/akepyr.toml
+CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_bcs_passives ff_wcs_passives
+CROSSING_BENCHES  := gain ota_gain bias ramp comp_trip
+
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/revision
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; \
+	done | xargs -P 2 -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --samples 0 -j 1 \
+		--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
+		echo "exit $$?" >> build/crossings/$$0.$$1.log'
+	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
 
 clean:
 	rm -rf build
