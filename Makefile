@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim layout layout-png test check demo sim crossings clean
+.PHONY: all setup cosim layout layout-png test check demo sim crossings leak clean
 
 all: cosim
 
@@ -72,6 +72,13 @@ crossings:
 		--out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
 		echo "exit $$?" >> build/crossings/$$0.$$1.log'
 	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
+
+# Current into the amplifier input at rest by source, on the schematic at the three corners
+leak: cosim
+	for corner in typ slow_cold fast_hot; do \
+		signoff sim $(CROSSING_CONFIG) leak --corner $$corner --samples 0 --schematic \
+			--out build/leak/$$corner; \
+	done
 
 clean:
 	rm -rf build

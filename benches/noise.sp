@@ -3,6 +3,15 @@
 .include $ROOT/benches/amp.inc
 idet 0 in dc 0 ac 1
 
+* The stack and the well ladder are chains of POhm nodes that Newton cannot place from a cold
+* start; starting them at vbase lets source stepping find the operating point.
+.nodeset v(xamp.xcore.m1)=0.8 v(xamp.w1)=0.8 v(xamp.xcore.m2)=0.8 v(xamp.w2)=0.8
++ v(xamp.xcore.m3)=0.8 v(xamp.w3)=0.8 v(xamp.xcore.m4)=0.8 v(xamp.w4)=0.8 v(xamp.xcore.m5)=0.8
++ v(xamp.w5)=0.8 v(xamp.xcore.m6)=0.8 v(xamp.w6)=0.8 v(xamp.xcore.s1)=0.8 v(xamp.xcore.l1)=0.8
++ v(xamp.xcore.s2)=0.8 v(xamp.xcore.l2)=0.8 v(xamp.xcore.s3)=0.8 v(xamp.xcore.l3)=0.8
++ v(xamp.xcore.s4)=0.8 v(xamp.xcore.l4)=0.8 v(xamp.xcore.s5)=0.8 v(xamp.xcore.l5)=0.8
++ v(xamp.xcore.t)=0.8
+
 .control
 let vout_rms_mv = -1
 noise v(out) idet dec 20 1 10k

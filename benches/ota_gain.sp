@@ -1,6 +1,8 @@
 * ca_ota open-loop DC gain over the output window, with its real load
-* The loop is opened at inn: a DC sweep of inn (and of in, the same net) gives vout against vinn, and the
-* slope at each output level is the gain with the stack, the switches and C_S all in place.
+* A bench servo holds vout at each level through a 1e9 H inductor, so the operating point has vout
+* where we want it; the AC test signal enters at inn through 1 F, and the gain is v(out)/v(inn)
+* at 0.1 Hz with the stack, the switches and C_S all in place.
+.param vtarget=0.55
 
 .include $ROOT/spice/charge_amp.spice
 
@@ -20,12 +22,22 @@ rrange range0 range 1k
 vsettle settle0 0 0
 rsettle settle0 settle 1k
 
-* OTA, inn swept through an ammeter for its gate current
-vinn drive 0 0.8
+* OTA, inn through an ammeter for its gate current
+bservo servo 0 v = 0.8 + (v(out) - {vtarget})
+lservo servo drive 1e9
+cinject drive inject 1
+vinject inject 0 dc 0 ac 1
 vig drive inn 0
 xota vdda_ota 0 vbase inn out vbn vcn vbp vcp ca_ota
 xcore vdda 0 drive out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
+
+* The stack and the well ladder are chains of POhm nodes that Newton cannot place from a cold
+* start; starting them at vbase lets source stepping find the operating point.
+.nodeset v(xcore.m1)=0.8 v(w1)=0.8 v(xcore.m2)=0.8 v(w2)=0.8 v(xcore.m3)=0.8 v(w3)=0.8
++ v(xcore.m4)=0.8 v(w4)=0.8 v(xcore.m5)=0.8 v(w5)=0.8 v(xcore.m6)=0.8 v(w6)=0.8 v(xcore.s1)=0.8
++ v(xcore.l1)=0.8 v(xcore.s2)=0.8 v(xcore.l2)=0.8 v(xcore.s3)=0.8 v(xcore.l3)=0.8
++ v(xcore.s4)=0.8 v(xcore.l4)=0.8 v(xcore.s5)=0.8 v(xcore.l5)=0.8 v(xcore.t)=0.8
 cdet drive 0 20p
 
 * C_S to a 0.25 V node
@@ -37,59 +49,34 @@ xcs3 out cs cap_cmim w=14.8u l=14.8u
 
 .control
 save out drive i(vmeas) i(vig)
-let gain_mid_db = -1
-let gain_low_db = -1
-let gain_high_db = -1
-let idd_ua = -1
-let ig_inn_fa = 0
 
-* coarse sweep to find the input that puts vout mid-window
-let vc = -1
-dc vinn 0.77 0.83 0.0002
-meas dc vc find v(drive) when v(out)=0.55
-
-if vc > 0
-  let a = vc - 0.002
-  let b = vc + 0.002
-  dc vinn $&a $&b 1e-6
-  let g = -deriv(v(out))
-  let gmid = -1
-  let glow = -1
-  let ghigh = -1
-  meas dc gmid find g when v(out)=0.55
-  meas dc glow find g when v(out)=0.30
-  meas dc ghigh find g when v(out)=0.80
-  if gmid > 0
-    let gain_mid_db = db(gmid)
-  end
-  if glow > 0
-    let gain_low_db = db(glow)
-  end
-  if ghigh > 0
-    let gain_high_db = db(ghigh)
-  end
-
-  * supply and inn gate current from a transient at mid-window
-  let vm = -1
-  meas dc vm find v(drive) when v(out)=0.55
-  alter vinn $&vm
-  tran 1u 200u
-  let ia = 1
-  let ig = 1
-  meas tran ia avg i(vmeas) from=150u to=200u
-  meas tran ig avg i(vig) from=150u to=200u
-  if ia < 1
-    let idd_ua = ia * 1e6
-  end
-  if ig < 1
-    let ig_inn_fa = ig * 1e15
+* Figures are carried in shell variables because every analysis starts a new plot; a level whose
+* operating point misses its target prints nothing.
+foreach level 0.55 0.30 0.80
+  alterparam vtarget = $level
+  reset
+  op
+  let vo = v(out)
+  let idd_ua = i(vmeas) * 1e6
+  let ig_inn_fa = i(vig) * 1e15
+  set vo_s = $&vo
+  set idd_s = $&idd_ua
+  set ig_s = $&ig_inn_fa
+  ac lin 1 0.1 0.1
+  let g = db(mag(v(out) / v(drive)))
+  if abs($vo_s - $level) < 0.005
+    if $level = 0.55
+      echo "gain_mid_db = $&g"
+      echo "idd_ua = $idd_s"
+      echo "ig_inn_fa = $ig_s"
+    end
+    if $level = 0.30
+      echo "gain_low_db = $&g"
+    end
+    if $level = 0.80
+      echo "gain_high_db = $&g"
+    end
   end
 end
-
-echo "gain_mid_db = $&gain_mid_db"
-echo "gain_low_db = $&gain_low_db"
-echo "gain_high_db = $&gain_high_db"
-echo "idd_ua = $&idd_ua"
-echo "ig_inn_fa = $&ig_inn_fa"
 .endc
 .end

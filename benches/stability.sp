@@ -27,6 +27,13 @@ vinject inject 0 dc 0 ac 1
 xota vdda 0 vbase inn out vbn vcn vbp vcp ca_ota
 xcore vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
+
+* The stack and the well ladder are chains of POhm nodes that Newton cannot place from a cold
+* start; starting them at vbase lets source stepping find the operating point.
+.nodeset v(xcore.m1)=0.8 v(w1)=0.8 v(xcore.m2)=0.8 v(w2)=0.8 v(xcore.m3)=0.8 v(w3)=0.8
++ v(xcore.m4)=0.8 v(w4)=0.8 v(xcore.m5)=0.8 v(w5)=0.8 v(xcore.m6)=0.8 v(w6)=0.8 v(xcore.s1)=0.8
++ v(xcore.l1)=0.8 v(xcore.s2)=0.8 v(xcore.l2)=0.8 v(xcore.s3)=0.8 v(xcore.l3)=0.8
++ v(xcore.s4)=0.8 v(xcore.l4)=0.8 v(xcore.s5)=0.8 v(xcore.l5)=0.8 v(xcore.t)=0.8
 cdet in 0 20p
 
 * C_S, switched in by the load parameter (1 in, 1e-12 out)

@@ -3,7 +3,7 @@
 
 * tail and input pair
 * inn drains the output-side fold node, so out falls as inn rises.
-xmtail tail vbn vssa vssa sg13_lv_nmos w=16u l=8u ng=8    ; 8 bias units, 4 uA
+xmtail tail vbn vssa vssa sg13_lv_nmos w=18u l=8u ng=9    ; 9 bias units, 4.5 uA, 0.75 uA left for the output branch
 * The pair is thick oxide because a thin-oxide gate on inn tunnels 0.2 to 1.8 pA over the
 * corners, more than any DC path that meets the droop limit can carry within the baseline limit.
 xminp fold1 inp tail vssa sg13_hv_nmos w=128u l=1u ng=16  ; W/L 128 keeps the tail above 0.1 V at slow_cold

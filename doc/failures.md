@@ -17,6 +17,18 @@ Figures come from schematic simulations at the corner named.
 
 **`ddnwpsub` rejected by the sign-off tool.** It is not in the tool's device list. isolbox stood in, with its p-well pin shorted to its n-well.
 
+**No operating point for chains of POhm nodes (v3 DC path).** With `gmin=1e-18 abstol=1e-16`, every deck that held the six-element stack, the well ladder or both fell back to ngspice's transient operating point at typ and slow_cold, and some ended with NaN node voltages. A bare chain of four 0.15u/32u thin-oxide elements with every end tied to 0.8 V failed the same way, while three elements or 8u devices converged at typ. The thin-oxide PSP cards compute the gate current in steps of 2^-51 A for a 4.8 um2 gate, growing with gate area (7e-15 A for 48 um2), so a floating gate node carries a KCL error larger than abstol and Newton never settles. Tried without success: abstol from 1e-14 down to 1e-22, vntol to 1e-2, reltol 1e-2 and 1e-6, itl1 up to 10000, pivtol 1e-30, pivrel 1e-3, KLU, .nodeset at the exact solution, and a DC temperature sweep from a converged temperature. The ladder became short thin-oxide devices (0.5u/1u, 0.5 um2 of gate), the stack became thick oxide (sg13_hv_pmos 0.3u/2u, no gate-current model), and the small-signal decks start the stack and ladder nodes at vbase with .nodeset. The operating point is then found by source stepping at typ and directly at fast_hot. At slow_cold, where every channel conductance is near the model's 1e-15 S floor, even a two-element chain of either oxide found none, so the small-signal benches give no value there (signoff/pending). The transient decks start from a ramped supply with settle high, so their first point is the all-zero one.
+
+**Last ladder well floating.** The first v3 netlist put the ladder's wells on the nodes between its elements, which left w6 tied only to the wells of element 6 and to its diode. The ladder's middle nodes are now the wells.
+
+**Ladder wells sagging at fast_hot.** With a 4.5u/32u ladder and 16 x 34 um wells, the well diodes pulled the ladder's middle nodes 60 to 70 mV below vbase at rest, which forward-biased the stack's junctions and drew 1.1 pA from in. A stronger ladder (4.5u/8u) gave 0.14 to 0.2 pA, and the short 0.5u/1u ladder with smaller wells gives about 0.1 pA (operating point of the core alone, ends at 0.8 V).
+
+**Stack bypass capacitors made the droop negative.** Six 37 fF MIM units across the stack elements spread the step evenly, but as the well ladder settled over the following millisecond its wells coupled charge through the stack into in: the 0.6 pC range read -0.94 % at fast_hot. They were removed.
+
+**Thin-oxide stack too leaky at 12 um.** A 0.15u/12u stack drooped 0.56 % in the 0.6 pC range at fast_hot. The thick-oxide 0.3u/2u element carries 0.6 pA at 75 mV at fast_hot, a third of the 0.15u/40u thin-oxide one.
+
+**Settle T's thick-oxide device too conductive when open.** At fast_hot a 0.5u/1u device had 0.35 of the stack's conductance at rest against the target of 0.05. It is 0.3u/8u now.
+
 ## Ramp generator
 
 **1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
@@ -41,6 +53,14 @@ Figures come from schematic simulations at the corner named.
 
 **Offset about -4 mV at fast_hot.** The out1 level at which stage 2 trips did not match the mirror node. The stage-2 NMOS now has the mirror's W/L.
 
+**Trip-error spread from pair tunnelling, fixed.** The 12u/2u PMOS pair spread the trip error by 3.6 mV at typ and 14.9 mV at fast_hot. Stage 1 is now a PMOS source follower on each of X and Y at its own fixed current of about 24 nA, so both gates tunnel alike and the difference cancels at the trip; a second-stage NMOS pair does the comparison. The spread is 0.28 / 0.11 / 0.68 mV (typ / slow_cold / fast_hot, comp_trip bench, schematic).
+
+**comp_trip never finishing at slow_cold.** With abstol 1e-16 the slow_cold transient ran past signoff's 30 minutes, and single PMOS devices with every node driven by a source failed their operating point. The comparator bench does not touch in, so it sets abstol 1e-15 in its own options and finishes in seconds; the old comparator gave the same figures with either setting.
+
+**Second-stage pair out of headroom at slow_cold.** The followers lift the signal to 0.89 V, which left the first NMOS pair tried with 0.02 V across it and a trip error rising to 27 mV at the top sample level. A long NMOS pair and a wide PMOS mirror in weak inversion leave about 0.1 V, which is thin.
+
+**Slow follower settling.** At 10 nA a follower was still settling after the sample step, which read as 0.4 mV of hold drift. They run at 24 nA.
+
 ## Whole channel
 
 **vout creeping up by 3 mV/ms after the first charge step.** Codes fell by about 1.7 LSB a frame, so a 90 % step read 224 instead of 230 and the ripple bench read 14 LSB of shift that was not ripple. The block alone behaved once a floating probe node was removed, and the drift went away with ideal capacitors, with zero-volt probes on the input, or with the solver's pivot threshold raised from 1e-3 to 0.9. No tolerance setting (reltol, abstol, vntol, chgtol, trtol) changed it. Each cap_cmim has 55 mOhm in series with its top plate, so the matrix holds 18 S beside fA-level device conductances, and the sparse solver's round-off put a few pA into the amplifier input. Every simulation now runs with `pivrel=0.9` (the `[spice]` options of the sign-off configuration).
@@ -50,3 +70,18 @@ Figures come from schematic simulations at the corner named.
 **Operating point not found with the logic in d_cosim.** The logic's flops are all 0 at the operating point, before any reset edge, so az is low and the comparator inputs X and Y are held by capacitors only. The decks set rshunt to 1e16 Ohm, which leaks 0.08 fA at 0.8 V.
 
 **vlnggen writing `.so`.** The script names its library after a `.v` source and finds none among `.sv` files. The Makefile renames the library.
+
+**Whole-channel operating point through the transient fallback.** The channel decks ramp vdda from 0 but held vbase, vrst and iref at their values, so at t = 0 the core saw 0.8 V on its POhm nodes with no supply and ngspice fell back to a transient operating point. The bench levels now ramp with the supply.
+
+## Layout
+
+**Port labels beside the rails.** Extraction found no label for vdda and vssa. They are placed on the Metal1 rails.
+
+**Gate-to-tap spacing (pSD.i, pSD.i1, pSD.j).** With one gate contact the generator puts the guard ring closer to the bare gate end than 0.30 um (0.40 um for thick oxide). The script sets the generator's diffusion-to-gate spacing to 0.25 and 0.35 um.
+
+**Gate via along the whole gate (M1.b, M2.b).** With a full-length gate via the gate's Metal1 and Metal2 came within 0.1 um of the source and drain contacts. The gate via covers 20 % of the gate.
+
+**Latch-up spacing (LU.a).** One tap at the end of a long well left P+ about 60 um from it. Each well has a tap strip along its length.
+
+**Narrow switches (M2.b, M2.c1).** The generator's source and drain via pads sat 0.06 to 0.12 um from the gate's. The script draws its own Via1 at the far end of each contact and extends Metal2 past it.
+
