@@ -13,13 +13,17 @@ idet 0 in dc 0 ac 1
 + v(xamp.xcore.t)=0.8
 
 .control
-let vout_rms_mv = -1
+* ngspice falls back to a transient operating point when Newton fails, and that one can leave
+* the amplifier far from rest; a figure is printed only when in and out rest near vbase.
+op
+let rest_ok = abs(v(in) - 0.8) lt 0.05 & abs(v(out) - 0.8) lt 0.05
+set rest_ok = $&rest_ok
 noise v(out) idet dec 20 1 10k
 setplot noise2
 let total = onoise_total
-if total > 0
+if $rest_ok & total > 0
   let vout_rms_mv = total * 1e3
+  echo "vout_rms_mv = $&vout_rms_mv"
 end
-echo "vout_rms_mv = $&vout_rms_mv"
 .endc
 .end

@@ -50,13 +50,16 @@ xcs3 out cs cap_cmim w=14.8u l=14.8u
 .control
 save out drive i(vmeas) i(vig)
 
-* Figures are carried in shell variables because every analysis starts a new plot; a level whose
-* operating point misses its target prints nothing.
+* Figures are carried in shell variables because every analysis starts a new plot. A level whose
+* operating point misses its target, or whose inn strays from vbase (the mark of ngspice's
+* transient fallback operating point), prints nothing.
 foreach level 0.55 0.30 0.80
   alterparam vtarget = $level
   reset
   op
   let vo = v(out)
+  let drive_ok = abs(v(drive) - 0.8) lt 0.05
+  set drive_ok = $&drive_ok
   let idd_ua = i(vmeas) * 1e6
   let ig_inn_fa = i(vig) * 1e15
   set vo_s = $&vo
@@ -64,7 +67,7 @@ foreach level 0.55 0.30 0.80
   set ig_s = $&ig_inn_fa
   ac lin 1 0.1 0.1
   let g = db(mag(v(out) / v(drive)))
-  if abs($vo_s - $level) < 0.005
+  if abs($vo_s - $level) < 0.005 & $drive_ok
     if $level = 0.55
       echo "gain_mid_db = $&g"
       echo "idd_ua = $idd_s"

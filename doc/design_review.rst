@@ -3,8 +3,9 @@ Design review findings
 
 Findings of the review of the plan, with the fix taken and what covers each one. R1 to R6 come
 from the first review of the plan. C1 to C4 come from a second reading of the plan and the
-specification. Every named bench, row and test exists in this tree. Figures are from schematic
-simulations.
+specification. D1 to D7 come from the review of the first cut and V1 to V6 from the review of the
+revised DC path. Every named bench, row, test and make target exists in this tree. Figures are
+from schematic simulations.
 
 .. list-table::
    :header-rows: 1
@@ -67,11 +68,9 @@ simulations.
        four-terminal PMOS model includes. At slow_cold 1.7 aA per well through a 10 POhm stack
        moves vout by 50 mV, and well capacitance upsets the step division.
      - Breaks baseline and element voltage
-     - Still open. The kit's isolbox diode gives about 4.2 fA per well at typ and 8.65 pA at
-       fast_hot, more than an element carries there, and ngspice's gmin across its junctions
-       adds 3.2 pA in simulation. The well diodes are out of the schematic until the stack wells
-       are reworked.
-     - Listed in ``signoff/pending``
+     - The wells hang on a driven well ladder (D2), and every well has its isolbox diode,
+       attached from charge_amp because the drawn cell cannot hold one.
+     - ``make leak`` (current into in by source); rows ``baseline``, ``droop_low_range``
    * - C2
      - A range change after the sample gives a valid code read on the wrong scale, and the settle
        frames give valid codes near 0.
@@ -83,8 +82,8 @@ simulations.
      - The comparator's common mode follows the code (X from 0.25 to about 0.45 V), so offset and
        delay can bend the transfer by more than 1 LSB while the model assumes one offset.
      - Hides INL in the model
-     - The trip error is measured at six sample levels at the real ramp slope. It spans 3.6 mV at
-       typ, from gate tunnelling of the PMOS pair. The model is not built yet.
+     - The trip error is measured at six sample levels at the real ramp slope (D5, D6). The model
+       that takes it in is not built yet.
      - Bench ``comp_trip`` with row ``comp_trip_span``
    * - C4
      - Two ripple phases 90 degrees apart can both read a 1 LSB shift when the largest shift is
@@ -92,3 +91,87 @@ simulations.
      - Hides a supply-ripple miss
      - Eight phases 45 degrees apart, and the largest shift is printed.
      - Bench ``ripple``, row ``supply_ripple``
+
+   * - D1
+     - The thin-oxide NMOS input pair tunnels 0.56 / 0.22 / 1.77 pA (typ / slow_cold / fast_hot)
+       into in, against at least 188 GOhm of DC path for the droop limit.
+     - Breaks baseline, droop, gain ratio, phase margin and ripple at the corners
+     - Input pair in thick oxide (sg13_hv_nmos 128u/1u), which the kit models with no gate
+       current. The tail grew to 4.5 uA to win back the gain of its larger slope factor.
+     - ``make leak`` prints ``ota_gate_fa``; rows ``baseline``, ``droop_low_range``,
+       ``gain_ratio``, ``ota_gain_mid``
+   * - D2
+     - Each element's n-well on its middle node leaks 0.85 pA at fast_hot into the stack.
+     - Breaks baseline at fast_hot
+     - A well ladder of six short thin-oxide elements from out to vbase holds every stack well
+       at the matching middle node, so well leakage comes from out and vbase.
+     - ``make leak``; droop prints ``element_max_mv``
+   * - D3
+     - The open settle switch's thin-oxide gate overlap tunnels about 16 fA into in.
+     - Breaks baseline at slow_cold
+     - Settle T: a thick-oxide PMOS on in, its inner node held at vbase while open.
+     - ``make leak`` prints ``tee_gate_fa`` and ``tee_ch_fa``; rows ``settle_power_up``,
+       ``settle_range``
+   * - D4
+     - ngspice's default gmin and abstol read pA and negative element voltages on the stack, and
+       seven benches reached their operating point only through the transient fallback.
+     - Hides or invents failures
+     - ``gmin=1e-18 abstol=1e-16`` in the configuration. Transient benches start from a ramped
+       supply; small-signal benches start the POhm nodes at vbase and reach the operating point
+       by source stepping at typ and directly at fast_hot. At slow_cold no operating point is
+       found (failure log), so those benches give no value there.
+     - signoff's notes; ``signoff/pending`` lists the slow_cold small-signal rows
+   * - D5
+     - Gate tunnelling of the comparator's PMOS pair spreads the trip error by 3.6 mV at typ and
+       14.9 mV at fast_hot.
+     - Breaks INL at fast_hot
+     - Stage 1 is a source follower on each of X and Y at a fixed current, so both gates tunnel
+       alike; the comparison happens in a second-stage NMOS pair.
+     - Row ``comp_trip_span`` at every corner
+   * - D6
+     - The trip level moves with the code by about 0.23 V.
+     - Hides INL
+     - Trip error measured at six levels at every corner.
+     - Bench ``comp_trip``; the model that uses it is not built yet
+   * - D7
+     - At the corners the ripple shift was rest-point drift.
+     - Hides the ripple figure
+     - The ripple bench repeats the unrippled step after the rippled frames and prints
+       ``drift_lsb`` beside ``code_shift_lsb``.
+     - Row ``supply_ripple``; tests in ``tests/test_ripple_drift.py``
+   * - V1
+     - A settle T whose in-side device is parked at Vgs = 0 forms a second DC path.
+     - Breaks baseline_mismatch
+     - The in-side device is thick oxide with its gate at vdda when open (0.3u/12u, so its
+       conductance stays near 0.05 of the stack's).
+     - ``make leak`` prints ``tee_stack_g_ratio``; row ``baseline_mismatch``
+   * - V2
+     - The same parked device adds channel noise at the virtual ground.
+     - Puts noise at risk
+     - As V1.
+     - Rows ``noise`` and ``noise_stretch``
+   * - V3
+     - The comparator's offset budget and its tunnelling spread ruled each other out.
+     - Breaks the error budget
+     - Offset sigma up to 2.5 mV allowed; with the follower stage the spread no longer depends on
+       the pair's area.
+     - Rows ``comp_trip_span``, ``convert_mismatch``
+   * - V4
+     - With stack wells that do not follow, a step lands on the out-end element for milliseconds.
+     - A target that fails by construction
+     - The element voltage is judged statically; the droop bench prints the value 10 us after the
+       step too. Bypass capacitors across the elements were tried and made the droop worse
+       (failure log).
+     - Bench ``droop`` prints ``element_max_mv`` and ``element_10us_mv``
+   * - V5
+     - Thick-oxide devices depart from the specification's sg13_lv devices.
+     - Departure
+     - The OTA's input pair and the settle T's in-side device, as planned, and also the twelve
+       stack devices: a thin-oxide stack long enough for the droop limit left no operating point
+       that ngspice could find (failure log). Stated in the README.
+     - README
+   * - V6
+     - With one n-well on vbase the out-end element sees 0.31 to 0.45 V at full swing.
+     - Departs from the element limit
+     - Wells on the driven ladder (D2).
+     - Bench ``droop`` prints ``element_max_mv``
