@@ -9,12 +9,12 @@
 
 # device sizes
 set unit_side      14.8
-set stack_w        0.15
-set stack_l        40
+set stack_w        0.3
+set stack_l        2
 set ladder_w       0.5
 set ladder_l       1
-set settle_in_w    0.5
-set settle_in_l    1
+set settle_in_w    0.3
+set settle_in_l    8
 set settle_out_w   1
 set settle_out_l   0.13
 set settle_hold_w  0.5
@@ -275,8 +275,11 @@ set p_top 0
 foreach {name type wv lv gap} $prow {
     set x_p [expr {$x_p + $gap}]
     set ring_space [expr {$type == "sg13_hv_pmos" ? 0.35 : 0.25}]
+    # a full-length gate contact on the narrow thick-oxide device comes within 0.18 um of the
+    # source and drain Metal1 at their corners, so it covers only the middle half of the gate
+    set cover [expr {$type == "sg13_hv_pmos" ? 50 : 100}]
     device $name $type $x_p $y_prow w [set $wv] l [set $lv] nf 1 guard 1 topc 0 botc 1 \
-        diff_gate_space $ring_space viasrc 0 viadrn 0
+        diff_gate_space $ring_space viasrc 0 viadrn 0 polycov $cover
     # the thick-oxide device's ring sits lower in its cell: line every ring up on one rail
     if {$name == "rinv_p"} {
         set y_ring [lindex [pin $name B] 1]
@@ -306,8 +309,9 @@ proc to_track {inst port y {w 0}} {
     lassign [pin $inst $port] x y0
     if {$port != "G"} {
         set away [expr {$y < $y0 ? -1 : 1}]
-        set y0 [expr {$y0 + $away * ($w / 2.0 - 0.17)}]
-        rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.15}] [expr {$x + 0.13}] [expr {$y0 + 0.15}]
+        set y0 [expr {$y0 + $away * max($w / 2.0 - 0.17, 0.05)}]
+        set h [expr {$w < 0.5 ? 0.18 : 0.15}]
+        rect m1 [expr {$x - 0.13}] [expr {$y0 - $h}] [expr {$x + 0.13}] [expr {$y0 + $h}]
         rect via1 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
         rect m2 [expr {$x - 0.1}] [expr {$y0 - 0.16}] [expr {$x + 0.1}] [expr {$y0 + 0.16}]
     }
@@ -358,7 +362,7 @@ wire m1 0.16 $x_vdda $y_vdda $x1 $y_vdda
 lassign [pin st_out B] x0 y_wb
 lassign [pin st_in B] x1 y_wb
 wire m1 0.16 $x0 $y_wb $x1 $y_wb
-set x_wb [expr {$x1 + 2.5}]
+set x_wb [expr {[lindex [bbox st_in] 2] + 1.0}]
 wire m1 0.16 $x1 $y_wb $x_wb $y_wb
 vias $x_wb $y_wb 1 2
 wire m2 0.2 $x_wb $y_wb $x_wb $y_above(vbase)
@@ -395,29 +399,37 @@ foreach net {range_b settle_b} {
 # pseudo-resistor stack and well ladder: six wells, element k of both in well k (node wk)
 # ---------------------------------------------------------------------------------------------
 
-# The short ladder element sits beside the long stack element in one row, so that it adds
-# its width and not its height to the well. Both snake in step, flipped on even rows, so
-# every element ends straight below where the next one begins.
-set ladder_gap 0
-set tap_space 0.35
-set tap_enclosure 0.5
-set x_ladder [expr {$x_dev + 1.0}]
+# Each well holds two rows: the ladder element with the well tap on its left, and above it the
+# thick-oxide stack element, which sets the well's width. The ladder is kept clear of the oxide
+# marker (0.27 um from its Activ, 0.34 um from its gates) and sits far enough right that its
+# Metal3 columns pass between the stack's. Both snake in step, flipped on even wells, so every
+# element ends straight below where the next one begins.
+set x_row [expr {$x_dev + 1.0}]
+set ladder_offset 1.27
+set oxide_gap 0.65
+set tap_x 0.3
+set tap_w 0.3
 set y_well [expr {$y_above_top + 2.0}]
 set well_gap 2.0
 
 for {set k 1} {$k <= 6} {incr k} {
     set y0 $y_well
-    device lr$k sg13_lv_pmos $x_ladder $y0 w $ladder_w l $ladder_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
-    set bl [bbox lr$k]
-    set x_stack [expr {[lindex $bl 2] + $ladder_gap}]
-    device sr$k sg13_lv_pmos $x_stack $y0 w $stack_w l $stack_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
 
-    # tops level, so that the taller ladder cell hangs below the row and not the whole well above it
-    set drop [expr {[lindex [bbox sr$k] 3] - [lindex $bl 3]}]
+    # ladder, gate contacts below, placed by its drain so that its Activ starts 0.31 um in
+    device lr$k sg13_lv_pmos $x_row $y0 \
+        w $ladder_w l $ladder_l nf 2 guard 0 topc 0 botc 1 polycov 20 viagate 20
+    lassign [pin lr$k D0] xd yd
+    set b [bbox lr$k]
     select cell lr$k
-    move to [um [lindex $bl 0]] [um [expr {$y0 + $drop}]]
+    move to [um [expr {[lindex $b 0] + $x_row + $ladder_offset + 0.15 - $xd}]] \
+        [um [expr {[lindex $b 1] + $y0 + 0.31 + $ladder_w / 2.0 - $yd}]]
     select clear
     set bl [bbox lr$k]
+    set y_ladder_top [expr {$y0 + 0.31 + $ladder_w}]
+
+    # stack: Activ 0.62 um inside its cell, gate contacts above
+    device sr$k sg13_hv_pmos $x_row [expr {$y_ladder_top + $oxide_gap - 0.62}] \
+        w $stack_w l $stack_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
     if {$k % 2 == 0} { flip sr$k; flip lr$k }
     set bs [bbox sr$k]
 
@@ -443,25 +455,31 @@ for {set k 1} {$k <= 6} {incr k} {
         rect m1 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
     }
 
-    # well tap along the whole row, so that no P+ lies more than 20 um from it (LU.a), tied
-    # to the ladder's middle node
-    lassign [pin lr$k S1] x_tap y_mid_ladder
-    set x1 [lindex $bl 0]
-    set x2 [lindex $bs 2]
-    set y_tap [expr {max([lindex $bs 3], [lindex $bl 3]) + $tap_space}]
-    rect nsd [expr {$x1 + 0.5}] [expr {$y_tap - 0.25}] [expr {$x2 - 0.5}] [expr {$y_tap + 0.25}]
-    rect nsc [expr {$x1 + 0.65}] [expr {$y_tap - 0.08}] [expr {$x2 - 0.65}] [expr {$y_tap + 0.08}]
-    rect m1 [expr {$x1 + 0.6}] [expr {$y_tap - 0.13}] [expr {$x2 - 0.6}] [expr {$y_tap + 0.13}]
-    vias $x_tap $y_tap 1 2
+    # well tap left of the ladder, tied to the ladder's gates on Metal2 below its drain pads
     lassign [pin lr$k G0] xg0 yg
     lassign [pin lr$k G1] xg1 yg
-    rect m2 [expr {min($xg0, $xg1) - 0.1}] [expr {$y_mid_ladder - 0.1}] [expr {max($xg0, $xg1) + 0.1}] [expr {$y_tap + 0.2}]
-    rect nwell $x1 $y0 $x2 [expr {$y_tap + $tap_enclosure}]
+    set x_tap [expr {$x_row + $tap_x + $tap_w / 2.0}]
+    set y_tap [expr {$y0 + 0.31 + $ladder_w / 2.0}]
+    rect nsd [expr {$x_row + $tap_x}] [expr {$y0 + 0.31}] [expr {$x_row + $tap_x + $tap_w}] $y_ladder_top
+    rect nsc [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] [expr {$x_tap + 0.08}] [expr {$y_tap + 0.08}]
+    vias $x_tap $y_tap 1 2
+    set y_link [expr {$yg - 0.4}]
+    rect m2 [expr {$x_tap - 0.2}] [expr {$y_link}] [expr {max($xg0, $xg1) + 0.1}] [expr {$yg - 0.15}]
+    rect m2 [expr {$x_tap - 0.2}] $y_link [expr {$x_tap + 0.2}] $y_tap
+    rect m2 [expr {min($xg0, $xg1) - 0.1}] $y_link [expr {max($xg0, $xg1) + 0.1}] [expr {$yg + 0.1}]
     port_label w$k m1 $x_tap $y_tap
-    set well($k) [list $x1 $y0 $x2 [expr {$y_tap + $tap_enclosure}]]
 
-    set tops($k) [expr {$y_tap + $tap_enclosure}]
-    set y_well [expr {$tops($k) + $well_gap}]
+    # well: the stack's row full width, the ladder's row only as far as the ladder
+    set x2 [lindex $bs 2]
+    set x2_ladder [lindex $bl 2]
+    set y_split [lindex $bs 1]
+    set y_top [lindex $bs 3]
+    rect nwell $x_row $y0 $x2_ladder $y_split
+    rect nwell $x_row $y_split $x2 $y_top
+    set well($k) [list $x_row $y0 $x2 $y_top]
+
+    set tops($k) $y_top
+    set y_well [expr {$y_top + $well_gap}]
 }
 
 # element k ends straight below where element k+1 begins: one Metal3 column each
@@ -484,7 +502,7 @@ foreach e {sr1 lr1} {
     vias $x $y 2 3
     wire m3 0.3 $x $y_out_feed $x $y
 }
-wire m3 0.3 $x_out $y_out_feed [lindex $begin(sr1) 0] $y_out_feed
+wire m3 0.3 $x_out $y_out_feed [expr {max([lindex $begin(sr1) 0], [lindex $begin(lr1) 0])}] $y_out_feed
 vias $x_out $y_out_feed 3 4
 
 # vbase out of ladder element 6 on a Metal3 stub; in out of stack element 6 over the top
