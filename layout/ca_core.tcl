@@ -104,6 +104,11 @@ proc flip {name} {
     select clear
 }
 
+proc net_label {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
 proc port_label {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -399,15 +404,15 @@ foreach net {range_b settle_b} {
 # pseudo-resistor stack and well ladder: six wells, element k of both in well k (node wk)
 # ---------------------------------------------------------------------------------------------
 
-# Each well holds two rows: the ladder element with the well tap on its left, and above it the
+# Each well holds two rows: the ladder element with the well tap on its right, and above it the
 # thick-oxide stack element, which sets the well's width. The ladder is kept clear of the oxide
 # marker (0.27 um from its Activ, 0.34 um from its gates) and sits far enough right that its
 # Metal3 columns pass between the stack's. Both snake in step, flipped on even wells, so every
 # element ends straight below where the next one begins.
 set x_row [expr {$x_dev + 1.0}]
 set ladder_offset 1.27
-set oxide_gap 0.65
-set tap_x 0.3
+set oxide_gap 0.62
+set tap_gap 0.45
 set tap_w 0.3
 set y_well [expr {$y_above_top + 2.0}]
 set well_gap 2.0
@@ -455,26 +460,26 @@ for {set k 1} {$k <= 6} {incr k} {
         rect m1 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
     }
 
-    # well tap left of the ladder, tied to the ladder's gates on Metal2 below its drain pads
+    # well tap right of the ladder, tied to the ladder's gates on Metal2 below its drain pads
     lassign [pin lr$k G0] xg0 yg
     lassign [pin lr$k G1] xg1 yg
-    set x_tap [expr {$x_row + $tap_x + $tap_w / 2.0}]
+    set x_tap_left [expr {[lindex $bl 2] - 0.31 + $tap_gap}]
+    set x_tap [expr {$x_tap_left + $tap_w / 2.0}]
     set y_tap [expr {$y0 + 0.31 + $ladder_w / 2.0}]
-    rect nsd [expr {$x_row + $tap_x}] [expr {$y0 + 0.31}] [expr {$x_row + $tap_x + $tap_w}] $y_ladder_top
+    rect nsd $x_tap_left [expr {$y0 + 0.31}] [expr {$x_tap_left + $tap_w}] $y_ladder_top
     rect nsc [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] [expr {$x_tap + 0.08}] [expr {$y_tap + 0.08}]
     vias $x_tap $y_tap 1 2
     set y_link [expr {$yg - 0.4}]
-    rect m2 [expr {$x_tap - 0.2}] [expr {$y_link}] [expr {max($xg0, $xg1) + 0.1}] [expr {$yg - 0.15}]
+    rect m2 [expr {min($xg0, $xg1) - 0.1}] $y_link [expr {$x_tap + 0.2}] [expr {$yg - 0.15}]
     rect m2 [expr {$x_tap - 0.2}] $y_link [expr {$x_tap + 0.2}] $y_tap
     rect m2 [expr {min($xg0, $xg1) - 0.1}] $y_link [expr {max($xg0, $xg1) + 0.1}] [expr {$yg + 0.1}]
     port_label w$k m1 $x_tap $y_tap
 
-    # well: the stack's row full width, the ladder's row only as far as the ladder
+    # well: the stack's row full width, the ladder's row only as wide as the ladder and tap
     set x2 [lindex $bs 2]
-    set x2_ladder [lindex $bl 2]
     set y_split [lindex $bs 1]
     set y_top [lindex $bs 3]
-    rect nwell $x_row $y0 $x2_ladder $y_split
+    rect nwell [lindex $bl 0] $y0 [expr {$x_tap_left + $tap_w + 0.24}] $y_split
     rect nwell $x_row $y_split $x2 $y_top
     set well($k) [list $x_row $y0 $x2 $y_top]
 
@@ -525,6 +530,21 @@ wire m4 1.0 $x_in $y_above(in) $x_in [expr {max($y_in_exit, $y_in_feed)}]
 wire m4 1.0 $x_vbase $y_below(vbase) $x_vbase $y_vbase_end
 wire m4 1.0 $x_out $y_below(out) $x_out [expr {max($y_out_exit, $y_out_feed)}]
 wire m4 1.0 $x_z $y_below(z) $x_z $y_z_exit
+
+# internal nets under their schematic names, which the benches use for initial guesses
+for {set k 1} {$k <= 6} {incr k} {
+    lassign [pin sr$k S1] x y
+    net_label m$k m1 $x $y
+}
+for {set k 1} {$k < 6} {incr k} {
+    lassign $end(sr$k) x y
+    net_label s$k m1 $x $y
+    lassign $end(lr$k) x y
+    net_label l$k m2 $x $y
+}
+foreach net {t z range_b settle_b} {
+    net_label $net m3 [expr {$x_track_end - 0.1}] $y_above($net)
+}
 
 # ---------------------------------------------------------------------------------------------
 # ports
