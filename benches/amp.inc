@@ -2,10 +2,11 @@
 * In a transient every source starts at 0 V and ramps over 20 us, so the operating point at t = 0
 * is the trivial one. The POhm nodes of the stack have no operating point that ngspice finds
 * directly at every corner (see the failure log), so settle is held high until t_open and the
-* rest point is the one the settle T leaves, as on the chip after power-up. The DC values, with
+* rest point is the one the settle T leaves, as on the chip after power-up. The closed T takes
+* about 65 us per time constant on 5.9 pF at slow_cold, hence 400 us. The DC values, with
 * settle low, serve the small-signal benches.
 .include $ROOT/spice/charge_amp.spice
-.param t_ramp=20u t_open=60u rangev=0
+.param t_ramp=20u t_open=400u rangev=0
 
 vdda vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
 iref vdda iref dc 0.5u pwl(0 0 {t_ramp} 0.5u)

@@ -4,7 +4,7 @@
 .param iamp=60n
 
 * detector: full scale in 10 us, edges 1 us, 40 us after settle opens
-idet 0 in pulse(0 {iamp} 100u 1u 1u 9u 1)
+idet 0 in pulse(0 {iamp} 440u 1u 1u 9u 1)
 
 .options method=gear reltol=1e-4
 
@@ -22,13 +22,13 @@ foreach range 0 1
     alterparam iamp = 240n
     reset
   end
-  tran 0.2u 1.13m 0 1u
+  tran 0.2u 1.47m 0 1u
   let pre = -1
   let top = -1
   let late = -1
-  meas tran pre find v(out) at=99u
-  meas tran top find v(out) at=122u
-  meas tran late find v(out) at=1.122m
+  meas tran pre find v(out) at=439u
+  meas tran top find v(out) at=462u
+  meas tran late find v(out) at=1.462m
   let swing = pre - top
   if pre < 0 | top < 0 | late < 0 | swing < 0.1
     set ok = 0
@@ -46,7 +46,7 @@ foreach range 0 1
   let d6 = abs(v(xamp.xcore.s5) - v(in))
   foreach element d1 d2 d3 d4 d5 d6
     let e = -1
-    meas tran e find $element at=122u
+    meas tran e find $element at=462u
     if e < 0
       set ok = 0
     end
@@ -55,7 +55,7 @@ foreach range 0 1
       set early_mv = $&e_mv
     end
     let e = -1
-    meas tran e find $element at=1.122m
+    meas tran e find $element at=1.462m
     if e < 0
       set ok = 0
     end

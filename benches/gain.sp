@@ -4,7 +4,7 @@
 .param iamp=6n
 
 * detector: 10 us of charge with 1 us edges, 40 us after settle opens
-idet 0 in pulse(0 {iamp} 100u 1u 1u 9u 1)
+idet 0 in pulse(0 {iamp} 440u 1u 1u 9u 1)
 
 .options method=gear reltol=1e-4
 
@@ -21,9 +21,9 @@ foreach range 0 1
   let pre = -1
   let post = -1
   let gain = -1
-  tran 0.1u 140u 0 0.5u
-  meas tran pre avg v(out) from=90u to=99u
-  meas tran post avg v(out) from=125u to=140u
+  tran 0.1u 480u 0 0.5u
+  meas tran pre avg v(out) from=430u to=439u
+  meas tran post avg v(out) from=465u to=480u
   if pre > 0 & post > 0
     let gain = (pre - post) * 1e3 / (0.06 * (1 + 3 * $range))
   end

@@ -1,43 +1,40 @@
-* ca_core feedback capacitance in each range, from the AC current into a held in
+* ca_core feedback capacitance in each range, from the charge into a held in for a step on out
 
 .param rangev=0
 
-vdda vdda 0 {vdd}
-vb vbase 0 0.8
-vrange range 0 {rangev*vddd}
+* Every source ramps from 0 over 20 us, so the operating point at t = 0 is the all-zero one; the
+* POhm stack and ladder nodes have no operating point that ngspice finds at slow_cold.
+vdda vdda 0 pwl(0 0 20u {vdd})
+vb vbase 0 pwl(0 0 20u 0.8)
+vrange range 0 pwl(0 0 20u {rangev*vddd})
 vsettle settle 0 0
 
-* out swings 1 V AC about the rest point, in is held at the rest point and its current is read
-vout out 0 dc 0.8 ac 1
-vin in 0 dc 0.8 ac 0
-
-* the well nodes float in ca_core alone; 1 TOhm to vbase gives them a DC point
-rw1 w1 vbase 1e12
-rw2 w2 vbase 1e12
-rw3 w3 vbase 1e12
-rw4 w4 vbase 1e12
-rw5 w5 vbase 1e12
-rw6 w6 vbase 1e12
+* out steps down by 0.1 V at 50 us; in is held and its charge is read
+vout out 0 pwl(0 0 20u 0.8 50u 0.8 51u 0.7)
+vin in 0 pwl(0 0 20u 0.8)
 
 xdut vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+.include $ROOT/spice/charge_amp.spice
+xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 
-* The operating point of the stack and ladder devices at zero bias does not converge by
-* gmin or source stepping, so ngspice takes its transient operating point. The MIM units carry
-* no bias dependence and the switch states follow range, so the ratio does not rest on it.
+.options method=gear
 
 .control
-let c_lo = -1
-let c_hi = -1
-ac lin 1 10k 10k
-let c_lo = mag(i(vin)) / (2 * pi * 10e3)
-set lo_pf = $&c_lo
-alterparam rangev = 1
-reset
-ac lin 1 10k 10k
-let c_hi = mag(i(vin)) / (2 * pi * 10e3)
-set hi_pf = $&c_hi
-let lo = $lo_pf
-let hi = $hi_pf
+save i(vin)
+foreach range 0 1
+  if $range = 1
+    alterparam rangev = 1
+    reset
+  end
+  tran 0.1u 60u 0 0.2u
+  let q = -1
+  meas tran q integ i(vin) from=45u to=60u
+  let c = abs(q) / 0.1
+  set c_$range = $&c
+end
+
+let lo = $c_0
+let hi = $c_1
 let ratio = -1
 if lo > 0
   let ratio = hi / lo

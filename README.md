@@ -1,7 +1,7 @@
 # Akepyr
 
 Akepyr is the pyroelectric detector channel of an industrial NDIR gas sensor, in IHP SG13G2 on
-1.2 V sg13_lv devices. A charge amplifier integrates the detector current on a MIM feedback bank
+1.2 V sg13_lv devices, with thick-oxide devices only at the input pair and in the input node's DC path. A charge amplifier integrates the detector current on a MIM feedback bank
 of 0.6 pC or 2.4 pC full scale, chosen by the `range` pin, and an 8-bit single-slope converter
 turns its output into a code once per millisecond (1 kS/s from a 320 kHz clock). Everything
 analog runs from vdda. The conversion logic is SystemVerilog and runs from vddd.
@@ -24,6 +24,40 @@ so the comparator trips when the ramp has risen by exactly vbase - vout while bo
 start from the same reset level. C_F, C_S, C_R and C_RAMP are all the same 14.8 x 14.8 um cap_cmim
 unit, so the converter gain rests on unit ratios, the ramp current's mirror ratio and the clock,
 and the MIM corner (0.9 to 1.1 of nominal) cancels.
+
+## The input node and its DC path
+
+The amplifier input `in` is a fA node. Its only DC path is a stack of six pseudo-resistor elements
+from out to in, each two PMOS back to back with the gate on the middle node, so that a rest
+offset stays small while a full-scale output step droops by less than 0.4 % in 1 ms. Any current
+into in moves the rest output by that current times the stack's resistance, which is POhm-scale
+in the cold, so every source of leakage into in is removed where it starts:
+
+- The OTA's input pair is thick oxide (sg13_hv_nmos 128u/1u), which the kit models with no gate
+  current. A thin-oxide pair tunnels 0.2 to 1.8 pA over the corners.
+- The settle switch across C_F is a T. Its device on in is thick oxide (sg13_hv_pmos 0.3u/12u)
+  with its gate at vdda while open, and the inner node of the T is held at vbase.
+- The stack's n-wells are fed from a well ladder (six short thin-oxide elements from out to
+  vbase), so each stack well sits at its element's middle node and the wells' leakage to
+  substrate comes from out and vbase rather than through the stack.
+- The stack devices themselves are thick oxide (sg13_hv_pmos 0.3u/2u). A thin-oxide stack long
+  enough for the droop limit (0.15u/40u) carries 6 um2 of gate per device, and the kit's
+  gate-current model steps in units of about 0.5 fA at that size, so ngspice could not find an
+  operating point for it at typ (see `doc/failures.md`).
+
+These thick-oxide devices (the input pair, the T's device on in and the twelve stack devices) are
+a departure from the specification's sg13_lv devices, made for the reasons above. Every other
+device is sg13_lv, and the channel still runs from the 1.2 V supply. Every simulation runs with
+`gmin=1e-18 abstol=1e-16`. In simulation the kit's PSP cards add 1e-15 S across every MOS channel,
+so no element looks larger than 1 POhm; the physical stack at -40 C is larger still, and
+unmodelled leakage (MIM dielectric, surfaces) is the limit of any claim below 1 fA.
+
+Transient benches start from a ramped supply with settle high, as the chip does after reset, so
+their first operating point is the all-zero one. Small-signal benches (`ota_gain`, `noise`,
+`stability` with AC) start the stack and ladder nodes at vbase and reach their operating point
+by gmin or source stepping at typ and fast_hot. At slow_cold ngspice finds no operating point for
+those POhm chains by any method tried, so those benches give no value there and the rows stay in
+`signoff/pending`.
 
 ## Results
 
@@ -77,16 +111,25 @@ second runs the tests.
     make demo
     make check
 
-`make check` runs pytest (code extraction and a directed bench of the conversion logic in Icarus)
-and then `signoff run` on every configuration in `signoff/`. The project needs these tools:
-ngspice with XSPICE and d_cosim, Verilator (its library is built by ngspice's `vlnggen`), Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and
-`signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
+`make check` runs pytest (code extraction, the ripple figures and a directed bench of the
+conversion logic in Icarus), draws ca_core with Magic (`make layout`), and then runs `signoff run`
+on every configuration in `signoff/`: `akepyr.toml` for the channel's rows and `ca_core.toml` for
+the drawn core (DRC, LVS, extraction and the bank's ratio). The channel's ca_core rows are judged
+on the extracted core. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator
+(its library is built by ngspice's `vlnggen`), Icarus Verilog, Magic, Netgen and KLayout, the IHP
+SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
+sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 While designing, one bench runs at one corner with
 
     make sim BENCH=convert CORNER=typ
+
+Two design runs stay outside CI. `make crossings` runs one shortest bench per block at the
+corner crossings (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, and each process against the
+other extreme of the passives) and writes `doc/crossings.md`. `make leak` prints the current
+into in at rest by source, on the schematic at the three corners. `make layout-png` renders
+`doc/ca_core_layout.png`.
 
 ## Tree
 
@@ -95,12 +138,15 @@ While designing, one bench runs at one corner with
 | `spice/` | one leaf block a file (`ca_ota`, `ca_core`, `bias_gen`, `ramp_gen`, `comparator`) and the plain parents `charge_amp` and `akepyr` |
 | `rtl/akepyr_ctrl.sv` | conversion logic |
 | `cosim/` | bench-side wrapper for d_cosim |
-| `benches/` | ngspice decks, one a bench; `channel.inc` is the whole channel with its logic |
+| `benches/` | ngspice decks, one a bench; `channel.inc` is the whole channel with its logic and `amp.inc` the charge amplifier with its bias and load |
+| `layout/` | Magic script that draws ca_core, the bank-ratio deck of its own configuration, and the PNG renderer |
+| `crossings/` | configuration of the design runs outside CI (corner crossings, leakage bench) |
 | `scripts/baseline.py` | rest-output bench at the run's corner against typical 27 C |
+| `scripts/crossings_report.py` | writes `doc/crossings.md` from the crossing runs |
 | `akepyr_meas/` | code extraction and figures from transients, used by the decks' post scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, the directed logic bench and planted faults |
-| `doc/` | design review findings and the failure log |
+| `doc/` | design review findings, the failure log, the crossing results and the layout picture |
 
 ## Conversion
 
