@@ -3,21 +3,23 @@
 * is the trivial one. The POhm nodes of the stack have no operating point that ngspice finds
 * directly at every corner (see the failure log), so settle is held high until t_open and the
 * rest point is the one the settle T leaves, as on the chip after power-up. The closed T takes
-* about 65 us per time constant on 5.9 pF at slow_cold, hence 400 us. The DC values, with
-* settle low, serve the small-signal benches.
+* about 65 us per time constant on 5.9 pF at slow_cold, hence 400 us. ngspice takes a source's
+* DC value for the transient's operating point, so every deck sets dcop: 0 for a transient,
+* whose operating point is then all zero, and 1 for a small-signal bench, which gets the rest
+* levels with settle low.
 .include $ROOT/spice/charge_amp.spice
 .param t_ramp=20u t_open=400u rangev=0
 
-vdda vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
-iref vdda iref dc 0.5u pwl(0 0 {t_ramp} 0.5u)
+vdda vdda 0 dc {dcop*vdd} pwl(0 0 {t_ramp} {vdd})
+iref vdda iref dc {dcop*0.5u} pwl(0 0 {t_ramp} 0.5u)
 xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
 rbc ibc 0 1meg
 rbr ibr 0 1meg
 
 * vbase and controls through 1 kOhm
-vb vb0 0 dc 0.8 pwl(0 0 {t_ramp} 0.8)
+vb vb0 0 dc {dcop*0.8} pwl(0 0 {t_ramp} 0.8)
 rb vb0 vbase 1k
-vrange range0 0 dc {rangev*vddd} pwl(0 0 {t_ramp} {rangev*vddd})
+vrange range0 0 dc {dcop*rangev*vddd} pwl(0 0 {t_ramp} {rangev*vddd})
 rrange range0 range 1k
 vsettle settle0 0 dc 0 pwl(0 0 {t_ramp} {vddd} {t_open} {vddd} {t_open+2n} 0)
 rsettle settle0 settle 1k
@@ -26,7 +28,7 @@ xamp vdda 0 in out vbase range settle vbn vcn vbp vcp charge_amp
 cdet in 0 20p
 
 * C_S load, its far plate at vrst
-vcs cs0 0 dc 0.25 pwl(0 0 {t_ramp} 0.25)
+vcs cs0 0 dc {dcop*0.25} pwl(0 0 {t_ramp} 0.25)
 rcs cs0 cs 1k
 xcs1 out cs cap_cmim w=14.8u l=14.8u
 xcs2 out cs cap_cmim w=14.8u l=14.8u

@@ -1,12 +1,13 @@
 * charge_amp droop in 1 ms after a full-scale step from rest, in each range
 
+.param dcop=0
 .include $ROOT/benches/amp.inc
 .param iamp=60n
 
 * detector: full scale in 10 us, edges 1 us, 40 us after settle opens
 idet 0 in pulse(0 {iamp} 440u 1u 1u 9u 1)
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 save out in xamp.xcore.s1 xamp.xcore.s2 xamp.xcore.s3 xamp.xcore.s4 xamp.xcore.s5

@@ -1,12 +1,13 @@
 * charge_amp gain in each range from a 10% step (0.06 pC and 0.24 pC)
 
+.param dcop=0
 .include $ROOT/benches/amp.inc
 .param iamp=6n
 
 * detector: 10 us of charge with 1 us edges, 40 us after settle opens
 idet 0 in pulse(0 {iamp} 440u 1u 1u 9u 1)
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 save out in

@@ -1,5 +1,6 @@
 * Current into the amplifier input at rest, by source, at the operating point
 
+.param dcop=1
 .include $ROOT/benches/amp.inc
 
 * The stack and the well ladder are chains of POhm nodes that Newton cannot place from a cold

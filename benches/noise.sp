@@ -1,5 +1,6 @@
 * charge_amp output noise, 0.6 pC range, 1 Hz to 10 kHz
 
+.param dcop=1
 .include $ROOT/benches/amp.inc
 idet 0 in dc 0 ac 1
 

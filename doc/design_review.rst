@@ -142,8 +142,9 @@ from schematic simulations.
    * - V1
      - A settle T whose in-side device is parked at Vgs = 0 forms a second DC path.
      - Breaks baseline_mismatch
-     - The in-side device is thick oxide with its gate at vdda when open (0.3u/12u, so its
-       conductance stays near 0.05 of the stack's).
+     - The in-side device is thick oxide with its gate at vdda when open (0.3u/8u). Its
+       conductance is 0.021 of the stack's at typ and 0.056 at fast_hot, where it sits at the
+       PSP cards' 1e-15 S channel floor.
      - ``make leak`` prints ``tee_stack_g_ratio``; row ``baseline_mismatch``
    * - V2
      - The same parked device adds channel noise at the virtual ground.

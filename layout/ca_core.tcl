@@ -14,7 +14,7 @@ set stack_l        2
 set ladder_w       0.5
 set ladder_l       1
 set settle_in_w    0.3
-set settle_in_l    12
+set settle_in_l    8
 set settle_out_w   1
 set settle_out_l   0.13
 set settle_hold_w  0.5

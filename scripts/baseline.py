@@ -20,8 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = """Akepyr rest output, {label}
 .include {header}
 .include {netlist}
+.param dcop=0
 {harness}
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 save out
 tran 0.5u 740u 0 1u

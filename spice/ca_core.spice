@@ -76,7 +76,7 @@ xml6b vbase w6 w6 w6 sg13_lv_pmos w=0.5u l=1u
 * gate current, and the thin-oxide device leaks into t, which the hold switch ties to vbase.
 xmsinv_n settle_b settle vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xmsinv_p settle_b settle vdda vdda sg13_lv_pmos w=1u l=0.13u
-xmst_in in settle_b t vbase sg13_hv_pmos w=0.3u l=12u        ; thick oxide, off conductance well below the stack's
+xmst_in in settle_b t vbase sg13_hv_pmos w=0.3u l=8u         ; thick oxide, off conductance at the model's 1e-15 S floor
 xmst_out t settle_b out vbase sg13_lv_pmos w=1u l=0.13u
 xmst_hold t settle vbase vbase sg13_lv_pmos w=0.5u l=0.13u   ; on while settle is low
 .ends ca_core

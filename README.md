@@ -35,7 +35,7 @@ in the cold, so every source of leakage into in is removed where it starts:
 
 - The OTA's input pair is thick oxide (sg13_hv_nmos 128u/1u), which the kit models with no gate
   current. A thin-oxide pair tunnels 0.2 to 1.8 pA over the corners.
-- The settle switch across C_F is a T. Its device on in is thick oxide (sg13_hv_pmos 0.3u/12u)
+- The settle switch across C_F is a T. Its device on in is thick oxide (sg13_hv_pmos 0.3u/8u)
   with its gate at vdda while open, and the inner node of the T is held at vbase.
 - The stack's n-wells are fed from a well ladder (six short thin-oxide elements from out to
   vbase), so each stack well sits at its element's middle node and the wells' leakage to

@@ -27,7 +27,11 @@ Figures come from schematic simulations at the corner named.
 
 **Thin-oxide stack too leaky at 12 um.** A 0.15u/12u stack drooped 0.56 % in the 0.6 pC range at fast_hot. The thick-oxide 0.3u/2u element carries 0.6 pA at 75 mV at fast_hot, a third of the 0.15u/40u thin-oxide one.
 
-**Settle T's thick-oxide device too conductive when open.** At fast_hot a 0.5u/1u device had 0.35 of the stack's conductance at rest against the target of 0.05. It is 0.3u/8u now.
+**Settle T's thick-oxide device too conductive when open.** At fast_hot a 0.5u/1u device had 0.35 of the stack's conductance at rest against the target of 0.05. At 0.3u/8u it has 0.056, and 0.3u/12u gave the same, because the device then sits at the 1e-15 S that the PSP cards put across every channel; 0.3u/8u stays, since it closes faster (7.3 MOhm at slow_cold, 43 us on 5.9 pF).
+
+**Amplifier benches reading an unsettled rest point.** With settle opening 40 us after the ramp, the 2.4 pC range rested 46 mV above vbase at fast_hot, because the closed T had not yet discharged C_F. The benches hold settle for 400 us.
+
+**Transient benches starting from the DC operating point.** A source with both a DC value and a PWL gives ngspice's transient its DC value at t = 0, so the amplifier benches started at full supply and then dropped to 0 V, and a 480 us gain run took over 20 minutes. The DC values are 0 in transient decks (dcop = 0).
 
 ## Ramp generator
 
