@@ -4,6 +4,7 @@
     python3 -m akepyr_meas.post ripple     largest code shift against the unrippled step, and the
                                            drift of the unrippled step over the run
     python3 -m akepyr_meas.post settle     frames until the code settles after each event
+    python3 -m akepyr_meas.post stability  phase margin and crossover of each loop-gain run
 """
 
 import os
@@ -11,6 +12,7 @@ import sys
 from pathlib import Path
 
 from .codes import CODE_BITS, conversion_after, conversions, error_pct, ideal_code, worst
+from .loop import PLAN as LOOP_PLAN, loop_figures, read_loop_plan
 from .plan import read_plan
 from .waveforms import WaveformError, read_wrdata
 
@@ -91,20 +93,29 @@ def settle_figures(waves, steps, high):
 
 
 KINDS = {"convert": convert_figures, "ripple": ripple_figures, "settle": settle_figures}
+LOOP_KINDS = {"stability"}
+
+
+def figures_of(kind, folder):
+    """(name, value) pairs; a loop deck prints one margin a run, so names can repeat."""
+    if kind in LOOP_KINDS:
+        return loop_figures(folder, read_loop_plan(folder / LOOP_PLAN))
+    waves, steps = load(folder)
+    return list(KINDS[kind](waves, steps, logic_high()).items())
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in KINDS:
-        print(f"usage: python3 -m akepyr_meas.post {{{'|'.join(KINDS)}}}", file=sys.stderr)
+    kinds = list(KINDS) + sorted(LOOP_KINDS)
+    if len(argv) != 1 or argv[0] not in kinds:
+        print(f"usage: python3 -m akepyr_meas.post {{{'|'.join(kinds)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        waves, steps = load(folder)
-        figures = KINDS[argv[0]](waves, steps, logic_high())
+        figures = figures_of(argv[0], folder)
     except (WaveformError, ValueError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
