@@ -1,9 +1,4 @@
-"""Loop gain and phase margin from a transient with tones injected at a break in the loop.
-
-The deck injects a voltage between the source side (in) and the load side (inn) of the break and
-writes v(in) and v(inn) over a window that holds whole cycles of every tone. Each tone's complex
-amplitude is fitted on a uniform grid, and the loop gain is T = -V(in) / V(inn).
-"""
+"""Loop gain and phase margin from tones injected at a break in the loop, in a transient."""
 
 from dataclasses import dataclass
 
@@ -111,8 +106,6 @@ def loop_gain(waves, start, f0):
         raise WaveformError("the data are too coarse for the highest tone")
     source = tone_amplitudes(grid, source_side, f0, harmonics)
     load = tone_amplitudes(grid, load_side, f0, harmonics)
-    if np.any(load == 0):
-        raise WaveformError("a tone is missing from v(inn)")
     return harmonics * f0, -source / load
 
 
@@ -133,7 +126,7 @@ def phase_margin(frequencies, gain):
     share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
     log_crossover = log_f[index] + share * (log_f[index + 1] - log_f[index])
 
-    # The phase is unwrapped from the lowest tone, where a negative-feedback loop sits near -90 deg.
+    # unwrapped upwards from the lowest tone, where the loop sits near -90 deg
     phase = np.degrees(np.unwrap(np.angle(gain)))
     at_crossover = phase[index] + share * (phase[index + 1] - phase[index])
     return Margin(float(np.exp(log_crossover)), float(180 + at_crossover))
