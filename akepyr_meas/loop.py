@@ -58,7 +58,8 @@ def read_loop_plan(path):
     if window is None or not runs:
         raise WaveformError(f"{path}: needs one window line and at least one run")
     if not (window[1] > 0 and window[0] >= 0):
-        raise WaveformError(f"{path}: window start {window[0]:g} s and f0 {window[1]:g} Hz are not usable")
+        raise WaveformError(f"{path}: window start {window[0]:g} s and f0 {window[1]:g} Hz "
+                            f"are not usable")
     return LoopPlan(window[0], window[1], runs)
 
 
@@ -117,10 +118,10 @@ def phase_margin(frequencies, gain):
     crossing = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
     rising = np.nonzero((magnitude[:-1] < 0) & (magnitude[1:] >= 0))[0]
     if len(crossing) != 1 or len(rising):
+        count = len(crossing) + len(rising)
         raise WaveformError(f"|T| is {abs(gain[0]):.3g} at {frequencies[0]:.4g} Hz and "
-                            f"{abs(gain[-1]):.3g} at {frequencies[-1]:.4g} Hz with "
-                            f"{len(crossing) + len(rising)} crossings of 1: the tones do not bracket "
-                            f"one crossover")
+                            f"{abs(gain[-1]):.3g} at {frequencies[-1]:.4g} Hz with {count} "
+                            f"crossings of 1: the tones do not bracket one crossover")
     index = crossing[0]
     log_f = np.log(frequencies)
     share = magnitude[index] / (magnitude[index] - magnitude[index + 1])

@@ -12,9 +12,9 @@
 .param t_ramp=20u t_open=250u rangev=0 csload=1
 
 * tones at odd multiples of f0, measured over one period of f0 from t_window
-* The tones run from 30 us on. With the loop settled and nothing moving, Newton failed to converge
-* on the POhm nodes at nearly every step (1.6 million iterations from 100 to 150 us at typ), while with
-* the tones running each 5 ns step takes about three.
+* The tones run from 30 us on. In a run without tones and with settle held high, Newton failed to
+* converge on the POhm nodes at nearly every step once the loop had settled (1.6 million iterations
+* from 100 to 150 us at typ). With the tones running, a 5 ns step takes about three.
 .param f0=20k a_tone=0.15m t_tones=30u t_window=270u
 .param t_stop={t_window + 1/f0}
 .csparam f0={f0}

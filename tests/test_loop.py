@@ -76,7 +76,8 @@ def run_post(folder, monkeypatch, capsys):
     return status, figures, captured.err
 
 
-@pytest.mark.parametrize("crossover_hz, margin_deg", [(400e3, 45), (400e3, 75), (1.3e6, 45), (1.3e6, 75)])
+@pytest.mark.parametrize("crossover_hz, margin_deg",
+                         [(400e3, 45), (400e3, 75), (1.3e6, 45), (1.3e6, 75)])
 def test_two_pole_margin(crossover_hz, margin_deg):
     waves = loop_waves(two_pole(crossover_hz, margin_deg))
     margin = phase_margin(*loop_gain(waves, T_WINDOW, F0))
