@@ -5,6 +5,9 @@
 
 .param tclk=3.125u frame=1m
 
+* The decks integrate with trap. With gear at reltol 1e-4 the time step collapsed on the stack's
+* POhm nodes whenever the amplifier sat still, and a slow_cold conversion took six times as long.
+
 * A charge step of q coulomb into node as a 10 us pulse with 1 us edges at time at, taken back
 * by the opposite pulse after time back, once the sample has been taken
 .subckt charge_step node at=0 q=0 back=200u

@@ -33,7 +33,7 @@ xhi1 in charge_step at={at_hi1} q=0.24p
 xhi2 in charge_step at={at_hi2} q=1.2p
 xhi3 in charge_step at={at_hi3} q=2.16p
 
-.options method=gear reltol=1e-4
+.options method=trap
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

@@ -20,7 +20,7 @@ vrange range_src 0 pwl(0 0 {t_range} 0 {t_range+2n} {vddd})
 xlo in charge_step at={at_lo} q=0.3p
 xhi in charge_step at={at_hi} q=1.2p
 
-.options method=gear reltol=1e-4
+.options method=trap
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

@@ -7,7 +7,9 @@
 * detector: full scale in 10 us, edges 1 us, 40 us after settle opens
 idet 0 in pulse(0 {iamp} 440u 1u 1u 9u 1)
 
-.options method=gear
+* Trapezoidal integration: with gear the time step collapses on the POhm nodes once the loop
+* has settled (430 us took 1.7 minutes against 1 s).
+.options method=trap
 
 .control
 save out in xamp.xcore.s1 xamp.xcore.s2 xamp.xcore.s3 xamp.xcore.s4 xamp.xcore.s5
@@ -23,7 +25,7 @@ foreach range 0 1
     alterparam iamp = 240n
     reset
   end
-  tran 0.2u 1.47m 0 1u
+  tran 0.1u 1.47m 0 0.5u
   let pre = -1
   let top = -1
   let late = -1

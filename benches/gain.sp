@@ -7,7 +7,9 @@
 * detector: 10 us of charge with 1 us edges, 40 us after settle opens
 idet 0 in pulse(0 {iamp} 440u 1u 1u 9u 1)
 
-.options method=gear
+* Trapezoidal integration: with gear the time step collapses on the POhm nodes once the loop
+* has settled (430 us took 1.7 minutes against 1 s).
+.options method=trap
 
 .control
 save out in

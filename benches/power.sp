@@ -17,7 +17,7 @@ vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
 xmid in charge_step at={at_mid} q=0.3p
 
-.options method=gear reltol=1e-4
+.options method=trap
 .save i(vvdda)
 
 .control

@@ -58,7 +58,7 @@ x9 in charge_step at={at9} q=0.3p
 x10 in charge_step at={at10} q=0.3p
 x11 in charge_step at={at11} q=0.3p
 
-.options method=gear reltol=1e-4
+.options method=trap
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

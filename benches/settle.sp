@@ -18,7 +18,7 @@ vrange range_src 0 pwl(0 0 {t_range} 0 {t_range+2n} {vddd})
 iup 0 in pulse(0 30n {t0 + 10*tclk} 1u 1u 9u {frame})
 idown in 0 pulse(0 30n {t0 + 10*tclk + 200u} 1u 1u 9u {frame})
 
-.options method=gear reltol=1e-4
+.options method=trap
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

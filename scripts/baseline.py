@@ -22,7 +22,7 @@ DECK = """Akepyr rest output, {label}
 .include {netlist}
 .param dcop=0
 {harness}
-.options method=gear
+.options method=trap
 .control
 save out
 tran 0.5u 740u 0 1u
