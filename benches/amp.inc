@@ -3,12 +3,12 @@
 * is the trivial one. The POhm nodes of the stack have no operating point that ngspice finds
 * directly at every corner (see the failure log), so settle is held high until t_open and the
 * rest point is the one the settle T leaves, as on the chip after power-up. The closed T takes
-* about 65 us per time constant on 5.9 pF at slow_cold, hence 400 us. ngspice takes a source's
+* about 43 us per time constant on 5.9 pF at slow_cold, hence 250 us. ngspice takes a source's
 * DC value for the transient's operating point, so every deck sets dcop: 0 for a transient,
 * whose operating point is then all zero, and 1 for a small-signal bench, which gets the rest
 * levels with settle low.
 .include $ROOT/spice/charge_amp.spice
-.param t_ramp=20u t_open=400u rangev=0
+.param t_ramp=20u t_open=250u rangev=0
 
 vdda vdda 0 dc {dcop*vdd} pwl(0 0 {t_ramp} {vdd})
 iref vdda iref dc {dcop*0.5u} pwl(0 0 {t_ramp} 0.5u)

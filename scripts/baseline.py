@@ -3,7 +3,7 @@
 
 signoff runs this as a command bench; the same decks run with the corner's header and with
 the typical one, in this folder, and the shift is printed in mV for each range. The rest point
-is the one that the settle switch leaves after a ramped power-up, read 290 to 340 us after it opens,
+is the one that the settle switch leaves after a ramped power-up, read 30 to 50 us after it opens,
 because ngspice finds no direct operating point for the stack's POhm nodes at every corner."""
 
 import os
@@ -25,8 +25,8 @@ DECK = """Akepyr rest output, {label}
 .options method=trap
 .control
 save out
-tran 0.5u 740u 0 1u
-meas tran rest avg v(out) from=690u to=740u
+tran 0.5u 300u 0 0.5u
+meas tran rest avg v(out) from=280u to=300u
 let rest_mv = 1000 * rest
 echo "rest_mv = $&rest_mv"
 .endc
