@@ -29,9 +29,13 @@ Figures come from schematic simulations at the corner named.
 
 **Settle T's thick-oxide device too conductive when open.** At fast_hot a 0.5u/1u device had 0.35 of the stack's conductance at rest against the target of 0.05. At 0.3u/8u it has 0.056, and 0.3u/12u gave the same, because the device then sits at the 1e-15 S that the PSP cards put across every channel; 0.3u/8u stays, since it closes faster (7.3 MOhm at slow_cold, 43 us on 5.9 pF).
 
-**Amplifier benches reading an unsettled rest point.** With settle opening 40 us after the ramp, the 2.4 pC range rested 46 mV above vbase at fast_hot, because the closed T had not yet discharged C_F. The benches hold settle for 400 us.
+**Amplifier benches reading an unsettled rest point.** With settle opening 40 us after the ramp, the 2.4 pC range rested 46 mV above vbase at fast_hot, because the closed T had not yet discharged C_F. The benches hold settle for 230 us after the ramp, about five time constants at slow_cold.
+
+**Stack element voltage at the end of the millisecond.** After a full-scale step the droop bench reads 94 mV on the worst element at fast_hot 1 ms later, but 680 mV at typ: there the well ladder needs far longer than a millisecond to follow the step, so the out-end element still holds most of it. The static split is not measured at typ and slow_cold (signoff/pending).
 
 **Transient benches starting from the DC operating point.** A source with both a DC value and a PWL gives ngspice's transient its DC value at t = 0, so the amplifier benches started at full supply and then dropped to 0 V, and a 480 us gain run took over 20 minutes. The DC values are 0 in transient decks (dcop = 0).
+
+**Time step collapsing once the amplifier sits still.** With gear at reltol 1e-4 (and at 1e-3) the transient took thousands of rejected steps once the loop had settled, with settle closed or open: 150 us of the gain deck took 108 s, and a slow_cold conversion about 20 minutes. With trapezoidal integration the same 430 us took 1 s and the conversion 3.5 minutes, with the same codes. The amplifier and channel decks use trap; the droop deck keeps its time step at 0.5 us, since at 1 us the well diodes stopped the ramp with a time step too small at slow_cold and typ.
 
 ## Ramp generator
 
