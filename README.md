@@ -114,8 +114,9 @@ second runs the tests.
 `make check` runs pytest (code extraction, the ripple figures and a directed bench of the
 conversion logic in Icarus), draws ca_core with Magic (`make layout`), and then runs `signoff run`
 on every configuration in `signoff/`: `akepyr.toml` for the channel's rows and `ca_core.toml` for
-the drawn core (DRC, LVS, extraction and the bank's ratio). The channel's ca_core rows are judged
-on the extracted core. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator
+the drawn core (DRC, LVS, extraction and the bank's ratio on the extracted netlist). The channel's
+ca_core rows are still judged on the schematic core, because with the extracted core the amplifier
+transients ran past signoff's time limit at slow_cold (`signoff/pending`). The project needs these tools: ngspice with XSPICE and d_cosim, Verilator
 (its library is built by ngspice's `vlnggen`), Icarus Verilog, Magic, Netgen and KLayout, the IHP
 SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
 sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
