@@ -61,46 +61,46 @@ those POhm chains by any method tried, so those benches give no value there and 
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of this tree, on schematics with estimated wire
-loads (no block is drawn yet). Mismatch rows use fixed seeds at typ. Empty cells are rows that the
-specification states at typ only.
+Figures from one run of `.ci/run` on a clean clone of this tree (15 minutes on 8 cores; pytest
+49 passed; `signoff run` ended SIGNOFF OPEN for `akepyr.toml` and SIGNOFF PASS for
+`ca_core.toml`). All channel figures are on schematics; the channel's ca_core rows are not yet
+judged on the extracted core (see `signoff/pending`). Mismatch rows use fixed seeds at typ.
+Empty cells are rows that the specification states at typ only, and "no value" cells are listed
+in `signoff/pending` with their reason.
 
-| row | limit | typ | slow_cold | fast_hot | state |
-|---|---|---|---|---|---|
-| gain ratio between ranges | 3.88 to 4.12 | 3.986 | 0.098 | 3.982 | open |
-| gain ratio, 16 mismatch samples | 3.88 to 4.12 | 3.983 to 3.989 | | | met |
-| output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate) | 0.6 mV | 0.218 | 0.002 (output at the rail) | 0.251 | met |
-| droop in 1 ms, 0.6 pC range | 0.4 % | 0.023 | no value | 3.13 | open |
-| droop in 1 ms, 2.4 pC range | 0.4 % | 0.006 | no value | 0.80 | open |
-| largest stack element voltage | 100 mV | 75.7 | no value | 96.2 | |
-| baseline against typical 27 C | +/-50 mV | 0 | no operating point | -76.6 | open |
-| baseline, 16 mismatch samples (both ranges) | +/-50 mV | -27.3 to +23.9 | | | met |
-| phase margin, 0.6 pC range (with and without C_S) | 55 deg | 76.5, 81.8 | no value | 75.3, 80.6 | open |
-| phase margin, 2.4 pC range (with and without C_S) | 55 deg | 73.9, 76.1 | no value | 73.2, 75.3 | open |
-| three steps a range from rest, worst error | 5 % FS | 0.94 | | | met |
-| mid-scale step in each range, worst error | 5 % FS | 0.39 | 0.39 | 1.56 | met |
-| mid-scale step, 6 mismatch samples | 5 % FS | 0.39 to 3.91 | | | met |
-| code shift under 10 mV pp vdda ripple, 8 phases | 1 LSB | 0 | 12 | 5 | open |
-| analog supply power over a frame | 40 uW | 12.1 | | | met |
-| frames to a settled code after power-up | 2 | 2 | 3 | 2 | open |
-| frames to a settled code after a change of range | 3 | 3 | 3 | 3 | met |
-| OTA gain at vout 0.55 / 0.30 / 0.80 V | 72 / 66 / 66 dB | 73.2 / 72.2 / 72.1 | 73.6 / 73.3 / 70.0 | 72.5 / 67.6 / 72.6 | met |
-| ramp current (4.41 nA within 1.5 %) | 4.344 to 4.476 nA | 4.412 | 4.395 | 4.420 | met |
-| ramp source output resistance | 50 GOhm | 2030 | 2880 | 211 | met |
-| ramp reset switch leakage | 20 pA | 0.10 | 0.01 | 1.25 | met |
-| comparator trip error spread over sample levels | 1.77 mV | 3.62 | 1.13 | 14.9 | open |
-| INL (model), model agreement, logic bench, reset test, flow | | not built | | | open |
+| row | limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain ratio between ranges | 3.88 to 4.12 | 3.990 | 3.988 | 3.987 |
+| gain ratio, 16 mismatch samples | 3.88 to 4.12 | 3.988 to 3.993 | | |
+| output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate) | 0.6 mV | no value | no value | listed in CI's log |
+| droop in 1 ms, 0.6 pC range | 0.4 % | 0.0011 | -0.0009 | 0.070 |
+| droop in 1 ms, 2.4 pC range | 0.4 % | 0.0003 | -0.0002 | 0.018 |
+| baseline against typical 27 C | +/-50 mV | met | no value | met |
+| baseline, 16 mismatch samples (both ranges) | +/-50 mV | -1.72 to +1.67 | | |
+| phase margin, 0.6 pC range (with C_S and without) | 55 deg | 82.0, 76.5 | 83.1, 78.0 | 80.4, 75.0 |
+| phase margin, 2.4 pC range (with C_S and without) | 55 deg | 76.4, 74.2 | 77.5, 75.3 | 75.1, 73.1 |
+| three steps a range from rest, worst error | 5 % FS | 0.55 | | |
+| mid-scale step in each range, worst error | 5 % FS | 0.39 | 0.78 | 0.39 |
+| mid-scale step, 6 mismatch samples | 5 % FS | 0.39 to 3.91 | | |
+| code shift under 10 mV pp vdda ripple, 8 phases | 1 LSB | 0 | 0 | 0 |
+| analog supply power over a frame | 40 uW | 12.1 | | |
+| frames to a settled code after power-up | 2 | 2 | 2 | 2 |
+| frames to a settled code after a change of range | 3 | 3 | 3 | 3 |
+| OTA gain at vout 0.55 / 0.30 / 0.80 V | 72 / 66 / 66 dB | met | no value | met |
+| ramp current (4.41 nA within 1.5 %) | 4.344 to 4.476 nA | 4.412 | 4.395 | 4.420 |
+| ramp source output resistance | 50 GOhm | 1810 | 3550 | 207 |
+| ramp reset switch leakage | 20 pA | 0.097 | 0.012 | 1.25 |
+| comparator trip error spread over sample levels | 1.77 mV | 0.28 | 0.11 | 0.68 |
+| comparator high at the ramp start, vout 5 mV above vbase | 1 | 1 | 1 | 1 |
+| bank capacitance ratio, extracted core alone (`ca_core.toml`) | 3.88 to 4.12 | 3.983 | 3.958 | 3.968 |
+| INL (model), model agreement, logic bench, reset test, flow | | not built | | |
 
-The three steps at typ read 26, 127 and 228 in the 0.6 pC range and 26, 127 and 228 in the
-2.4 pC range, against ideal codes of 25.6, 128 and 230.4. At slow_cold the amplifier input's
-gate current is larger than the stack can carry, so the output slowly rails; the whole-channel
-benches there finish before it does, but the block benches see the rail. The noise figure at
-slow_cold comes from that railed operating point and means nothing. A design run of the convert
-deck at typ (`make sim BENCH=convert`, 11 ms and six conversions) took 177 s of CPU, about 30 s a
-conversion, and the whole of `.ci/run` took 6 minutes on 8 cores.
-
-Rows not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which
-CI prints.
+The "met" cells are rows that signoff judged met in that run without listing the figure in its
+failure report. Design runs of the same decks on the schematic gave noise 0.196 mV at typ
+(settle T at 0.3u/12u) and 0.228 mV at fast_hot, OTA gain 74.7 / 73.1 / 75.2 dB at typ, and a
+baseline shift of -1.6 and -1.2 mV at fast_hot. The phase margin comes from injected tones in a
+transient; at typ it reads 0.5 to 0.7 degrees above an AC analysis of the same loop. The corner
+crossings in `doc/crossings.md` were run on an earlier state of this tree and must be run again.
 
 ## Getting started
 
