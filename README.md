@@ -72,7 +72,7 @@ in `signoff/pending` with their reason.
 |---|---|---|---|---|
 | gain ratio between ranges | 3.88 to 4.12 | 3.990 | 3.988 | 3.987 |
 | gain ratio, 16 mismatch samples | 3.88 to 4.12 | 3.988 to 3.993 | | |
-| output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate) | 0.6 mV | no value | no value | listed in CI's log |
+| output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate) | 0.6 mV | no value | no value | see below |
 | droop in 1 ms, 0.6 pC range | 0.4 % | 0.0011 | -0.0009 | 0.070 |
 | droop in 1 ms, 2.4 pC range | 0.4 % | 0.0003 | -0.0002 | 0.018 |
 | baseline against typical 27 C | +/-50 mV | met | no value | met |
