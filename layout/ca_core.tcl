@@ -217,11 +217,18 @@ vias $x_z_via $y_z_exit 6 7
 wire m7 2.0 $x_z_via $y_z_exit $x_z $y_z_exit
 vias $x_z $y_z_exit 4 7
 
-# dummy plates tied together and to vbase beside unit (5,0)
+# dummy plates tied together and to a substrate tap beside unit (5,0)
+# The dummies sit on vssa and not on vbase. With both plates of twenty units on vbase, which is
+# fed through 1 kOhm, ngspice's time step collapsed once the amplifier had settled (extracted
+# core at slow_cold, 2.5 minutes for 15 us), and on vssa their fringe capacitance only moves
+# from one AC ground to another.
 set y_dummy_tie 7.5
-wire m5 2.0 [expr {$bank_right - 1}] $y_dummy_tie [expr {$x_vbase + 1}] $y_dummy_tie
-wire m6 2.0 [expr {$bank_right - 1.5}] $y_dummy_tie [expr {$x_vbase + 1}] $y_dummy_tie
-vias $x_vbase $y_dummy_tie 4 6
+set x_dummy_tap [expr {$bank_right + 0.7}]
+wire m5 2.0 [expr {$bank_right - 1}] $y_dummy_tie $x_dummy_tap $y_dummy_tie
+wire m6 2.0 [expr {$bank_right - 1.5}] $y_dummy_tie $x_dummy_tap $y_dummy_tie
+vias $x_dummy_tap $y_dummy_tie 1 6
+square psd $x_dummy_tap $y_dummy_tie 0.6
+square psc $x_dummy_tap $y_dummy_tie 0.16
 
 # ---------------------------------------------------------------------------------------------
 # switches: NMOS row, gate tracks, PMOS row (range inverter, z to out, z to vbase,

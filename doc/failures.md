@@ -35,6 +35,8 @@ Figures come from schematic simulations at the corner named.
 
 **Transient benches starting from the DC operating point.** A source with both a DC value and a PWL gives ngspice's transient its DC value at t = 0, so the amplifier benches started at full supply and then dropped to 0 V, and a 480 us gain run took over 20 minutes. The DC values are 0 in transient decks (dcop = 0).
 
+**Baseline deck stopping in the supply ramp at slow_cold.** In the 2.4 pC range the baseline transient stopped 10 us into the ramp with a time step too small at the first well diode, while the gain deck passed the same ramp at the same corner. The only difference was the print step (0.5 us against 0.1 us), from which ngspice takes its first time step. With 0.1 us the baseline deck passes, 801.45 mV at rest (extracted core).
+
 **Time step collapsing once the amplifier sits still.** With gear at reltol 1e-4 (and at 1e-3) the transient took thousands of rejected steps once the loop had settled, with settle closed or open: 150 us of the gain deck took 108 s, and a slow_cold conversion about 20 minutes. With trapezoidal integration the same 430 us took 1 s and the conversion 3.5 minutes, with the same codes. The amplifier and channel decks use trap; the droop deck keeps its time step at 0.5 us, since at 1 us the well diodes stopped the ramp with a time step too small at slow_cold and typ.
 
 ## Ramp generator
@@ -93,3 +95,4 @@ Figures come from schematic simulations at the corner named.
 
 **Narrow switches (M2.b, M2.c1).** The generator's source and drain via pads sat 0.06 to 0.12 um from the gate's. The script draws its own Via1 at the far end of each contact and extends Metal2 past it.
 
+**Extracted core too slow to simulate.** With the drawn core every amplifier transient ran far longer than with the schematic (gain at slow_cold over 26 CPU minutes against 10 s), and the channel rows had to stay on the schematic. The cause was the dummy ring: twenty cap_cmim units with both plates on vbase, each a 55 mOhm loop on a node fed through 1 kOhm. Once the loop had settled, Newton needed about 28 iterations a time point there and the time step fell to 1e-12 s (15 us of the 2.4 pC gain deck took 2.5 minutes). Dropping the wiring capacitance or the layout flag pre_layout=0 did not help, and a tighter vntol (1e-9) only mended the 0.6 pC range. With the dummies on vssa the extracted gain deck runs in 10 s at slow_cold. The dummy ring is now tied to a substrate tap beside the bank; DRC, LVS and the bank ratio are unchanged.
