@@ -1,32 +1,34 @@
 comparator trip error along the ramp
 
-.param tclk=3.125u t0={64*tclk} slope=566
+.param tclk=3.125u t0={64*tclk} slope=566 t_ramp=20u
 * abstol back to 1 fA for this deck, which has no amplifier input node. With 1e-16
 * the slow_cold transient ran past 30 minutes; at 1e-15 it takes seconds and the
 * typ and slow_cold figures are unchanged.
 .options method=gear reltol=1e-4 abstol=1e-15
 
 * shared stimulus, each instance gets its own 1 kOhm
-vvbase nbase 0 0.8
-vvrst nrst 0 0.25
-vramp nramp 0 pwl(0 0.25 {t0} 0.25 1050u {0.25+slope*(1050u-t0)})
-vhold nhold 0 0.25
-vaz naz 0 pwl(0 {vddd} {61*tclk} {vddd} {61*tclk+2n} 0)
+* Every source starts at 0 and ramps with the supply, so the transient's operating point is
+* the all-zero one; at fast_hot the direct operating point needed ngspice's transient fallback.
+vvbase nbase 0 pwl(0 0 {t_ramp} 0.8)
+vvrst nrst 0 pwl(0 0 {t_ramp} 0.25)
+vramp nramp 0 pwl(0 0 {t_ramp} 0.25 {t0} 0.25 1050u {0.25+slope*(1050u-t0)})
+vhold nhold 0 pwl(0 0 {t_ramp} 0.25)
+vaz naz 0 pwl(0 0 {t_ramp} {vddd} {61*tclk} {vddd} {61*tclk+2n} 0)
 vsel nsel 0 pwl(0 0 {62*tclk} 0 {62*tclk+2n} {vddd})
-vsup vdda 0 {vdd}
-vsup2 vdda2 0 {vdd}
+vsup vdda 0 pwl(0 0 {t_ramp} {vdd})
+vsup2 vdda2 0 pwl(0 0 {t_ramp} {vdd})
 vhalf nhalf 0 {vddd/2}
 
 * one comparator per sample level, d = 0.8 - vs
 .subckt leg vdda nbase nrst nramp naz nsel comp ramp params: vs=0.8
-vlevel lv 0 {vs}
+vlevel lv 0 pwl(0 0 {t_ramp} {vs})
 rout lv vout 1k
 rbase nbase vbase 1k
 rrst nrst vrst 1k
 rramp nramp ramp 1k
 raz naz az 1k
 rsel nsel sel 1k
-ibc ibc 0 0.5u
+ibc ibc 0 pwl(0 0 {t_ramp} 0.5u)
 xdut vdda 0 vout vbase ramp vrst az sel comp ibc comparator
 cload comp 0 5f
 .ends leg
@@ -94,7 +96,7 @@ else
   echo "zero_high = 0"
 end
 
-meas tran isup avg i(vsup2) from=0 to=1000u
+meas tran isup avg i(vsup2) from=100u to=1000u
 let idd = -isup*1e6
 echo "idd_ua = $&idd"
 

@@ -67,6 +67,8 @@ Figures come from schematic simulations at the corner named.
 
 **comp_trip never finishing at slow_cold.** With abstol 1e-16 the slow_cold transient ran past signoff's 30 minutes, and single PMOS devices with every node driven by a source failed their operating point. The comparator bench does not touch in, so it sets abstol 1e-15 in its own options and finishes in seconds; the old comparator gave the same figures with either setting.
 
+**Comparator bench reaching its operating point through the transient fallback at fast_hot.** gmin stepping and source stepping both failed, and ngspice took a transient operating point (signoff noted it in the CI run). The bench's sources now start at 0 and ramp over 20 us with the supply, so the operating point is the all-zero one; the trip-error spread is unchanged (0.68 / 0.28 / 0.10 mV at fast_hot / typ / slow_cold).
+
 **Second-stage pair out of headroom at slow_cold.** The followers lift the signal to 0.89 V, which left the first NMOS pair tried with 0.02 V across it and a trip error rising to 27 mV at the top sample level. A long NMOS pair and a wide PMOS mirror in weak inversion leave about 0.1 V, which is thin.
 
 **Slow follower settling.** At 10 nA a follower was still settling after the sample step, which read as 0.4 mV of hold drift. They run at 24 nA.
