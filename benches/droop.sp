@@ -17,7 +17,7 @@ save out in xamp.xcore.s1 xamp.xcore.s2 xamp.xcore.s3 xamp.xcore.s4 xamp.xcore.s
 * Figures are carried in shell variables because every tran starts a new plot; a figure that
 * cannot be measured is not printed, so the run gives no value.
 set ok = 1
-set static_mv = 0
+set late_mv = 0
 set early_mv = 0
 foreach range 0 1
   if $range = 1
@@ -39,8 +39,8 @@ foreach range 0 1
   let pct = (late - top) / swing * 100
   set pct_$range = $&pct
 
-  * element voltages 10 us after the step and at the end of the millisecond, when the well
-  * ladder has settled
+  * element voltages 10 us after the step and at the end of the millisecond; the static split
+  * is element_static's
   let d1 = abs(v(out) - v(xamp.xcore.s1))
   let d2 = abs(v(xamp.xcore.s1) - v(xamp.xcore.s2))
   let d3 = abs(v(xamp.xcore.s2) - v(xamp.xcore.s3))
@@ -63,8 +63,8 @@ foreach range 0 1
       set ok = 0
     end
     let e_mv = 1e3 * e
-    if e_mv > $static_mv
-      set static_mv = $&e_mv
+    if e_mv > $late_mv
+      set late_mv = $&e_mv
     end
   end
 end
@@ -72,7 +72,7 @@ end
 if $ok = 1
   echo "lo_pct = $pct_0"
   echo "hi_pct = $pct_1"
-  echo "element_max_mv = $static_mv"
+  echo "element_1ms_mv = $late_mv"
   echo "element_10us_mv = $early_mv"
 end
 .endc

@@ -31,7 +31,15 @@ Figures come from schematic simulations at the corner named.
 
 **Amplifier benches reading an unsettled rest point.** With settle opening 40 us after the ramp, the 2.4 pC range rested 46 mV above vbase at fast_hot, because the closed T had not yet discharged C_F. The benches hold settle for 230 us after the ramp, about five time constants at slow_cold.
 
-**Stack element voltage at the end of the millisecond.** After a full-scale step the droop bench reads 94 mV on the worst element at fast_hot 1 ms later, but 680 mV at typ: there the well ladder needs far longer than a millisecond to follow the step, so the out-end element still holds most of it. The static split is not measured at typ and slow_cold (signoff/pending).
+**Stack element voltage at the end of the millisecond.** After a full-scale step the droop bench reads 94 mV on the worst element at fast_hot 1 ms later, but 680 mV at typ: there the well ladder needs far longer than a millisecond to follow the step, so the out-end element still holds most of it. The static split is measured by `element_static`, which holds the step for 3000 s.
+
+**Trapezoidal current ringing in the static element bench.** With trap and 1 kOhm source resistances the current of the source on in read about 2e4 pA, alternating in sign from one time point to the next, long after the step. At steps of seconds the trapezoidal rule leaves the nanosecond time constant behind each 1 kOhm undamped. The static bench uses gear, which reads 0.52 pA at fast_hot and 3.4 fA at typ and still takes steps of up to 2 s.
+
+**Element readings 10 us after the step reading the rest value.** `meas ... at=$&t` put the reading at 1000 s instead of 1000.000011 s, because `$&` prints a vector with six digits. The bench writes its reading times out in the control block.
+
+**Stack nodes wandering at slow_cold.** In the static bench the POhm nodes move by 0.3 to 2 mV per time point and up to 10 mV peak to peak over hundreds of seconds, with about 34 Newton iterations per time point. With reltol 1e-4 the run stopped at 197 s, and with 1e-5 at 44 us (time step too small). The bench keeps the default reltol and reads means over windows, and it prints nothing unless two late windows agree within 3 mV.
+
+**Static split at slow_cold needing minutes of simulated time.** After the step the in-end element settles with about 300 s per time constant (71.6 mV 100 s after the step, 77.9 mV 2000 s after), so the bench holds rest for 500 s and full swing for 3000 s, about 7 minutes of CPU.
 
 **Transient benches starting from the DC operating point.** A source with both a DC value and a PWL gives ngspice's transient its DC value at t = 0, so the amplifier benches started at full supply and then dropped to 0 V, and a 480 us gain run took over 20 minutes. The DC values are 0 in transient decks (dcop = 0).
 
