@@ -5,15 +5,19 @@
                                            drift of the unrippled step over the run
     python3 -m akepyr_meas.post settle     frames until the code settles after each event
     python3 -m akepyr_meas.post stability  phase margin and crossover of each loop-gain run
+    python3 -m akepyr_meas.post confirm    the small-signal figures, once the log shows that every
+                                           operating point came from ngspice's DC analysis
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
 from .codes import CODE_BITS, conversion_after, conversions, error_pct, ideal_code, worst
 from .loop import PLAN as LOOP_PLAN, loop_figures, read_loop_plan
 from .plan import read_plan
+from .spice import named_values
 from .waveforms import WaveformError, read_wrdata
 
 FULL_SCALE_PC = {0: 0.6, 1: 2.4}
@@ -92,27 +96,48 @@ def settle_figures(waves, steps, high):
     return figures
 
 
+UNCONFIRMED = "unconfirmed_"
+RUN_LOG = "run.log"
+FALLBACK = re.compile(r"(?i)transient op|operating point could not be simulated")
+
+
+def confirmed_figures(log):
+    """The deck's unconfirmed figures under their own names. ngspice's transient fallback leaves
+    no mark a deck can read, so any sign of it in the log voids every figure of the run."""
+    fallback = FALLBACK.search(log)
+    if fallback:
+        raise WaveformError(f"the log shows ngspice's transient operating point ('{fallback.group(0)}')")
+    figures = [(name[len(UNCONFIRMED):], value) for name, value in named_values(log).items()
+               if name.startswith(UNCONFIRMED)]
+    if not figures:
+        raise WaveformError(f"the deck printed no {UNCONFIRMED}* figure")
+    return figures
+
+
 KINDS = {"convert": convert_figures, "ripple": ripple_figures, "settle": settle_figures}
 LOOP_KINDS = {"stability"}
+LOG_KINDS = {"confirm"}
 
 
 def figures_of(kind, folder):
     """(name, value) pairs; a loop deck prints one margin a run, so names can repeat."""
     if kind in LOOP_KINDS:
         return loop_figures(folder, read_loop_plan(folder / LOOP_PLAN))
+    if kind in LOG_KINDS:
+        return confirmed_figures((folder / RUN_LOG).read_text())
     waves, steps = load(folder)
     return list(KINDS[kind](waves, steps, logic_high()).items())
 
 
 def main(argv):
-    kinds = list(KINDS) + sorted(LOOP_KINDS)
+    kinds = list(KINDS) + sorted(LOOP_KINDS) + sorted(LOG_KINDS)
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m akepyr_meas.post {{{'|'.join(kinds)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = figures_of(argv[0], folder)
-    except (WaveformError, ValueError) as error:
+    except (WaveformError, ValueError, OSError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

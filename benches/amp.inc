@@ -10,25 +10,32 @@
 .include $ROOT/spice/charge_amp.spice
 .param t_ramp=20u t_open=250u rangev=0
 
-vdda vdda 0 dc {dcop*vdd} pwl(0 0 {t_ramp} {vdd})
+* ground on vbase in a small-signal deck
+* Every node voltage carries a round-off of about 1e-16 of its value, and the kit's gate and
+* junction resistors turn that into aA-level errors at nodes that see only the 1e-15 S PSP floor,
+* so Newton could not settle the stack near 0.8 V. With ground at vbase those nodes sit within
+* a few mV of 0 V. Transient decks keep ground on vssa (vss at 0 V).
+vss vss 0 dc {-dcop*0.8}
+
+vdda vdda vss dc {dcop*vdd} pwl(0 0 {t_ramp} {vdd})
 iref vdda iref dc {dcop*0.5u} pwl(0 0 {t_ramp} 0.5u)
-xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
-rbc ibc 0 1meg
-rbr ibr 0 1meg
+xbias vdda vss iref vbn vcn vbp vcp ibc ibr bias_gen
+rbc ibc vss 1meg
+rbr ibr vss 1meg
 
 * vbase and controls through 1 kOhm
-vb vb0 0 dc {dcop*0.8} pwl(0 0 {t_ramp} 0.8)
+vb vb0 vss dc {dcop*0.8} pwl(0 0 {t_ramp} 0.8)
 rb vb0 vbase 1k
-vrange range0 0 dc {dcop*rangev*vddd} pwl(0 0 {t_ramp} {rangev*vddd})
+vrange range0 vss dc {dcop*rangev*vddd} pwl(0 0 {t_ramp} {rangev*vddd})
 rrange range0 range 1k
-vsettle settle0 0 dc 0 pwl(0 0 {t_ramp} {vddd} {t_open} {vddd} {t_open+2n} 0)
+vsettle settle0 vss dc 0 pwl(0 0 {t_ramp} {vddd} {t_open} {vddd} {t_open+2n} 0)
 rsettle settle0 settle 1k
 
-xamp vdda 0 in out vbase range settle vbn vcn vbp vcp charge_amp
-cdet in 0 20p
+xamp vdda vss in out vbase range settle vbn vcn vbp vcp charge_amp
+cdet in vss 20p
 
 * C_S load, its far plate at vrst
-vcs cs0 0 dc {dcop*0.25} pwl(0 0 {t_ramp} 0.25)
+vcs cs0 vss dc {dcop*0.25} pwl(0 0 {t_ramp} 0.25)
 rcs cs0 cs 1k
 xcs1 out cs cap_cmim w=14.8u l=14.8u
 xcs2 out cs cap_cmim w=14.8u l=14.8u

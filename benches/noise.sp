@@ -2,29 +2,46 @@
 
 .param dcop=1
 .include $ROOT/benches/amp.inc
-idet 0 in dc 0 ac 1
-
-* The stack and the well ladder are chains of POhm nodes that Newton cannot place from a cold
-* start; starting them at vbase lets source stepping find the operating point.
-.nodeset v(xamp.xcore.m1)=0.8 v(xamp.w1)=0.8 v(xamp.xcore.m2)=0.8 v(xamp.w2)=0.8
-+ v(xamp.xcore.m3)=0.8 v(xamp.w3)=0.8 v(xamp.xcore.m4)=0.8 v(xamp.w4)=0.8 v(xamp.xcore.m5)=0.8
-+ v(xamp.w5)=0.8 v(xamp.xcore.m6)=0.8 v(xamp.w6)=0.8 v(xamp.xcore.s1)=0.8 v(xamp.xcore.l1)=0.8
-+ v(xamp.xcore.s2)=0.8 v(xamp.xcore.l2)=0.8 v(xamp.xcore.s3)=0.8 v(xamp.xcore.l3)=0.8
-+ v(xamp.xcore.s4)=0.8 v(xamp.xcore.l4)=0.8 v(xamp.xcore.s5)=0.8 v(xamp.xcore.l5)=0.8
-+ v(xamp.xcore.t)=0.8
+idet vss in dc 0 ac 1
 
 .control
-* ngspice falls back to a transient operating point when Newton fails, and that one can leave
-* the amplifier far from rest; a figure is printed only when in and out rest near vbase.
 op
-let rest_ok = abs(v(in) - 0.8) lt 0.05 & abs(v(out) - 0.8) lt 0.05
+
+* rest check
+* in and out must sit within 5 mV of vbase, every stack node within 5 mV of the span from in to
+* out, and every ladder node within 10 mV of the span from out to vbase (the well diodes pull the
+* ladder down at fast_hot). A deck cannot tell from inside whether ngspice fell back to its
+* transient operating point, so the figure goes out under an unconfirmed name and
+* akepyr_meas.post confirms it from the log.
+let stack_low = min(v(in), v(out)) - 5m
+let stack_high = max(v(in), v(out)) + 5m
+let ladder_low = min(v(out), v(vbase)) - 10m
+let ladder_high = max(v(out), v(vbase)) + 10m
+let outside = 0
+foreach node xamp.xcore.m1 xamp.xcore.s1 xamp.xcore.m2 xamp.xcore.s2 xamp.xcore.m3 xamp.xcore.s3 xamp.xcore.m4 xamp.xcore.s4 xamp.xcore.m5 xamp.xcore.s5 xamp.xcore.m6
+  if v($node) < stack_low | v($node) > stack_high
+    let outside = outside + 1
+  end
+end
+foreach node xamp.w1 xamp.xcore.l1 xamp.w2 xamp.xcore.l2 xamp.w3 xamp.xcore.l3 xamp.w4 xamp.xcore.l4 xamp.w5 xamp.xcore.l5 xamp.w6
+  if v($node) < ladder_low | v($node) > ladder_high
+    let outside = outside + 1
+  end
+end
+let in_mv = 1e3 * (v(in) - v(vbase))
+let out_mv = 1e3 * (v(out) - v(vbase))
+let rest_ok = abs(in_mv) lt 5 & abs(out_mv) lt 5 & outside = 0
 set rest_ok = $&rest_ok
+echo "rest_in_mv = $&in_mv"
+echo "rest_out_mv = $&out_mv"
+echo "rest_nodes_outside = $&outside"
+
 noise v(out) idet dec 20 1 10k
 setplot noise2
 let total = onoise_total
 if $rest_ok & total > 0
   let vout_rms_mv = total * 1e3
-  echo "vout_rms_mv = $&vout_rms_mv"
+  echo "unconfirmed_vout_rms_mv = $&vout_rms_mv"
 end
 .endc
 .end

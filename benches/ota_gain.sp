@@ -48,18 +48,38 @@ xcs2 out cs cap_cmim w=14.8u l=14.8u
 xcs3 out cs cap_cmim w=14.8u l=14.8u
 
 .control
-save out drive i(vmeas) i(vig)
+save out drive vbase i(vmeas) i(vig) xcore.m1 xcore.s1 xcore.m2 xcore.s2 xcore.m3 xcore.s3 xcore.m4
++ xcore.s4 xcore.m5 xcore.s5 xcore.m6 w1 xcore.l1 w2 xcore.l2 w3 xcore.l3 w4 xcore.l4 w5 xcore.l5 w6
 
-* Figures are carried in shell variables because every analysis starts a new plot. A level whose
-* operating point misses its target, or whose inn strays from vbase (the mark of ngspice's
-* transient fallback operating point), prints nothing.
+* Figures are carried in shell variables because every analysis starts a new plot. A level
+* prints nothing when its operating point misses the target, when drive strays from vbase, or when
+* a stack node leaves the span between its ends by more than 5 mV (a ladder node by more than
+* 10 mV, since the well diodes pull the ladder down at fast_hot). The figures go out
+* under unconfirmed names, since only the log shows ngspice's transient fallback, and
+* akepyr_meas.post confirms them.
 foreach level 0.55 0.30 0.80
   alterparam vtarget = $level
   reset
   op
   let vo = v(out)
-  let drive_ok = abs(v(drive) - 0.8) lt 0.05
-  set drive_ok = $&drive_ok
+  let stack_low = min(v(out), v(drive)) - 5m
+  let stack_high = max(v(out), v(drive)) + 5m
+  let ladder_low = min(v(out), v(vbase)) - 10m
+  let ladder_high = max(v(out), v(vbase)) + 10m
+  let outside = 0
+  foreach node xcore.m1 xcore.s1 xcore.m2 xcore.s2 xcore.m3 xcore.s3 xcore.m4 xcore.s4 xcore.m5 xcore.s5 xcore.m6
+    if v($node) < stack_low | v($node) > stack_high
+      let outside = outside + 1
+    end
+  end
+  foreach node w1 xcore.l1 w2 xcore.l2 w3 xcore.l3 w4 xcore.l4 w5 xcore.l5 w6
+    if v($node) < ladder_low | v($node) > ladder_high
+      let outside = outside + 1
+    end
+  end
+  let rest_ok = abs(v(drive) - v(vbase)) lt 5m & outside = 0
+  set rest_ok = $&rest_ok
+  echo "rest_nodes_outside = $&outside"
   let idd_ua = i(vmeas) * 1e6
   let ig_inn_fa = i(vig) * 1e15
   set vo_s = $&vo
@@ -67,17 +87,17 @@ foreach level 0.55 0.30 0.80
   set ig_s = $&ig_inn_fa
   ac lin 1 0.1 0.1
   let g = db(mag(v(out) / v(drive)))
-  if abs($vo_s - $level) < 0.005 & $drive_ok
+  if abs($vo_s - $level) < 0.005 & $rest_ok
     if $level = 0.55
-      echo "gain_mid_db = $&g"
-      echo "idd_ua = $idd_s"
-      echo "ig_inn_fa = $ig_s"
+      echo "unconfirmed_gain_mid_db = $&g"
+      echo "unconfirmed_idd_ua = $idd_s"
+      echo "unconfirmed_ig_inn_fa = $ig_s"
     end
     if $level = 0.30
-      echo "gain_low_db = $&g"
+      echo "unconfirmed_gain_low_db = $&g"
     end
     if $level = 0.80
-      echo "gain_high_db = $&g"
+      echo "unconfirmed_gain_high_db = $&g"
     end
   end
 end
