@@ -36,12 +36,15 @@ echo "rest_in_mv = $&in_mv"
 echo "rest_out_mv = $&out_mv"
 echo "rest_nodes_outside = $&outside"
 
-noise v(out) idet dec 20 1 10k
-setplot noise2
-let total = onoise_total
-if $rest_ok & total > 0
-  let vout_rms_mv = total * 1e3
-  echo "unconfirmed_vout_rms_mv = $&vout_rms_mv"
+* A failed rest check skips the analysis, whose own operating point would fall back again.
+if $rest_ok
+  noise v(out) idet dec 20 1 10k
+  setplot noise2
+  let total = onoise_total
+  if total > 0
+    let vout_rms_mv = total * 1e3
+    echo "unconfirmed_vout_rms_mv = $&vout_rms_mv"
+  end
 end
 .endc
 .end
