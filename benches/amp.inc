@@ -15,7 +15,11 @@
 * junction resistors turn that into aA-level errors at nodes that see only the 1e-15 S PSP floor,
 * so Newton could not settle the stack near 0.8 V. With ground at vbase those nodes sit within
 * a few mV of 0 V. Transient decks keep ground on vssa (vss at 0 V).
-vss vss 0 dc {-dcop*0.8}
+.if (dcop == 1)
+vss vss 0 dc -0.8
+.else
+rss vss 0 1m
+.endif
 
 vdda vdda vss dc {dcop*vdd} pwl(0 0 {t_ramp} {vdd})
 iref vdda iref dc {dcop*0.5u} pwl(0 0 {t_ramp} 0.5u)

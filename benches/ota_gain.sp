@@ -6,42 +6,47 @@
 
 .include $ROOT/spice/charge_amp.spice
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* ground on vbase
+* Node voltages carry a round-off of about 1e-16 of their value, which kept Newton from settling
+* the stack's POhm nodes near 0.8 V, so ground sits at vbase and vssa at -0.8 V.
+vss vss 0 dc -0.8
+
+vdda vdda vss {vdd}
+vddd vddd vss {vddd}
 vmeas vdda vdda_ota 0
 iref vdda iref 0.5u
-xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
-rbc ibc 0 1meg
-rbr ibr 0 1meg
+xbias vdda vss iref vbn vcn vbp vcp ibc ibr bias_gen
+rbc ibc vss 1meg
+rbr ibr vss 1meg
 
 * vbase and controls
-vb vb0 0 0.8
+vb vb0 vss 0.8
 rb vb0 vbase 1k
-vrange range0 0 0
+vrange range0 vss 0
 rrange range0 range 1k
-vsettle settle0 0 0
+vsettle settle0 vss 0
 rsettle settle0 settle 1k
 
 * OTA, inn through an ammeter for its gate current
-bservo servo 0 v = 0.8 + (v(out) - {vtarget})
+bservo servo 0 v = v(out) + 0.8 - {vtarget}
 lservo servo drive 1e9
 cinject drive inject 1
 vinject inject 0 dc 0 ac 1
 vig drive inn 0
-xota vdda_ota 0 vbase inn out vbn vcn vbp vcp ca_ota
-xcore vdda 0 drive out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
-xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
+xota vdda_ota vss vbase inn out vbn vcn vbp vcp ca_ota
+xcore vdda vss drive out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+xwells vss vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 
 * The stack and the well ladder are chains of POhm nodes that Newton cannot place from a cold
 * start; starting them at vbase lets source stepping find the operating point.
-.nodeset v(xcore.m1)=0.8 v(w1)=0.8 v(xcore.m2)=0.8 v(w2)=0.8 v(xcore.m3)=0.8 v(w3)=0.8
-+ v(xcore.m4)=0.8 v(w4)=0.8 v(xcore.m5)=0.8 v(w5)=0.8 v(xcore.m6)=0.8 v(w6)=0.8 v(xcore.s1)=0.8
-+ v(xcore.l1)=0.8 v(xcore.s2)=0.8 v(xcore.l2)=0.8 v(xcore.s3)=0.8 v(xcore.l3)=0.8
-+ v(xcore.s4)=0.8 v(xcore.l4)=0.8 v(xcore.s5)=0.8 v(xcore.l5)=0.8 v(xcore.t)=0.8
-cdet drive 0 20p
+.nodeset v(xcore.m1)=0 v(w1)=0 v(xcore.m2)=0 v(w2)=0 v(xcore.m3)=0 v(w3)=0
++ v(xcore.m4)=0 v(w4)=0 v(xcore.m5)=0 v(w5)=0 v(xcore.m6)=0 v(w6)=0 v(xcore.s1)=0
++ v(xcore.l1)=0 v(xcore.s2)=0 v(xcore.l2)=0 v(xcore.s3)=0 v(xcore.l3)=0
++ v(xcore.s4)=0 v(xcore.l4)=0 v(xcore.s5)=0 v(xcore.l5)=0 v(xcore.t)=0
+cdet drive vss 20p
 
 * C_S to a 0.25 V node
-vcs cs0 0 0.25
+vcs cs0 vss 0.25
 rcs cs0 cs 1k
 xcs1 out cs cap_cmim w=14.8u l=14.8u
 xcs2 out cs cap_cmim w=14.8u l=14.8u
@@ -61,7 +66,7 @@ foreach level 0.55 0.30 0.80
   alterparam vtarget = $level
   reset
   op
-  let vo = v(out)
+  let vo = v(out) - v(vss)
   let stack_low = min(v(out), v(drive)) - 5m
   let stack_high = max(v(out), v(drive)) + 5m
   let ladder_low = min(v(out), v(vbase)) - 10m

@@ -47,6 +47,14 @@ Figures come from schematic simulations at the corner named.
 
 **Time step collapsing once the amplifier sits still.** With gear at reltol 1e-4 (and at 1e-3) the transient took thousands of rejected steps once the loop had settled, with settle closed or open: 150 us of the gain deck took 108 s, and a slow_cold conversion about 20 minutes. With trapezoidal integration the same 430 us took 1 s and the conversion 3.5 minutes, with the same codes. The amplifier and channel decks use trap; the droop deck keeps its time step at 0.5 us, since at 1 us the well diodes stopped the ramp with a time step too small at slow_cold and typ.
 
+**Round-off keeping Newton from settling the POhm nodes near 0.8 V.** Every node voltage carries a round-off of about 1e-16 of its value, and the PSP cards' internal series resistors turn that into aA-level errors at nodes that see only the 1e-15 S channel floor. A two-element thick-oxide chain at slow_cold found no operating point with its ends at 0.8 V and converged at once with them at 0 and 2 mV. The small-signal decks (noise, leak, ota_gain) now put the simulator's ground on vbase, with vssa at -0.8 V, and their node sets at 0.8 V were dropped or moved to 0 V. The noise operating point at typ is now found by dynamic gmin stepping (0.196 mV), where before it depended on the T's size. ota_gain kept ground on vssa while the core was schematic, because the shift made fast_hot fall back at two output levels there; with the extracted core it was the other way round (no operating point at typ with ground on vssa, every level at typ and fast_hot with ground on vbase and node sets at 0 V).
+
+**Ground source in the transient decks.** A 0 V source from the bench's vss to ground stopped every transient deck 3 to 4 us into the supply ramp (time step too small at vss#branch), since that branch current crosses zero where its tolerance is abstol. amp.inc uses the source only for dcop = 1 and ties vss to ground through 1 mOhm in the transient decks (6 nV at the supply current); the gain figures are unchanged.
+
+**Transient fallback invisible to a deck.** A deck cannot tell whether ngspice reached its operating point by DC analysis or by its transient fallback, and with ground on vbase the fallback's all-zero start sits at the rest level. The noise and ota_gain decks print their figures as `unconfirmed_*`, and `akepyr_meas.post confirm` passes them on only when run.log holds no line of the fallback.
+
+**No small-signal operating point at slow_cold.** On the ss card at 1.08 V the whole amplifier converges down to -20 C. A walk in 1 C steps, each seeded with the previous solution as node sets, reaches -24 C, and a `dc temp` sweep -25.5 C; below that no method converges. Loosening reltol to 1e-2 or vntol to 1e-4, stepwise gmin (100 steps) and seeding at -40 C from an ideal-amplifier solution did not help. The same loop with an ideal gain-5000 amplifier converges at -40 C, as do the OTA alone and the core alone, so the obstacle is the real OTA in the loop with the stack. noise and ota_gain give no value at slow_cold (signoff/pending).
+
 ## Ramp generator
 
 **1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
