@@ -118,8 +118,9 @@ def report(build):
              "# Corner crossings", "",
              "Each block's shortest bench runs once at the corners that cross the specification's "
              "ranges (supply 1.08 to 1.32 V, -40 to 85 C) beyond the three corners that CI runs. "
-             "These runs stay outside CI. Every block is a schematic with estimated wire loads, and the "
-             "charge amplifier is ca_ota with ca_core. "
+             "These runs stay outside CI. ca_core is its extracted layout (capacitance only), every "
+             "other block is a schematic with estimated wire loads, and the charge amplifier is "
+             "ca_ota with ca_core. "
              "A row is met or missed as signoff sim printed it, and a run that failed or printed "
              "nothing is listed as such.", "",
              f"The runs were made on revision {revision(build)}.", "",
