@@ -5,7 +5,7 @@ Findings of the review of the plan, with the fix taken and what covers each one.
 from the first review of the plan. C1 to C4 come from a second reading of the plan and the
 specification. D1 to D7 come from the review of the first cut and V1 to V6 from the review of the
 revised DC path. Every named bench, row, test and make target exists in this tree. Figures are
-from schematic simulations.
+from schematic simulations unless they name the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +41,14 @@ from schematic simulations.
      - Breaks droop and baseline
      - Stack targets restated: at most 1.8 pA at full swing, at most 100 mV per element, at most
        5 fA into in at fast_hot.
-     - Rows ``droop_low_range``, ``droop_high_range`` (``droop`` also prints
-       ``element_max_mv``), ``baseline``, ``baseline_mismatch``
+     - Rows ``droop_low_range``, ``droop_high_range``, ``element_static``, ``baseline``,
+       ``baseline_mismatch``
    * - R4
      - At fast_hot with bcs capacitors code 255 needs vout = 0.20 V, where the output cascode is
        in triode.
      - Breaks conversion at fast_hot
      - vbase raised from 0.70 to 0.80 V, so vout spans 0.30 to 0.80 V.
-     - Rows ``convert_corners`` and ``ota_gain_ends``
+     - Rows ``convert_corners``, ``ota_gain_low_end`` and ``ota_gain_high_end``
    * - R5
      - The error budget summed to -6.3 / +5.9 % of full scale at the 90 % step.
      - Breaks ``convert_typ``
@@ -105,7 +105,7 @@ from schematic simulations.
      - Breaks baseline at fast_hot
      - A well ladder of six short thin-oxide elements from out to vbase holds every stack well
        at the matching middle node, so well leakage comes from out and vbase.
-     - ``make leak``; droop prints ``element_max_mv``
+     - ``make leak``; row ``element_static``
    * - D3
      - The open settle switch's thin-oxide gate overlap tunnels about 16 fA into in.
      - Breaks baseline at slow_cold
@@ -117,10 +117,11 @@ from schematic simulations.
        seven benches reached their operating point only through the transient fallback.
      - Hides or invents failures
      - ``gmin=1e-18 abstol=1e-16`` in the configuration. Transient benches start from a ramped
-       supply; small-signal benches start the POhm nodes at vbase and reach the operating point
-       by source stepping at typ and directly at fast_hot. At slow_cold no operating point is
-       found (failure log), so those benches give no value there.
-     - signoff's notes; ``signoff/pending`` lists the slow_cold small-signal rows
+       supply. Small-signal benches put ground on vbase and count a figure only when the operating
+       point came from DC analysis. ``noise`` converges at every corner with the extracted core;
+       ``ota_gain`` finds none at slow_cold (failure log), so it gives no value there.
+     - signoff's notes; ``akepyr_meas.post confirm``; ``signoff/pending`` lists the slow_cold
+       ota_gain rows
    * - D5
      - Gate tunnelling of the comparator's PMOS pair spreads the trip error by 3.6 mV at typ and
        14.9 mV at fast_hot.
@@ -160,10 +161,10 @@ from schematic simulations.
    * - V4
      - With stack wells that do not follow, a step lands on the out-end element for milliseconds.
      - A target that fails by construction
-     - The element voltage is judged statically; the droop bench prints the value 10 us after the
-       step too. Bypass capacitors across the elements were tried and made the droop worse
-       (failure log).
-     - Bench ``droop`` prints ``element_max_mv`` and ``element_10us_mv``
+     - The element voltage is judged statically, 3000 s after a full-swing step with the core
+       between ideal sources; the bench prints the value 10 us after the step too. Bypass
+       capacitors across the elements were tried and made the droop worse (failure log).
+     - Row ``element_static``; bench ``element_static`` prints ``elem_10us_mv``
    * - V5
      - Thick-oxide devices depart from the specification's sg13_lv devices.
      - Departure
@@ -175,4 +176,4 @@ from schematic simulations.
      - With one n-well on vbase the out-end element sees 0.31 to 0.45 V at full swing.
      - Departs from the element limit
      - Wells on the driven ladder (D2).
-     - Bench ``droop`` prints ``element_max_mv``
+     - Row ``element_static``

@@ -53,11 +53,19 @@ so no element looks larger than 1 POhm; the physical stack at -40 C is larger st
 unmodelled leakage (MIM dielectric, surfaces) is the limit of any claim below 1 fA.
 
 Transient benches start from a ramped supply with settle high, as the chip does after reset, so
-their first operating point is the all-zero one. Small-signal benches (`ota_gain`, `noise`,
-`stability` with AC) start the stack and ladder nodes at vbase and reach their operating point
-by gmin or source stepping at typ and fast_hot. At slow_cold ngspice finds no operating point for
-those POhm chains by any method tried, so those benches give no value there and the rows stay in
-`signoff/pending`.
+their first operating point is the all-zero one. The small-signal benches (`noise`, `ota_gain`)
+put the simulator's ground on vbase, because ngspice could not settle the stack's POhm nodes
+near 0.8 V (a node voltage carries a round-off of about 1e-16 of its value, which is mV of Newton
+noise at a node held by 1e-15 S), and their figures count only when ngspice found the operating
+point by DC analysis. With the extracted core the noise deck converges at all three corners. The
+ota_gain deck still finds no operating point at slow_cold, where the OTA with the stack in its
+loop converges down to about -25 C and no further, so its rows stay in `signoff/pending`.
+
+ca_core is drawn by `layout/ca_core.tcl` and the channel's ca_core rows are judged on its
+extraction. The bank's ring of dummies is tied to a substrate tap beside the bank, not to vbase
+as first planned: twenty MIM units with both plates on vbase, which is fed through 1 kOhm, made
+ngspice's time step collapse once the amplifier had settled, and on vssa their fringe capacitance
+only moves from one AC ground to another.
 
 ## Results
 
@@ -115,8 +123,7 @@ second runs the tests.
 conversion logic in Icarus), draws ca_core with Magic (`make layout`), and then runs `signoff run`
 on every configuration in `signoff/`: `akepyr.toml` for the channel's rows and `ca_core.toml` for
 the drawn core (DRC, LVS, extraction and the bank's ratio on the extracted netlist). The channel's
-ca_core rows are still judged on the schematic core, because with the extracted core the amplifier
-transients ran past signoff's time limit at slow_cold (`signoff/pending`). The project needs these tools: ngspice with XSPICE and d_cosim, Verilator
+ca_core rows are judged on the extracted core. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator
 (its library is built by ngspice's `vlnggen`), Icarus Verilog, Magic, Netgen and KLayout, the IHP
 SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
 sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
