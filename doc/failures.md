@@ -43,6 +43,8 @@ Figures come from schematic simulations at the corner named.
 
 **Transient benches starting from the DC operating point.** A source with both a DC value and a PWL gives ngspice's transient its DC value at t = 0, so the amplifier benches started at full supply and then dropped to 0 V, and a 480 us gain run took over 20 minutes. The DC values are 0 in transient decks (dcop = 0).
 
+**Droop deck taking 10 to 18 minutes.** Once the loop has settled with settle open, Newton needs about 40 iterations a time point and the time step stays far below its 0.5 us limit, with or without the detector pulse, the well diodes or a thick-oxide ladder. With abstol at 1e-15 the same 0.6 ms take 1.3 s instead of 170 s, so the cause is the current tolerance at the input node, which that node's rules fix at 1e-16. The deck stays as it is, with a 60-minute limit.
+
 **Baseline deck stopping in the supply ramp at slow_cold.** In the 2.4 pC range the baseline transient stopped 10 us into the ramp with a time step too small at the first well diode, while the gain deck passed the same ramp at the same corner. The only difference was the print step (0.5 us against 0.1 us), from which ngspice takes its first time step. With 0.1 us the baseline deck passes, 801.45 mV at rest (extracted core).
 
 **Time step collapsing once the amplifier sits still.** With gear at reltol 1e-4 (and at 1e-3) the transient took thousands of rejected steps once the loop had settled, with settle closed or open: 150 us of the gain deck took 108 s, and a slow_cold conversion about 20 minutes. With trapezoidal integration the same 430 us took 1 s and the conversion 3.5 minutes, with the same codes. The amplifier and channel decks use trap; the droop deck keeps its time step at 0.5 us, since at 1 us the well diodes stopped the ramp with a time step too small at slow_cold and typ.
