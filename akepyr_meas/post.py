@@ -101,15 +101,29 @@ RUN_LOG = "run.log"
 FALLBACK = re.compile(r"(?i)transient op|operating point could not be simulated")
 
 
+SECTION = re.compile(r"(?m)^operating_point_section\s*=.*$")
+
+
 def confirmed_figures(log):
     """The deck's unconfirmed figures under their own names. ngspice's transient fallback leaves
-    no mark a deck can read, so any sign of it in the log voids every figure of the run."""
-    fallback = FALLBACK.search(log)
-    if fallback:
-        raise WaveformError(f"the log shows ngspice's transient operating point ('{fallback.group(0)}')")
-    figures = [(name[len(UNCONFIRMED):], value) for name, value in named_values(log).items()
-               if name.startswith(UNCONFIRMED)]
+    no mark a deck can read, so a sign of it voids every figure printed after the same section
+    marker (a line 'operating_point_section = N' that the deck echoes before each operating
+    point), or every figure of the run when the deck has no markers."""
+    cuts = [match.start() for match in SECTION.finditer(log)]
+    sections = [log[:cuts[0]]] if cuts else [log]
+    sections += [log[start:end] for start, end in zip(cuts, cuts[1:] + [len(log)])]
+    figures = []
+    fallbacks = []
+    for section in sections:
+        fallback = FALLBACK.search(section)
+        if fallback:
+            fallbacks.append(fallback.group(0))
+            continue
+        figures += [(name[len(UNCONFIRMED):], value) for name, value in named_values(section).items()
+                    if name.startswith(UNCONFIRMED)]
     if not figures:
+        if fallbacks:
+            raise WaveformError(f"the log shows ngspice's transient operating point ('{fallbacks[0]}')")
         raise WaveformError(f"the deck printed no {UNCONFIRMED}* figure")
     return figures
 

@@ -119,9 +119,10 @@ from schematic simulations unless they name the extracted core.
      - ``gmin=1e-18 abstol=1e-16`` in the configuration. Transient benches start from a ramped
        supply. Small-signal benches put ground on vbase and count a figure only when the operating
        point came from DC analysis. ``noise`` converges at every corner with the extracted core;
-       ``ota_gain`` finds none at slow_cold (failure log), so it gives no value there.
+       ``ota_gain`` finds none at slow_cold away from the rest level (failure log), so its mid
+       and low levels give no value there.
      - signoff's notes; ``akepyr_meas.post confirm``; ``signoff/pending`` lists the slow_cold
-       ota_gain rows
+       ota_gain rows at 0.55 and 0.30 V
    * - D5
      - Gate tunnelling of the comparator's PMOS pair spreads the trip error by 3.6 mV at typ and
        14.9 mV at fast_hot.

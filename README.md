@@ -57,9 +57,10 @@ their first operating point is the all-zero one. The small-signal benches (`nois
 put the simulator's ground on vbase, because ngspice could not settle the stack's POhm nodes
 near 0.8 V (a node voltage carries a round-off of about 1e-16 of its value, which is mV of Newton
 noise at a node held by 1e-15 S), and their figures count only when ngspice found the operating
-point by DC analysis. With the extracted core the noise deck converges at all three corners. The
-ota_gain deck still finds no operating point at slow_cold, where the OTA with the stack in its
-loop converges down to about -25 C and no further, so its rows stay in `signoff/pending`.
+point by DC analysis. With the extracted core the noise deck converges at all three corners. At
+slow_cold the OTA gain converges only at the rest level (`ota_gain_rest`, vout 0.80 V). With the
+stack carrying the output 0.25 V or more away from vbase, the OTA with the stack in its loop
+converges down to about -25 C and no further, so the mid and low rows stay in `signoff/pending`.
 
 ca_core is drawn by `layout/ca_core.tcl` and the channel's ca_core rows are judged on its
 extraction. The bank's ring of dummies is tied to a substrate tap beside the bank, not to vbase

@@ -57,6 +57,8 @@ Figures come from schematic simulations at the corner named.
 
 **No small-signal operating point at slow_cold.** On the ss card at 1.08 V the whole amplifier converges down to -20 C. A walk in 1 C steps, each seeded with the previous solution as node sets, reaches -24 C, and a `dc temp` sweep -25.5 C; below that no method converges. Loosening reltol to 1e-2 or vntol to 1e-4, stepwise gmin (100 steps) and seeding at -40 C from an ideal-amplifier solution did not help. The same loop with an ideal gain-5000 amplifier converges at -40 C, as do the OTA alone and the core alone, so the obstacle is the real OTA in the loop with the stack. noise and ota_gain give no value at slow_cold (signoff/pending).
 
+**OTA gain at slow_cold only at the rest level.** With the output held at 0.80 V (the stack at rest) the ota_gain operating point converges at slow_cold with the extracted core (72.72 dB), and at 0.55 and 0.30 V it does not, nor does a DC sweep of the level from 0.80 V, which failed at its first 10 mV step. A level run after a transient fallback also failed where it converged alone, and ngspice's errors voided the run's other levels, so the rest level has its own deck (`ota_gain_rest`), and the shared deck gives each level's operating point its own section of the log for `akepyr_meas.post confirm`.
+
 ## Ramp generator
 
 **1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
