@@ -3,6 +3,14 @@
 .param dcop=1
 .include $ROOT/benches/amp.inc
 
+* stack and ladder start at vbase (ground here); without this fast_hot fell back to a transient
+* operating point
+.nodeset v(xamp.xcore.m1)=0 v(xamp.xcore.m2)=0 v(xamp.xcore.m3)=0 v(xamp.xcore.m4)=0
++ v(xamp.xcore.m5)=0 v(xamp.xcore.m6)=0 v(xamp.xcore.s1)=0 v(xamp.xcore.s2)=0 v(xamp.xcore.s3)=0
++ v(xamp.xcore.s4)=0 v(xamp.xcore.s5)=0 v(xamp.xcore.l1)=0 v(xamp.xcore.l2)=0 v(xamp.xcore.l3)=0
++ v(xamp.xcore.l4)=0 v(xamp.xcore.l5)=0 v(xamp.xcore.t)=0 v(xamp.w1)=0 v(xamp.w2)=0 v(xamp.w3)=0
++ v(xamp.w4)=0 v(xamp.w5)=0 v(xamp.w6)=0
+
 * Each source's current into in comes from the device's own operating quantities: channel (ids),
 * gate to drain (igd) and drain junction (ijd), all on the terminal that sits on in. The net is
 * every source but the stack's channel, which carries it (their sum is zero at the operating
