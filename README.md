@@ -70,46 +70,48 @@ only moves from one AC ground to another.
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of this tree (15 minutes on 8 cores; pytest
-49 passed; `signoff run` ended SIGNOFF OPEN for `akepyr.toml` and SIGNOFF PASS for
-`ca_core.toml`). All channel figures are on schematics; the channel's ca_core rows are not yet
-judged on the extracted core (see `signoff/pending`). Mismatch rows use fixed seeds at typ.
-Empty cells are rows that the specification states at typ only, and "no value" cells are listed
-in `signoff/pending` with their reason.
+Figures from one run of `.ci/run` on a clean clone of this tree (19 minutes on 8 cores, 116 CPU
+minutes; pytest 54 passed; `signoff run` ended SIGNOFF OPEN for `akepyr.toml` and SIGNOFF PASS
+for `ca_core.toml`). Rows of ca_core's benches use its extracted layout (capacitance only); every
+other block is a schematic. Mismatch rows use fixed seeds at typ. Empty cells are rows that the
+specification states at typ only, and "no value" cells are listed in `signoff/pending` with their
+reason.
 
 | row | limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain ratio between ranges | 3.88 to 4.12 | 3.990 | 3.988 | 3.987 |
-| gain ratio, 16 mismatch samples | 3.88 to 4.12 | 3.988 to 3.993 | | |
-| output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate) | 0.6 mV | no value | no value | see below |
-| droop in 1 ms, 0.6 pC range | 0.4 % | 0.0011 | -0.0009 | 0.070 |
-| droop in 1 ms, 2.4 pC range | 0.4 % | 0.0003 | -0.0002 | 0.018 |
-| baseline against typical 27 C | +/-50 mV | met | no value | met |
+| gain ratio between ranges | 3.88 to 4.12 | 3.987 | 3.986 | 3.985 |
+| gain ratio, 16 mismatch samples | 3.88 to 4.12 | 3.985 to 3.990 | | |
+| output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate) | 0.6 mV (stretch 0.4) | 0.196 | 0.164 | 0.228 |
+| droop in 1 ms, 0.6 pC range | 0.4 % | 0.0075 | -0.0004 | 0.084 |
+| droop in 1 ms, 2.4 pC range | 0.4 % | 0.0019 | -0.0001 | 0.021 |
+| baseline against typical 27 C, 0.6 / 2.4 pC range | +/-50 mV | 0 | 0.47 / 1.80 | -1.56 / -1.19 |
 | baseline, 16 mismatch samples (both ranges) | +/-50 mV | -1.72 to +1.67 | | |
-| phase margin, 0.6 pC range (with C_S and without) | 55 deg | 82.0, 76.5 | 83.1, 78.0 | 80.4, 75.0 |
-| phase margin, 2.4 pC range (with C_S and without) | 55 deg | 76.4, 74.2 | 77.5, 75.3 | 75.1, 73.1 |
+| phase margin, 0.6 pC range (with C_S and without) | 55 deg | 82.2, 76.9 | 83.3, 78.4 | 80.6, 75.4 |
+| phase margin, 2.4 pC range (with C_S and without) | 55 deg | 76.6, 74.4 | 77.7, 75.5 | 75.2, 73.2 |
 | three steps a range from rest, worst error | 5 % FS | 0.55 | | |
-| mid-scale step in each range, worst error | 5 % FS | 0.39 | 0.78 | 0.39 |
-| mid-scale step, 6 mismatch samples | 5 % FS | 0.39 to 3.91 | | |
+| mid-scale step in each range, worst error | 5 % FS | 0 | 0.39 | 0 |
+| mid-scale step, 6 mismatch samples | 5 % FS | 0 to 2.34 | | |
 | code shift under 10 mV pp vdda ripple, 8 phases | 1 LSB | 0 | 0 | 0 |
-| analog supply power over a frame | 40 uW | 12.1 | | |
+| analog supply power over a frame | 40 uW | 12.05 | | |
 | frames to a settled code after power-up | 2 | 2 | 2 | 2 |
 | frames to a settled code after a change of range | 3 | 3 | 3 | 3 |
-| OTA gain at vout 0.55 / 0.30 / 0.80 V | 72 / 66 / 66 dB | met | no value | met |
+| largest static stack element voltage at full swing | 100 mV | 75.6 | 71.0 | 95.3 |
+| OTA gain at vout 0.55 / 0.30 V | 72 / 66 dB | 74.7 / 73.1 | no value | 74.3 / 68.3 |
+| OTA gain at vout 0.80 V (rest) | 66 dB | 75.2 | 72.7 | 75.4 |
 | ramp current (4.41 nA within 1.5 %) | 4.344 to 4.476 nA | 4.412 | 4.395 | 4.420 |
-| ramp source output resistance | 50 GOhm | 1810 | 3550 | 207 |
+| ramp source output resistance | 50 GOhm | 1809 | 3548 | 207 |
 | ramp reset switch leakage | 20 pA | 0.097 | 0.012 | 1.25 |
-| comparator trip error spread over sample levels | 1.77 mV | 0.28 | 0.11 | 0.68 |
+| comparator trip error spread over sample levels | 1.77 mV | 0.28 | 0.10 | 0.68 |
 | comparator high at the ramp start, vout 5 mV above vbase | 1 | 1 | 1 | 1 |
 | bank capacitance ratio, extracted core alone (`ca_core.toml`) | 3.88 to 4.12 | 3.983 | 3.958 | 3.968 |
 | INL (model), model agreement, logic bench, reset test, flow | | not built | | |
 
-The "met" cells are rows that signoff judged met in that run without listing the figure in its
-failure report. Design runs of the same decks on the schematic gave noise 0.196 mV at typ
-(settle T at 0.3u/12u) and 0.228 mV at fast_hot, OTA gain 74.7 / 73.1 / 75.2 dB at typ, and a
-baseline shift of -1.6 and -1.2 mV at fast_hot. The phase margin comes from injected tones in a
-transient; at typ it reads 0.5 to 0.7 degrees above an AC analysis of the same loop. The corner
-crossings in `doc/crossings.md` were run on an earlier state of this tree and must be run again.
+The element row's bench also prints the worst element 10 us after the step, before the well
+ladder has followed (443 / 405 / 467 mV), and the stack current at full swing (0.0034 / 2.7e-5 /
+0.52 pA at typ / slow_cold / fast_hot, target 1.8 pA), in the same CI run. The phase margin
+comes from injected tones in a transient; at typ it reads 0.5 to 0.7 degrees above an AC analysis
+of the same loop. The corner crossings in `doc/crossings.md` ran on this tree; the OTA's gain at
+the rest level misses 66 dB by 0.6 dB at ff, 1.08 V and 85 C (`signoff/pending`).
 
 ## Getting started
 
