@@ -14,7 +14,8 @@
 * Every node voltage carries a round-off of about 1e-16 of its value, and the kit's gate and
 * junction resistors turn that into aA-level errors at nodes that see only the 1e-15 S PSP floor,
 * so Newton could not settle the stack near 0.8 V. With ground at vbase those nodes sit within
-* a few mV of 0 V. Transient decks keep ground on vssa (vss at 0 V).
+* a few mV of 0 V. Transient decks keep ground on vssa through 1 mOhm, because a 0 V source there
+* stopped every supply ramp (its branch current crosses zero, where its tolerance is abstol).
 .if (dcop == 1)
 vss vss 0 dc -0.8
 .else
