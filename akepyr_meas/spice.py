@@ -65,6 +65,8 @@ def run_deck(folder, name, text, wanted):
     missing = [key for key in wanted if key not in values]
     if missing:
         raise WaveformError(f"{name}: no value for {', '.join(missing)}")
-    if re.search(r"(?i)\b(error|failed)\b", result.stdout + result.stderr):
+    # the title line is echoed as 'Circuit: ...' and may itself name an error figure
+    output = re.sub(r"(?m)^Circuit: .*$", "", result.stdout + result.stderr)
+    if re.search(r"(?i)\b(error|failed)\b", output):
         raise WaveformError(f"{name}: ngspice reported an error, see {name}.log")
     return values
