@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim layout layout-png test check demo sim crossings leak clean
+.PHONY: all setup cosim layout layout-png test check demo sim crossings leak flow clean
 
 all: cosim
 
@@ -79,6 +79,11 @@ leak: cosim
 		signoff sim $(CROSSING_CONFIG) leak --corner $$corner --samples 0 --schematic \
 			--out build/leak/$$corner; \
 	done
+
+# the conversion logic through the kit's OpenROAD flow, outside signoff
+flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=build/flow scripts/flow.sh
 
 clean:
 	rm -rf build
