@@ -24,13 +24,13 @@ from akepyr_meas.waveforms import WaveformError, crossings, read_wrdata  # noqa:
 
 TCLK = 3.125e-6
 VBASE = 0.8
-CURVE_STEPS = 6
-CURVE_STEP_FS = 0.22
+# charge after each pulse of the curve deck, in full scale
+CURVE_CHARGE_FS = (0, -0.1, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
 TRIP_LEVELS_MV = (20, 100, 200, 300, 400, 450)
 RAMP_POINTS_PER_CLOCK = 4
 RAMP_CLOCKS = 280
-SWEEP_STEPS_PER_LSB = 10
-SWEEP_FROM, SWEEP_TO = -0.01, 1.05
+SWEEP_STEPS_PER_LSB = 40
+SWEEP_FROM, SWEEP_TO = -0.02, 1.05
 MID_SCALE = {0: ("lo_50", 0.3), 1: ("hi_50", 1.2)}
 BUILD_LIMIT_S = 600
 SWEEP_LIMIT_S = 600
@@ -58,13 +58,14 @@ def deck_text(name, header, netlist, harness_range=None):
 # block runs
 
 def transfer_curves(folder, header, netlist):
-    names = [f"curve_{k}" for k in range(CURVE_STEPS)]
+    names = [f"curve_{k}" for k in range(len(CURVE_CHARGE_FS))]
+    order = np.argsort(CURVE_CHARGE_FS)
     curves = {}
     for range_ in (0, 1):
         deck = deck_text("model_curve.sp", header, netlist, harness_range=range_)
         values = run_deck(folder, f"curve_{range_}", deck, names)
-        charge = np.arange(CURVE_STEPS) * CURVE_STEP_FS * FULL_SCALE_PC[range_]
-        vout = np.array([values[name] for name in names])
+        charge = np.array(CURVE_CHARGE_FS)[order] * FULL_SCALE_PC[range_]
+        vout = np.array([values[name] for name in names])[order]
         if np.any(np.diff(vout) >= 0):
             raise WaveformError(f"transfer curve of range {range_} is not falling: {vout}")
         curves[range_] = (charge, vout)
@@ -197,7 +198,8 @@ def main():
     for range_, label in ((0, "lo"), (1, "hi")):
         charge, vout = curves[range_]
         slope = np.polyfit(charge[:-1], vout[:-1], 1)[0]
-        print(f"offset_{label}_mv = {(vout[0] - VBASE) * 1e3:.3f}")
+        rest = np.interp(0.0, charge, vout)
+        print(f"offset_{label}_mv = {(rest - VBASE) * 1e3:.3f}")
         print(f"gain_{label}_mv_per_pc = {-slope * 1e3:.2f}")
         print(f"noise_{label}_mv = {noise[range_] * 1e3:.4f}")
         print(f"inl_{label}_lsb = {np.max(np.abs(inl[range_])):.3f}")
