@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim layout layout-png test check demo sim crossings leak clean
+.PHONY: all setup cosim model-sweep layout layout-png test check demo sim crossings leak clean
 
 all: cosim
 
@@ -21,6 +21,17 @@ $(COSIM): cosim/akepyr_ctrl_cosim.sv $(RTL)
 	cd build/cosim && ngspice vlnggen -- -Wall --top-module akepyr_ctrl_cosim \
 		../../cosim/akepyr_ctrl_cosim.sv ../../rtl/akepyr_ctrl.sv
 	mv build/cosim/.so $@
+
+# the real-number model's code sweep; the model bench builds its own copy with this command line
+MODEL_DIR ?= build/model
+MODEL_SWEEP := $(MODEL_DIR)/model_sweep
+MODEL_SOURCES := model/model_sweep.sv model/akepyr_model.sv $(RTL)
+
+$(MODEL_SWEEP): $(MODEL_SOURCES)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -j 2 --top-module model_sweep --Mdir $(MODEL_DIR) -o model_sweep $(MODEL_SOURCES)
+
+model-sweep: $(MODEL_SWEEP)
 
 # ca_core drawn headless from its script; Magic writes the generated device cells beside it
 $(LAYOUT): layout/ca_core.tcl

@@ -1,0 +1,93 @@
+// Code sweep of the real-number model, one valid code for each line of the sweep file
+`timescale 1ns/1ps
+
+module model_sweep;
+
+    localparam int MAX_FRAMES = 6;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       range = 1'b0;
+    real        charge_pc = 0.0;
+    logic       ramp_rst, az, sel, settle, comp, valid;
+    logic [7:0] code;
+    real        vout_v, ramp_rise_v, threshold_v;
+
+    akepyr_model model (.*);
+
+    initial begin
+        wait (model.loaded);
+        forever #(model.tclk_s * 0.5e9) clk = ~clk;
+    end
+
+    // returns early in the next frame, once the conversion sampled in this one is published
+    task automatic next_publication();
+        @(negedge az);
+        @(posedge ramp_rst);
+        repeat (3) @(posedge clk);
+        #1;
+    endtask
+
+    function automatic int word_count(input string line);
+        int count = 0;
+        bit in_word = 1'b0;
+        for (int i = 0; i < line.len(); i++) begin
+            bit blank = line[i] == 32 || line[i] == 9 || line[i] == 13 || line[i] == 10;
+            if (!blank && !in_word)
+                count++;
+            in_word = !blank;
+        end
+        return count;
+    endfunction
+
+    initial begin
+        string sweep_path, codes_path, line;
+        int    sweep, codes, fields, line_range, line_number, frames;
+        real   line_charge;
+
+        if (!$value$plusargs("sweep=%s", sweep_path))
+            $fatal(1, "model_sweep: no +sweep=PATH");
+        if (!$value$plusargs("codes=%s", codes_path))
+            $fatal(1, "model_sweep: no +codes=PATH");
+        sweep = $fopen(sweep_path, "r");
+        if (sweep == 0)
+            $fatal(1, "model_sweep: cannot open %s", sweep_path);
+        codes = $fopen(codes_path, "w");
+        if (codes == 0)
+            $fatal(1, "model_sweep: cannot write %s", codes_path);
+        wait (model.loaded);
+
+        // reset, then start early in frame 0
+        repeat (4) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+
+        line_number = 0;
+        while ($fgets(line, sweep) > 0) begin
+            line_number++;
+            fields = $sscanf(line, "%d %g", line_range, line_charge);
+            if (word_count(line) != 2 || fields != 2 || (line_range != 0 && line_range != 1))
+                $fatal(1, "%s line %0d: expected 'range charge_pc'", sweep_path,
+                       line_number);
+            range = line_range[0];
+            charge_pc = line_charge;
+
+            // conversions spoilt by settle or a change of range come out with valid low
+            frames = 0;
+            do begin
+                frames++;
+                if (frames > MAX_FRAMES)
+                    $fatal(1, "%s line %0d: no valid code in %0d frames", sweep_path, line_number,
+                           MAX_FRAMES);
+                next_publication();
+            end while (valid !== 1'b1);
+            $fwrite(codes, "%0d %.9g %0d\n", line_range, line_charge, code);
+        end
+        if (line_number == 0)
+            $fatal(1, "model_sweep: %s holds no lines", sweep_path);
+        $fclose(codes);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,91 @@
+// Reset test of the conversion logic: unknown output bits in and after reset
+`timescale 1ns/1ps
+
+module ctrl_reset_tb;
+
+    localparam real CLOCK_NS = 3125.0;
+    localparam int  FRAME = 320;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       range;
+    logic       comp;
+    logic       ramp_rst, az, sel, settle, valid;
+    logic [7:0] code;
+
+    akepyr_ctrl dut (.*);
+
+    always #(CLOCK_NS / 2) clk = ~clk;
+
+    // comp trips 100 clocks into each ramp once it is driven
+    bit comp_driven = 1'b0;
+    always @(negedge ramp_rst)
+        if (comp_driven) begin
+            comp <= 1'b0;
+            #(100.5 * CLOCK_NS);
+            if (!ramp_rst)
+                comp <= 1'b1;
+        end
+    always @(posedge ramp_rst)
+        if (comp_driven)
+            comp <= 1'b0;
+
+    // unknown bits of every output at every clock, reported once per phase
+    int unknown_bits = 0;
+    int samples = 0;
+    bit reported [3];
+
+    function automatic string bit_name(input int index);
+        case (index)
+            12: return "ramp_rst";
+            11: return "az";
+            10: return "sel";
+            9: return "settle";
+            8: return "valid";
+            default: return $sformatf("code[%0d]", index);
+        endcase
+    endfunction
+
+    task automatic count_unknown(input int phase_index, input string phase);
+        logic [12:0] outputs;
+        outputs = {ramp_rst, az, sel, settle, valid, code};
+        samples++;
+        for (int i = 0; i < 13; i++)
+            if ($isunknown(outputs[i])) begin
+                unknown_bits++;
+                if (!reported[phase_index]) begin
+                    reported[phase_index] = 1'b1;
+                    $display("%s unknown %s, first at %0d ns", bit_name(i), phase, $time);
+                end
+            end
+    endtask
+
+    initial begin
+        // reset asserted with the clock running and the inputs left unknown
+        rst_n = 1'b0;
+        range = 1'bx;
+        comp = 1'bx;
+        repeat (4) @(negedge clk)
+            count_unknown(0, "in reset with the inputs unknown");
+
+        // inputs driven, still in reset
+        range = 1'b0;
+        comp = 1'b0;
+        repeat (4) @(negedge clk)
+            count_unknown(1, "in reset with the inputs driven");
+
+        // release, with comp tripping in every frame and a change of range in the second
+        comp_driven = 1'b1;
+        rst_n = 1'b1;
+        for (int clock = 0; clock < 4 * FRAME; clock++) begin
+            @(negedge clk);
+            if (clock == FRAME + 100)
+                range = 1'b1;
+            count_unknown(2, "after reset");
+        end
+
+        $display("ctrl_reset: %0d samples, %0d unknown output bits", samples, unknown_bits);
+        $finish;
+    end
+
+endmodule
