@@ -335,6 +335,18 @@ module akepyr_model (
         end
     end
 
+    // the ramp table is in seconds, so the clock must run at the period of the block runs
+    real last_edge_ns = -1.0;
+
+    always @(posedge clk) begin
+        real error_ns;
+        error_ns = $realtime - last_edge_ns - tclk_s * 1.0e9;
+        if (last_edge_ns >= 0.0 && (error_ns > 1.0e-3 || error_ns < -1.0e-3))
+            $fatal(1, "akepyr_model: clock period %.3f ns, tclk_s gives %.3f ns", $realtime - last_edge_ns,
+                   tclk_s * 1.0e9);
+        last_edge_ns = $realtime;
+    end
+
     always @(posedge clk or ramp_rst)
         ramp_rise_v = ramp_rst ? 0.0 : rise_at(($realtime - ramp_start_ns) * 1.0e-9);
 

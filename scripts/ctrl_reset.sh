@@ -3,6 +3,7 @@
 set -u
 
 dir=${SIGNOFF_DIR:-$(mktemp -d)}
+mkdir -p "$dir"
 
 if ! iverilog -g2012 -Wall -o "$dir/ctrl_reset.vvp" verif/ctrl_reset_tb.sv rtl/akepyr_ctrl.sv \
         > "$dir/ctrl_reset_build.log" 2>&1; then
