@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim model-sweep layout layout-png test check demo sim crossings leak flow clean
+.PHONY: all setup cosim model-sweep layout layout-png test check demo sim crossings leak flow plots clean
 
 all: cosim
 
@@ -95,6 +95,18 @@ leak: cosim
 flow:
 	rm -rf build/flow
 	SIGNOFF_DIR=build/flow scripts/flow.sh
+
+# The datasheet's plots: the model, noise and one whole-channel conversion at typ, outside CI
+PLOT_RUNS := build/plots
+
+plots: cosim layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	rm -rf $(PLOT_RUNS) && mkdir -p $(PLOT_RUNS)
+	for bench in model noise waves; do \
+		signoff sim plots/akepyr.toml $$bench --corner typ --samples 0 --out $(PLOT_RUNS)/$$bench \
+			> $(PLOT_RUNS)/$$bench.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/plots.py $(PLOT_RUNS) doc
 
 clean:
 	rm -rf build

@@ -39,6 +39,8 @@ echo "rest_nodes_outside = $&outside"
 * A failed rest check skips the analysis, whose own operating point would fall back again.
 if $rest_ok
   noise v(out) idet dec 20 1 10k
+  setplot noise1
+  wrdata noise_density.dat onoise_spectrum
   setplot noise2
   let total = onoise_total
   if total > 0

@@ -7,6 +7,7 @@ this folder) is swept over both ranges for the INL and run at the mid-scale inpu
 transistor conversion deck also converts."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -38,19 +39,24 @@ SWEEP_LIMIT_S = 600
 MODEL_SOURCES = ["model/model_sweep.sv", "model/akepyr_model.sv", "rtl/akepyr_ctrl.sv"]
 
 
+INCLUDE = re.compile(r"(?m)^\.include \$ROOT/(benches/\S+)$")
+
+
+def inlined(text):
+    """Bench includes pasted in place, since ngspice does not expand $ROOT inside a quoted
+    d_cosim path of an included file."""
+    return INCLUDE.sub(lambda match: inlined((ROOT / match.group(1)).read_text()), text)
+
+
 def deck_text(name, header, netlist, harness_range=None):
     """A bench deck with the corner's header and netlist after its title line. With
-    harness_range the charge-amplifier harness is pasted in with that range."""
+    harness_range the charge-amplifier harness gets that range."""
     lines = (ROOT / "benches" / name).read_text().splitlines()
-    body = "\n".join(lines[1:])
+    body = inlined("\n".join(lines[1:]))
     if harness_range is not None:
-        harness = (ROOT / "benches" / "amp.inc").read_text()
-        if "rangev=0" not in harness:
-            raise WaveformError("benches/amp.inc has no rangev=0 to set")
-        include = ".include $ROOT/benches/amp.inc"
-        if include not in body:
-            raise WaveformError(f"benches/{name} does not include the harness")
-        body = body.replace(include, harness.replace("rangev=0", f"rangev={harness_range}"))
+        if body.count(" rangev=0") != 1:
+            raise WaveformError(f"benches/{name}: no single rangev=0 in its harness")
+        body = body.replace(" rangev=0", f" rangev={harness_range}")
     text = f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
     return text.replace("$ROOT", str(ROOT))
 
@@ -140,8 +146,9 @@ def write_parameters(path, seed, curves, noise, trip, ramp):
 
 def build_model(folder):
     build = folder / "model_build"
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "model_sweep",
-               "--Mdir", str(build), "-o", "model_sweep"] + [str(ROOT / s) for s in MODEL_SOURCES]
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-ZERODLY",
+               "-j", "2", "--top-module", "model_sweep", "--Mdir", str(build), "-o", "model_sweep"]
+    command += [str(ROOT / source) for source in MODEL_SOURCES]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                             timeout=BUILD_LIMIT_S)
     (folder / "model_build.log").write_text(result.stdout + result.stderr)
@@ -177,7 +184,8 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     high = float(os.environ["SIGNOFF_VDDD"])
-    seed = int(os.environ["SIGNOFF_SEED"])
+    # the model's noise seed: 1 for the nominal run, the sample's seed plus one in mismatch
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0) + 1
     spiceinit(folder)
     # the harness and the channel decks include the project's netlists by $ROOT
     os.environ["ROOT"] = str(ROOT)
