@@ -123,3 +123,10 @@ def test_simulators_agree_with_noise(sweep_binary, tmp_path):
     assert icarus_codes == verilator_codes
     # noise of 1 LSB rms or more moves at least some codes off the ideal
     assert any(int(code) != ideal_code(int(r), float(q)) for r, q, code in verilator_codes)
+
+
+def test_ideal_parameters_match_their_generator(tmp_path):
+    copy = tmp_path / "model_ideal.py"
+    shutil.copy(ROOT / "tests/cases/model_ideal.py", copy)
+    subprocess.run(["python3", str(copy)], check=True)
+    assert (tmp_path / "model_ideal.params").read_text() == IDEAL.read_text()

@@ -122,21 +122,27 @@ second runs the tests.
     make demo
     make check
 
-`make check` runs pytest (code extraction, the ripple figures and a directed bench of the
-conversion logic in Icarus), draws ca_core with Magic (`make layout`), and then runs `signoff run`
-on every configuration in `signoff/`: `akepyr.toml` for the channel's rows and `ca_core.toml` for
-the drawn core (DRC, LVS, extraction and the bank's ratio on the extracted netlist). The channel's
-ca_core rows are judged on the extracted core. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator
-(its library is built by ngspice's `vlnggen`), Icarus Verilog, Magic, Netgen and KLayout, the IHP
-SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
+`make check` runs pytest (code extraction, the INL fit, the ripple figures, the model against
+its ideal parameters and a directed bench of the conversion logic in Icarus), draws ca_core with
+Magic (`make layout`), and then runs `signoff run` on every configuration in `signoff/`:
+`akepyr.toml` for the channel's rows and `ca_core.toml` for the drawn core (DRC, LVS, extraction
+and the bank's ratio on the extracted netlist). The channel's ca_core rows are judged on the
+extracted core. `akepyr.toml` also runs the real-number model with its block runs at each corner
+(`scripts/model.py`), the logic bench around the model (`scripts/ctrl_bench.sh`), the reset test
+(`scripts/ctrl_reset.sh`) and the kit's OpenROAD flow on the logic (`scripts/flow.sh`), and plants
+four faults. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator (the
+logic's library is built by ngspice's `vlnggen`, and the model and logic bench are Verilator
+binaries), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+Magic, Netgen and KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and
+pytest (matplotlib for `make plots`), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run`
 means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 While designing, one bench runs at one corner with
 
     make sim BENCH=convert CORNER=typ
 
-Two design runs stay outside CI. `make crossings` runs one shortest bench per block at the
+Three design runs stay outside CI. `make plots` runs the model, the noise bench and one
+whole-channel conversion at typ and draws the datasheet's plots. `make crossings` runs one shortest bench per block at the
 corner crossings (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, and each process against the
 other extreme of the passives) and writes `doc/crossings.md`. `make leak` prints the current
 into in at rest by source, on the schematic at the three corners. `make layout-png` renders
@@ -148,16 +154,23 @@ into in at rest by source, on the schematic at the three corners. `make layout-p
 |---|---|
 | `spice/` | one leaf block a file (`ca_ota`, `ca_core`, `bias_gen`, `ramp_gen`, `comparator`) and the plain parents `charge_amp` and `akepyr` |
 | `rtl/akepyr_ctrl.sv` | conversion logic |
+| `model/` | real-number model of the channel around the real logic, and its sweep top for the model bench |
+| `verif/` | logic bench around the model (Verilator) and reset test (Icarus) |
+| `flow/` | OpenROAD flow settings, SDC and corner timing for the logic |
 | `cosim/` | bench-side wrapper for d_cosim |
 | `benches/` | ngspice decks, one a bench; `channel.inc` is the whole channel with its logic and `amp.inc` the charge amplifier with its bias and load |
 | `layout/` | Magic script that draws ca_core, the bank-ratio deck of its own configuration, and the PNG renderer |
 | `crossings/` | configuration of the design runs outside CI (corner crossings, leakage bench) |
 | `scripts/baseline.py` | rest-output bench at the run's corner against typical 27 C |
+| `scripts/model.py` | model bench: block runs, parameters, INL sweep and agreement |
+| `scripts/flow.sh`, `ctrl_bench.sh`, `ctrl_reset.sh` | the logic's command benches |
+| `scripts/plots.py`, `datasheet_table.py` | the datasheet's plots and tables |
+| `plots/` | configuration of the plot runs outside CI |
 | `scripts/crossings_report.py` | writes `doc/crossings.md` from the crossing runs |
-| `akepyr_meas/` | code extraction and figures from transients, used by the decks' post scripts |
+| `akepyr_meas/` | code extraction, figures from transients and the INL fit, used by the benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest, the directed logic bench and planted faults |
-| `doc/` | design review findings, the failure log, the crossing results and the layout picture |
+| `tests/` | pytest, the directed logic bench, test inputs in `cases/` and planted faults |
+| `doc/` | the datasheet and its plots, design review findings, the failure log, the crossing results and the layout picture |
 
 ## Conversion
 

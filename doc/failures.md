@@ -118,3 +118,21 @@ Figures come from schematic simulations at the corner named.
 **Narrow switches (M2.b, M2.c1).** The generator's source and drain via pads sat 0.06 to 0.12 um from the gate's. The script draws its own Via1 at the far end of each contact and extends Metal2 past it.
 
 **Extracted core too slow to simulate.** With the drawn core every amplifier transient ran far longer than with the schematic (gain at slow_cold over 26 CPU minutes against 10 s), and the channel rows had to stay on the schematic. The cause was the dummy ring: twenty cap_cmim units with both plates on vbase, each a 55 mOhm loop on a node fed through 1 kOhm. Once the loop had settled, Newton needed about 28 iterations a time point there and the time step fell to 1e-12 s (15 us of the 2.4 pC gain deck took 2.5 minutes). Dropping the wiring capacitance or the layout flag pre_layout=0 did not help, and a tighter vntol (1e-9) only mended the 0.6 pC range. With the dummies on vssa the extracted gain deck runs in 10 s at slow_cold. The dummy ring is now tied to a substrate tap beside the bank; DRC, LVS and the bank ratio are unchanged.
+
+## Model and logic
+
+**Model unable to read code 0.** The first transfer-curve deck started at the rest point, and the model holds a table at its end values, so a negative charge still gave vout at rest. With the comparator's trip error of about 2.6 mV at typ, the lowest code the model could give was 1 or 2, and the INL sweep never found code 0. The curve deck now takes 0.1 of full scale out of `in` first, so the table runs from -0.1 to 1.1 of full scale.
+
+**Transfer-curve staircase taking three minutes.** Twelve steps of a tenth of full scale, 40 us apart, took 174 s at typ for both ranges, because each step leaves the loop settling on the stack's POhm nodes. Eight points (0.1 of full scale down, then steps of 0.2) take about 80 s, and interpolated they lie within 0.02 mV (0.01 LSB) of the twelve-point curve at typ.
+
+**Channel deck run without its logic.** The model bench ran the whole-channel deck with `channel.inc` included by path. ngspice does not expand `$ROOT` inside the quoted d_cosim path of an included file, so the library failed to load while the transient still ran. The bench pastes the bench includes into its decks before it replaces `$ROOT`, and a log line with "failed" fails the run.
+
+**A deck title read as an error.** The command benches reject a log that names an error, and ngspice echoes the title line, so "comparator trip error along the ramp" failed the run. The check skips the echoed title.
+
+**Carriage return read as the letter r in Icarus.** The model's parameter reader compared characters with `"\r"`, and Icarus 13 takes that literal as "r", so words were cut at every r ("cu" for curve_lo_q_pc) and the file was refused on line 6. Blanks and newlines are compared by character code.
+
+**Draw order differing between simulators.** With two calls of the uniform generator in one expression, Icarus and Verilator drew them in opposite orders, so one seed gave two noise sequences. Each draw is its own statement, and the two simulators give the same codes with noise on.
+
+**Verilator's `$sscanf` returning -1 after a full match.** With a trailing `%s` that finds nothing, Verilator 5.046 returns -1 where Icarus returns 2, which made the sweep refuse every line. The sweep counts the words on a line itself and reads two fields.
+
+**INL of an ideal converter reading 0.25 LSB.** With 0.1 LSB rms of model noise and 9 inputs an LSB, each transition found by counting carries about 0.08 LSB rms (the Cramér-Rao limit for one sweep at that density), and after the endpoint fit the worst of 255 codes lay between 0.21 and 0.33 LSB over 40 seeds. The model bench sweeps 40 inputs an LSB, which brings that floor to about 0.1 LSB.
