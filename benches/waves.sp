@@ -5,6 +5,7 @@ Akepyr whole channel: the analog nodes of one mid-scale conversion in the 0.6 pC
 .param t0=28.125u
 .param at_lo={t0 + 2*frame + 10*tclk}
 .param t_stop={t0 + 3*frame + 12*tclk}
+.csparam at_lo={at_lo}
 .csparam t_stop={t_stop}
 
 vvdda vdda 0 pwl(0 0 20u {vdd})
