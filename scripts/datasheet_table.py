@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """The datasheet's tables, from one run of `signoff run signoff/akepyr.toml`.
 
-    python3 scripts/datasheet_table.py SPEC_FOLDER RUN_NAME doc/datasheet.md
+    python3 scripts/datasheet_table.py SPEC_FOLDER RUN_NAME doc/datasheet.md README.md
 
 SPEC_FOLDER is the run's spec folder (values.csv, and the model bench's command.log at each
-corner). Each table between its markers in the datasheet is replaced; RUN_NAME says which run
-made it."""
+corner). Each table between its markers in the files is replaced, so the README's results and
+the datasheet's agree; RUN_NAME says which run made them."""
 
 import csv
 import re
@@ -24,8 +24,8 @@ MODEL_FIGURES = [
     ("offset_hi_mv", "rest output against vbase, 2.4 pC range", "mV"),
     ("gain_lo_mv_per_pc", "charge gain, 0.6 pC range", "mV/pC"),
     ("gain_hi_mv_per_pc", "charge gain, 2.4 pC range", "mV/pC"),
-    ("noise_lo_mv", "output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate)", "mV"),
-    ("noise_hi_mv", "output noise 1 Hz to 10 kHz, 2.4 pC range (.noise estimate)", "mV"),
+    ("noise_estimate_lo_mv", "output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate)", "mV"),
+    ("noise_estimate_hi_mv", "output noise 1 Hz to 10 kHz, 2.4 pC range (.noise estimate)", "mV"),
     ("ramp_slope_v_per_s", "ramp slope", "V/s"),
     ("trip_err_span_mv", "comparator trip-error spread over the sample levels", "mV"),
     ("inl_lo_lsb", "largest INL, 0.6 pC range", "LSB"),
@@ -73,22 +73,35 @@ def number(value):
     return f"{float(value):.4g}"
 
 
-def cells(row, values):
+def printed(spec, bench, corner, name):
+    """The values a bench printed under name at a corner, for rows that signoff's values.csv
+    leaves out because some corner gave none. A post script's figures are the judged ones."""
+    for log in ("post.log", "command.log", "run.log"):
+        path = spec / bench / corner / log
+        if path.exists():
+            return re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", path.read_text())
+    return []
+
+
+def cells(row, values, spec):
     by_where = values.get(row["name"], {})
     if row.get("samples"):
-        samples = [float(v) for where, v in by_where.items() if "sample" in where and v != ""]
+        wheres = [where for where in by_where if "sample" in where]
+        samples = [float(value) for where in wheres for value in by_where[where]]
         if not samples:
             return ["", "no value", ""]
-        return ["", f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)", ""]
+        return ["", f"{number(min(samples))} to {number(max(samples))} ({len(wheres)} samples)", ""]
+    bench, name = row["figure"].split(".")
     corners = row.get("corners", CORNERS)
     out = []
     for corner in CORNERS:
+        found = by_where.get(corner) or printed(spec, bench, corner, name)
         if corner not in corners:
             out.append("")
-        elif by_where.get(corner, "") == "":
+        elif not found:
             out.append("no value")
         else:
-            out.append(number(by_where[corner]))
+            out.append(" / ".join(number(value) for value in found))
     return out
 
 
@@ -97,19 +110,18 @@ def rows_table(spec, run):
     values = defaultdict(dict)
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
-            values[record["row"]][record["where"]] = record["value"]
+            if record["value"] != "":
+                values[record["row"]].setdefault(record["where"], []).append(record["value"])
     lines = [MARK.format("rows"), "", f"Figures from {run}.", "",
              "| row | limit | slow_cold | typ | fast_hot | source |", "|---|---|---|---|---|---|"]
     for row in rows():
-        if row["name"] not in values:
-            raise SystemExit(f"datasheet_table: row {row['name']} is not in {values_path}")
         bench = row["figure"].split(".")[0]
         if bench not in SOURCES:
             raise SystemExit(f"datasheet_table: no source written for bench {bench}")
         about = row.get("about", row["name"])
-        if row.get("stretch"):
+        if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
-        lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells(row, values))
+        lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells(row, values, spec))
                      + f" | {SOURCES[bench]} |")
     lines += ["", END]
     return "\n".join(lines)
@@ -135,18 +147,25 @@ def model_table(spec, run):
 
 def replace(text, kind, table):
     pattern = re.compile(re.escape(MARK.format(kind)) + ".*?" + re.escape(END), re.S)
-    if len(pattern.findall(text)) != 1:
-        raise SystemExit(f"datasheet_table: the datasheet needs one {kind} table between markers")
+    if len(pattern.findall(text)) > 1:
+        raise SystemExit(f"datasheet_table: more than one {kind} table between markers")
     return pattern.sub(lambda _: table, text)
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) < 3:
         print(__doc__, file=sys.stderr)
         return 2
-    spec, run, datasheet = Path(argv[0]), argv[1], Path(argv[2])
-    text = replace(datasheet.read_text(), "rows", rows_table(spec, run))
-    datasheet.write_text(replace(text, "model", model_table(spec, run)))
+    spec, run = Path(argv[0]), argv[1]
+    tables = {"rows": rows_table(spec, run), "model": model_table(spec, run)}
+    for name in argv[2:]:
+        path = Path(name)
+        text = path.read_text()
+        if MARK.format("rows") not in text:
+            raise SystemExit(f"datasheet_table: {path} has no rows table between markers")
+        for kind, table in tables.items():
+            text = replace(text, kind, table)
+        path.write_text(text)
     return 0
 
 

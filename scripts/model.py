@@ -102,6 +102,7 @@ def trip_errors(folder, header, netlist):
     return levels, errors
 
 
+# The model's noise is ngspice's .noise estimate at the rest point, 1 Hz to 10 kHz, in each range.
 def output_noise(folder, header, netlist):
     noise = {}
     for range_ in (0, 1):
@@ -209,7 +210,7 @@ def main():
         rest = np.interp(0.0, charge, vout)
         print(f"offset_{label}_mv = {(rest - VBASE) * 1e3:.3f}")
         print(f"gain_{label}_mv_per_pc = {-slope * 1e3:.2f}")
-        print(f"noise_{label}_mv = {noise[range_] * 1e3:.4f}")
+        print(f"noise_estimate_{label}_mv = {noise[range_] * 1e3:.4f}")
         print(f"inl_{label}_lsb = {np.max(np.abs(inl[range_])):.3f}")
     print(f"ramp_slope_v_per_s = {ramp[1][-1] / ramp[0][-1]:.2f}")
     print(f"trip_err_span_mv = {(trip[1].max() - trip[1].min()) * 1e3:.3f}")
