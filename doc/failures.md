@@ -59,6 +59,8 @@ Figures come from schematic simulations at the corner named.
 
 **OTA gain at slow_cold only at the rest level.** With the output held at 0.80 V (the stack at rest) the ota_gain operating point converges at slow_cold with the extracted core (72.72 dB), and at 0.55 and 0.30 V it does not, nor does a DC sweep of the level from 0.80 V, which failed at its first 10 mV step. A level run after a transient fallback also failed where it converged alone, and ngspice's errors voided the run's other levels, so the rest level has its own deck (`ota_gain_rest`), and the shared deck gives each level's operating point its own section of the log for `akepyr_meas.post confirm`.
 
+**Series pair of thick-oxide devices in the settle T stopping the slow_cold ramp.** To halve the open T's floor conductance, the in-side device became two thick-oxide PMOS in series (0.3u/4u and 0.3u/8u, 10.9 MOhm closed at slow_cold). The leakage bench then gave a T-to-stack ratio of 0.0286 at fast_hot and 0.0105 at typ, and the extracted noise, ota_gain, fast_hot gain and baseline and slow_cold settle figures were unchanged. The extracted gain and baseline decks at slow_cold, though, stopped 16.67 us into the supply ramp with a time step too small at the first well diode. They stopped the same way with 8u/8u, 4u/12u and 6u/8u, with the node between the pair on a short Metal2 link instead of a track, and with only the second device added to the current extracted netlist, so the new node breaks the ramp, not the sizes. The leakage operating point also fell back to a transient one for 4u/4u, 6u/6u, 8u/4u and 12u/12u at fast_hot and for 2u/2u at typ, and on the schematic the slower closed pair left the 2.4 pC range about 10 mV above vbase when settle opened. The pair was taken out again, and the single 0.3u/8u device stays.
+
 ## Ramp generator
 
 **1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
