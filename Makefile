@@ -22,7 +22,7 @@ $(COSIM): cosim/akepyr_ctrl_cosim.sv $(RTL)
 		../../cosim/akepyr_ctrl_cosim.sv ../../rtl/akepyr_ctrl.sv
 	mv build/cosim/.so $@
 
-# the real-number model's code sweep; the model bench builds its own copy with this command line
+# the real-number model's code sweep; the model bench builds its own copy with MODEL_DIR in its run folder
 MODEL_DIR ?= build/model
 MODEL_SWEEP := $(MODEL_DIR)/model_sweep
 MODEL_SOURCES := model/model_sweep.sv model/akepyr_model.sv $(RTL)

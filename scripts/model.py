@@ -18,8 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from akepyr_meas.linearity import read_codes, sweep_inl  # noqa: E402
-from akepyr_meas.plan import read_plan  # noqa: E402
-from akepyr_meas.post import FULL_SCALE_PC, SIGNALS, confirmed_figures, convert_figures  # noqa: E402
+from akepyr_meas.post import FULL_SCALE_PC, confirmed_figures, convert_figures, load  # noqa: E402
 from akepyr_meas.spice import run_deck, spiceinit  # noqa: E402
 from akepyr_meas.waveforms import WaveformError, crossings, read_wrdata  # noqa: E402
 
@@ -35,8 +34,6 @@ SWEEP_FROM, SWEEP_TO = -0.02, 1.05
 MID_SCALE = {0: ("lo_50", 0.3), 1: ("hi_50", 1.2)}
 BUILD_LIMIT_S = 600
 SWEEP_LIMIT_S = 600
-
-MODEL_SOURCES = ["model/model_sweep.sv", "model/akepyr_model.sv", "rtl/akepyr_ctrl.sv"]
 
 
 INCLUDE = re.compile(r"(?m)^\.include \$ROOT/(benches/\S+)$")
@@ -117,8 +114,7 @@ def output_noise(folder, header, netlist):
 
 def transistor_codes(folder, header, netlist, high):
     run_deck(folder, "convert_mid", deck_text("convert_mid.sp", header, netlist), [])
-    waves = read_wrdata(folder / "channel.dat", SIGNALS)
-    figures = convert_figures(waves, read_plan(folder / "plan.txt"), high)
+    figures = convert_figures(*load(folder), high)
     codes = {}
     for range_, (tag, _) in MID_SCALE.items():
         if not figures[f"valid_{tag}"]:
@@ -147,11 +143,8 @@ def write_parameters(path, seed, curves, noise, trip, ramp):
 
 def build_model(folder):
     build = folder / "model_build"
-    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-ZERODLY",
-               "-j", "2", "--top-module", "model_sweep", "--Mdir", str(build), "-o", "model_sweep"]
-    command += [str(ROOT / source) for source in MODEL_SOURCES]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                            timeout=BUILD_LIMIT_S)
+    command = ["make", "-s", "-C", str(ROOT), "model-sweep", f"MODEL_DIR={build}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_LIMIT_S)
     (folder / "model_build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise WaveformError(f"model build failed, see {folder / 'model_build.log'}")
