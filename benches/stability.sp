@@ -1,95 +1,103 @@
-* charge_amp loop gain in each range from a transient, vout loaded by C_S and unloaded
-* The POhm nodes of the stack and the ladder have no DC operating point at slow_cold, so the loop
-* gain comes from a transient that starts from ramped sources, as in the transient harness. Tones
-* injected between the core's in and the OTA's inn give T = -V(in) / V(inn) at each tone (voltage
-* injection, worked out by akepyr_meas.loop). The 20 pF detector keeps the impedance on the in
-* side far below the gate's, so the estimate holds.
+* charge_amp loop gain in each range, vout loaded by C_S and unloaded, AC at the rest point
+* The loop is broken for AC only: a source with dc 0 between the core's in and the OTA's inn
+* keeps the loop closed at DC, so the operating point is the rest point of the noise bench, and
+* T = -V(in) / V(inn). The gate on inn has no conductance and the 20 pF detector holds in, so
+* the voltage injection needs no correction.
 .include $ROOT/spice/charge_amp.spice
+.param rangev=0 csload=1
 
-* Settle stays high for 230 us, not the harness's 40 us. The settle T's thick-oxide device charges
-* the detector's 20 pF at about 10 V/ms, so in reaches vbase at about 100 us at typ and 170 us at
-* slow_cold (runs with settle held high), and at 60 us the output was still at the rail.
-.param t_ramp=20u t_open=250u rangev=0 csload=1
+* ground on vbase, as in the other small-signal decks
+vss vss 0 dc -0.8
 
-* tones at odd multiples of f0, measured over one period of f0 from t_window
-* The tones run from 30 us on. In a run without tones and with settle held high, Newton failed to
-* converge on the POhm nodes at nearly every step once the loop had settled (1.6 million iterations
-* from 100 to 150 us at typ). With the tones running, a 5 ns step takes about three.
-.param f0=20k a_tone=0.15m t_tones=30u t_window=270u
-.param t_stop={t_window + 1/f0}
-.csparam f0={f0}
-.csparam t_window={t_window}
-.csparam t_save={t_window - 1u}
-.csparam t_stop={t_stop}
+vdda vdda vss dc {vdd}
+iref vdda iref dc 0.5u
+xbias vdda vss iref vbn vcn vbp vcp ibc ibr bias_gen
+rbc ibc vss 1meg
+rbr ibr vss 1meg
 
-* supply, bias and bench levels, ramped from 0 as in the transient harness
-vdda vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
-iref vdda iref dc 0.5u pwl(0 0 {t_ramp} 0.5u)
-xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
-rbc ibc 0 1meg
-rbr ibr 0 1meg
-
-vb vb0 0 dc 0.8 pwl(0 0 {t_ramp} 0.8)
+vb vb0 vss dc 0.8
 rb vb0 vbase 1k
-vrange range0 0 dc {rangev*vddd} pwl(0 0 {t_ramp} {rangev*vddd})
+vrange range0 vss dc {rangev*vddd}
 rrange range0 range 1k
-vsettle settle0 0 dc 0 pwl(0 0 {t_ramp} {vddd} {t_open} {vddd} {t_open+2n} 0)
+vsettle settle0 vss dc 0
 rsettle settle0 settle 1k
 
-* amplifier with the loop broken between in and inn
-xota vdda 0 vbase inn out vbn vcn vbp vcp ca_ota
-xcore vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
-xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
-cdet in 0 20p
-
-* injection, v(inn) = v(in) + the sum of the tones
-vt1 inn j1 dc 0 sin(0 {a_tone} {1*f0} {t_tones})
-vt3 j1 j3 dc 0 sin(0 {a_tone} {3*f0} {t_tones})
-vt5 j3 j5 dc 0 sin(0 {a_tone} {5*f0} {t_tones})
-vt7 j5 j7 dc 0 sin(0 {a_tone} {7*f0} {t_tones})
-vt11 j7 j11 dc 0 sin(0 {a_tone} {11*f0} {t_tones})
-vt15 j11 j15 dc 0 sin(0 {a_tone} {15*f0} {t_tones})
-vt21 j15 j21 dc 0 sin(0 {a_tone} {21*f0} {t_tones})
-vt29 j21 j29 dc 0 sin(0 {a_tone} {29*f0} {t_tones})
-vt39 j29 j39 dc 0 sin(0 {a_tone} {39*f0} {t_tones})
-vt53 j39 j53 dc 0 sin(0 {a_tone} {53*f0} {t_tones})
-vt71 j53 j71 dc 0 sin(0 {a_tone} {71*f0} {t_tones})
-vt97 j71 j97 dc 0 sin(0 {a_tone} {97*f0} {t_tones})
-vt131 j97 j131 dc 0 sin(0 {a_tone} {131*f0} {t_tones})
-vt177 j131 j177 dc 0 sin(0 {a_tone} {177*f0} {t_tones})
-vt241 j177 j241 dc 0 sin(0 {a_tone} {241*f0} {t_tones})
-vt327 j241 j327 dc 0 sin(0 {a_tone} {327*f0} {t_tones})
-vt443 j327 in dc 0 sin(0 {a_tone} {443*f0} {t_tones})
+* amplifier with the injection between in and inn
+xota vdda vss vbase inn out vbn vcn vbp vcp ca_ota
+xcore vdda vss in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+xwells vss vbase w1 w2 w3 w4 w5 w6 ca_core_wells
+cdet in vss 20p
+vinj inn in dc 0 ac 1
 
 * C_S, switched in by the load parameter (1 in, 1e-12 out), its far plate at vrst
-vcs cs0 0 dc 0.25 pwl(0 0 {t_ramp} 0.25)
+vcs cs0 vss dc 0.25
 rcs cs0 cs 1k
 xcs1 out csl cap_cmim w=14.8u l=14.8u
 xcs2 out csl cap_cmim w=14.8u l=14.8u
 xcs3 out csl cap_cmim w=14.8u l=14.8u
 rcsl csl cs {1/csload - 1 + 1m}
 
-.options method=gear reltol=1e-4
-
 .control
-save in inn
-set numdgt=12
+option
+save in inn out vbase xcore.m1 xcore.s1 xcore.m2 xcore.s2 xcore.m3 xcore.s3 xcore.m4 xcore.s4
++ xcore.m5 xcore.s5 xcore.m6 w1 xcore.l1 w2 xcore.l2 w3 xcore.l3 w4 xcore.l4 w5 xcore.l5 w6
 
-* The 5 ns step gives the top tone (8.9 MHz) 22 points a period.
-echo "window $&t_window $&f0" > loop.txt
+* Each run's operating point has its own section of the log, so a transient fallback voids only
+* that run's margin; akepyr_meas.post confirms the figures. The rest check is the noise bench's.
 foreach range 0 1
   foreach load 1 1e-12
-    alterparam rangev = $range
-    alterparam csload = $load
     set tag = open
     if $load = 1
       set tag = cs
     end
+    echo "operating_point_section = $range $tag"
+    alterparam rangev = $range
+    alterparam csload = $load
     reset
-    tran 5n $&t_stop $&t_save 5n
-    set name = loop_r{$range}_{$tag}.dat
-    wrdata $name v(in) v(inn)
-    echo "run $range $tag $name" >> loop.txt
+    op
+    let stack_low = min(v(in), v(out)) - 5m
+    let stack_high = max(v(in), v(out)) + 5m
+    let ladder_low = min(v(out), v(vbase)) - 10m
+    let ladder_high = max(v(out), v(vbase)) + 10m
+    let outside = 0
+    foreach node xcore.m1 xcore.s1 xcore.m2 xcore.s2 xcore.m3 xcore.s3 xcore.m4 xcore.s4 xcore.m5 xcore.s5 xcore.m6
+      if v($node) < stack_low | v($node) > stack_high
+        let outside = outside + 1
+      end
+    end
+    foreach node w1 xcore.l1 w2 xcore.l2 w3 xcore.l3 w4 xcore.l4 w5 xcore.l5 w6
+      if v($node) < ladder_low | v($node) > ladder_high
+        let outside = outside + 1
+      end
+    end
+    let in_mv = 1e3 * (v(in) - v(vbase))
+    let out_mv = 1e3 * (v(out) - v(vbase))
+    let rest_ok = abs(in_mv) lt 5 & abs(out_mv) lt 5 & outside = 0
+    set rest_ok = $&rest_ok
+    echo "rest_out_mv = $&out_mv"
+    echo "rest_nodes_outside = $&outside"
+
+    * A failed rest check skips the analysis, whose own operating point would fall back again.
+    if $rest_ok
+      ac dec 50 1k 100meg
+      let loop_mag = mag(-v(in) / v(inn))
+      let loop_deg = 180 / pi * cph(-v(in) / v(inn))
+      let fc = -1
+      let phase_c = 1e9
+      meas ac fc when loop_mag=1 fall=1
+      meas ac phase_c find loop_deg at=fc
+      if fc > 0 & phase_c < 1e8
+        let pm = 180 + phase_c
+        let fc_khz = fc / 1e3
+        if $range = 0
+          echo "unconfirmed_pm_lo_deg = $&pm"
+          echo "unconfirmed_fc_lo_khz = $&fc_khz"
+        else
+          echo "unconfirmed_pm_hi_deg = $&pm"
+          echo "unconfirmed_fc_hi_khz = $&fc_khz"
+        end
+      end
+    end
   end
 end
 .endc
