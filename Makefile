@@ -62,10 +62,10 @@ check: test layout
 	done
 
 # one mid-scale conversion in each range at typ, from power-up
-demo: setup cosim
+demo: setup cosim layout
 	signoff sim $(CONFIG) convert_mid --corner typ --samples 0
 
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # One shortest bench per block at each corner crossing, outside CI, two runs at a time. A run
@@ -74,7 +74,7 @@ CROSSING_CONFIG   := crossings/akepyr.toml
 CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_bcs_passives ff_wcs_passives
 CROSSING_BENCHES  := gain ota_gain ota_gain_rest bias ramp comp_trip
 
-crossings:
+crossings: cosim layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/revision
 	for bench in $(CROSSING_BENCHES); do \
@@ -85,7 +85,7 @@ crossings:
 	$(PYTHON) scripts/crossings_report.py build/crossings doc/crossings.md
 
 # Current into the amplifier input at rest by source, on the schematic at the three corners
-leak: cosim
+leak: cosim layout
 	for corner in typ slow_cold fast_hot; do \
 		signoff sim $(CROSSING_CONFIG) leak --corner $$corner --samples 0 --schematic \
 			--out build/leak/$$corner; \
