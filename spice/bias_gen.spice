@@ -10,16 +10,16 @@ xmnref vbn vbn vssa vssa sg13_lv_nmos w=2u l=8u         ; NMOS unit 0.5 uA, long
 * vcp line
 xmncp_c vcp iref ncp vssa sg13_lv_nmos w=4u l=1u
 xmncp ncp vbn vssa vssa sg13_lv_nmos w=2u l=8u
-xmpcp vcp vcp vdda vdda sg13_lv_pmos w=4u l=8u          ; dense diode, sets PMOS source Vds
+xmpcp vcp vcp vdda vdda sg13_lv_pmos w=6u l=8u          ; sets the folding source's Vds, 0.14 V at ff, 1.08 V, 85 C
 
 * vbp line, wide-swing diode
 xmnbp_c vbp iref nbp vssa sg13_lv_nmos w=4u l=1u
 xmnbp nbp vbn vssa vssa sg13_lv_nmos w=2u l=8u
 xmpbp_c vbp vcp pbp vdda sg13_lv_pmos w=8u l=2u         ; cascode
-xmpbp pbp vbp vdda vdda sg13_lv_pmos w=16u l=4u         ; PMOS unit 0.5 uA
+xmpbp pbp vbp vdda vdda sg13_lv_pmos w=32u l=4u ng=2    ; PMOS unit 0.5 uA, 16 um fingers like the folding sources
 
 * vcn line
-xmpcn pcn vbp vdda vdda sg13_lv_pmos w=16u l=4u
+xmpcn pcn vbp vdda vdda sg13_lv_pmos w=32u l=4u ng=2
 xmpcn_c vcn vcp pcn vdda sg13_lv_pmos w=8u l=2u
 xmncn vcn vcn vssa vssa sg13_lv_nmos w=1u l=6u          ; dense diode, sets OTA mirror Vds
 

@@ -10,12 +10,14 @@ xminp fold1 inp tail vssa sg13_hv_nmos w=128u l=1u ng=16  ; W/L 128 keeps the ta
 xminn fold2 inn tail vssa sg13_hv_nmos w=128u l=1u ng=16  ; 128 um2 for flicker noise
 
 * folding sources
-xmsrc1 fold1 vbp vdda vdda sg13_lv_pmos w=96u l=4u ng=8   ; 3 uA, long for output resistance
-xmsrc2 fold2 vbp vdda vdda sg13_lv_pmos w=96u l=4u ng=8
+* The folding sources and the PMOS cascodes sit in weak inversion, because at 1.08 V and 85 C
+* they share only 0.28 V above vout 0.80 V.
+xmsrc1 fold1 vbp vdda vdda sg13_lv_pmos w=192u l=4u ng=12  ; 3 uA, long for output resistance
+xmsrc2 fold2 vbp vdda vdda sg13_lv_pmos w=192u l=4u ng=12
 
 * PMOS cascodes
-xmpc1 mirror vcp fold1 vdda sg13_lv_pmos w=32u l=2u ng=4  ; 1 uA, wide for headroom
-xmpc2 out vcp fold2 vdda sg13_lv_pmos w=32u l=2u ng=4
+xmpc1 mirror vcp fold1 vdda sg13_lv_pmos w=64u l=2u ng=8   ; 0.8 uA, wide for headroom
+xmpc2 out vcp fold2 vdda sg13_lv_pmos w=64u l=2u ng=8
 
 * NMOS cascode mirror
 xmnc1 mirror vcn low1 vssa sg13_lv_nmos w=32u l=4u ng=4  ; long, NMOS DIBL limits the gain
