@@ -9,8 +9,8 @@ from pathlib import Path
 CONFIG = Path("crossings/akepyr.toml")
 ROW_FILES = [Path("signoff/akepyr.toml"), Path("signoff/akepyr.limits.toml")]
 
-# shortest bench of each block (two for the OTA's levels), in the order of the report
-BENCHES = [("ota_gain", "ca_ota"), ("ota_gain_rest", "ca_ota"), ("bias", "bias_gen"), ("ramp", "ramp_gen"),
+# shortest bench of each block, in the order of the report
+BENCHES = [("ota_open_loop", "ca_ota"), ("bias", "bias_gen"), ("ramp", "ramp_gen"),
            ("comp_trip", "comparator"), ("gain", "ca_core")]
 
 

@@ -48,7 +48,7 @@ SOURCES = {
     "model": "model, from block runs at the corner",
     "ctrl_bench": "logic in Verilator around the model", "ctrl_reset": "logic in Icarus",
     "flow": "routed logic, OpenSTA at the flow's slow and fast corners",
-    "ota_gain": "schematic OTA with the extracted core", "ota_gain_rest": "schematic OTA with the extracted core",
+    "ota_open_loop": "schematic OTA, the core's capacitors and a bound on its DC conductance",
     "ramp": "schematic", "comp_trip": "schematic", "bias": "schematic",
 }
 
