@@ -3,12 +3,15 @@
 * is the trivial one. The POhm nodes of the stack have no operating point that ngspice finds
 * directly at every corner (see the failure log), so settle is held high until t_open and the
 * rest point is the one the settle T leaves, as on the chip after power-up. The closed T takes
-* about 43 us per time constant on 5.9 pF at slow_cold, hence 250 us. ngspice takes a source's
+* about 43 us per time constant on 5.9 pF at slow_cold, hence 230 us after the ramp.
+* The ramp takes 150 us, because the closed T charges the detector at only 5 to 10 V/ms. With a
+* 20 us ramp the OTA sat at its rail until in caught up, then out fell by 0.4 V at once, and some
+* mismatch samples stopped there with 'timestep too small' at a well diode (xdw1). ngspice takes a source's
 * DC value for the transient's operating point, so every deck sets dcop: 0 for a transient,
 * whose operating point is then all zero, and 1 for a small-signal bench, which gets the rest
 * levels with settle low.
 .include $ROOT/spice/charge_amp.spice
-.param t_ramp=20u t_open=250u rangev=0
+.param t_ramp=150u t_open=380u rangev=0
 
 * ground on vbase in a small-signal deck
 * Every node voltage carries a round-off of about 1e-16 of its value, and the kit's gate and

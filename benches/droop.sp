@@ -5,11 +5,15 @@
 .param iamp=60n
 
 * detector: full scale in 10 us, edges 1 us, 40 us after settle opens
-idet 0 in pulse(0 {iamp} 290u 1u 1u 9u 1)
+idet 0 in pulse(0 {iamp} 420u 1u 1u 9u 1)
 
 * Trapezoidal integration: with gear the time step collapses on the POhm nodes once the loop
 * has settled (430 us took 1.7 minutes against 1 s).
 .options method=trap
+
+* abstol 1e-15 bounds the error charge on in at 1e-15 A x 1.45 ms, 1.1 uV on C_F against the
+* limit's 1.8 mV; at 1e-16 Newton needs about 40 iterations a point once the loop has settled
+.options abstol=1e-15
 
 .control
 save out in xamp.xcore.s1 xamp.xcore.s2 xamp.xcore.s3 xamp.xcore.s4 xamp.xcore.s5
@@ -25,13 +29,14 @@ foreach range 0 1
     alterparam iamp = 240n
     reset
   end
-  tran 0.1u 1.32m 0 0.5u
+  tran 0.1u 1.45m 0 0.5u
+  option
   let pre = -1
   let top = -1
   let late = -1
-  meas tran pre find v(out) at=289u
-  meas tran top find v(out) at=312u
-  meas tran late find v(out) at=1.312m
+  meas tran pre find v(out) at=419u
+  meas tran top find v(out) at=442u
+  meas tran late find v(out) at=1.442m
   let swing = pre - top
   if pre < 0 | top < 0 | late < 0 | swing < 0.1
     set ok = 0
@@ -49,7 +54,7 @@ foreach range 0 1
   let d6 = abs(v(xamp.xcore.s5) - v(in))
   foreach element d1 d2 d3 d4 d5 d6
     let e = -1
-    meas tran e find $element at=312u
+    meas tran e find $element at=442u
     if e < 0
       set ok = 0
     end
@@ -58,7 +63,7 @@ foreach range 0 1
       set early_mv = $&e_mv
     end
     let e = -1
-    meas tran e find $element at=1.312m
+    meas tran e find $element at=1.442m
     if e < 0
       set ok = 0
     end

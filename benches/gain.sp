@@ -5,7 +5,7 @@
 .param iamp=6n
 
 * detector: 10 us of charge with 1 us edges, 40 us after settle opens
-idet 0 in pulse(0 {iamp} 290u 1u 1u 9u 1)
+idet 0 in pulse(0 {iamp} 420u 1u 1u 9u 1)
 
 * Trapezoidal integration: with gear the time step collapses on the POhm nodes once the loop
 * has settled (430 us took 1.7 minutes against 1 s).
@@ -24,9 +24,9 @@ foreach range 0 1
   let pre = -1
   let post = -1
   let gain = -1
-  tran 0.1u 315u 0 0.5u
-  meas tran pre avg v(out) from=280u to=289u
-  meas tran post avg v(out) from=305u to=315u
+  tran 0.1u 445u 0 0.5u
+  meas tran pre avg v(out) from=410u to=419u
+  meas tran post avg v(out) from=435u to=445u
   if pre > 0 & post > 0
     let gain = (pre - post) * 1e3 / (0.06 * (1 + 3 * $range))
   end

@@ -5,21 +5,21 @@
 .param iamp={12n*(1+3*rangev)}
 
 * 10 us pulses, 40 us apart, from 40 us after settle opens
-ineg in 0 pulse(0 {iamp/2} 290u 1u 1u 9u 1)
-ipos 0 in pulse(0 {iamp} 330u 1u 1u 9u 40u 6)
+ineg in 0 pulse(0 {iamp/2} 420u 1u 1u 9u 1)
+ipos 0 in pulse(0 {iamp} 460u 1u 1u 9u 40u 6)
 
 * trapezoidal, as in the gain deck: gear stalls on the POhm nodes once the loop has settled
 .options method=trap
 
 .control
 save out
-tran 0.1u 570u 0 0.5u
+tran 0.1u 700u 0 0.5u
 
 * vout 31 to 39 us after each pulse starts; step 0 is the rest before the first
 let step = 0
 while step le 7
-  let from = 281u + step * 40u
-  let to = 289u + step * 40u
+  let from = 411u + step * 40u
+  let to = 419u + step * 40u
   meas tran level avg v(out) from=$&from to=$&to
   echo "curve_$&step = $&level"
   let step = step + 1

@@ -25,8 +25,8 @@ DECK = """Akepyr rest output, {label}
 .options method=trap
 .control
 save out
-tran 0.1u 300u 0 0.5u
-meas tran rest avg v(out) from=280u to=300u
+tran 0.1u 430u 0 0.5u
+meas tran rest avg v(out) from=410u to=430u
 let rest_mv = 1000 * rest
 echo "rest_mv = $&rest_mv"
 .endc
