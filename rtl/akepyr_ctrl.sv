@@ -52,7 +52,10 @@ module akepyr_ctrl (
     // synchronisers
     logic comp_meta, comp_sync;
     logic range_meta, range_sync, range_last;
+    logic [1:0] range_fill;
 
+    // The range flops reset to 0, so after reset range_last is loaded from range_meta until the
+    // synchroniser has filled. A power-up in the 2.4 pC range is then not taken for a change.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             comp_meta  <= 1'b0;
@@ -60,16 +63,18 @@ module akepyr_ctrl (
             range_meta <= 1'b0;
             range_sync <= 1'b0;
             range_last <= 1'b0;
+            range_fill <= 2'b00;
         end else begin
             comp_meta  <= comp;
             comp_sync  <= comp_meta;
             range_meta <= range;
             range_sync <= range_meta;
-            range_last <= range_sync;
+            range_last <= range_fill[1] ? range_sync : range_meta;
+            range_fill <= {range_fill[0], 1'b1};
         end
     end
 
-    wire range_changed = (range_sync != range_last);
+    wire range_changed = range_fill[1] && (range_sync != range_last);
 
     // settle: held through reset and the two frames after it, and after a change of range
     // through the rest of that frame and the two frames after it

@@ -138,24 +138,44 @@ module ctrl_bench;
         settle_last_frame = frame + 2;
     endtask
 
-    initial begin
-        wait (model.loaded);
-
-        // reset with the clock running
+    // reset in the middle of a frame with the clock running and range at its power-up level,
+    // then the two frames sampled with settle high and the first valid code
+    task automatic power_up(input logic value);
+        real full_scale = value ? Q_HI : Q_LO;
+        @(negedge clk);
+        rst_n = 1'b0;
+        running = 1'b0;
+        range = value;
         repeat (10) @(posedge clk);
         @(negedge clk);
         check(ramp_rst === 1'b1 && az === 1'b1 && sel === 1'b0 && settle === 1'b1 && valid === 1'b0,
-              $sformatf("in reset: ramp_rst az sel settle valid expected 11010, seen %b%b%b%b%b",
-                        ramp_rst, az, sel, settle, valid));
+              $sformatf("in reset (range %0b): ramp_rst az sel settle valid expected 11010, seen %b%b%b%b%b",
+                        value, ramp_rst, az, sel, settle, valid));
+
+        t = 0;
+        frame = 0;
+        clock_count = 0;
+        settle_last_frame = 1;
+        settle_free_until = 0;
+        ramp_rst_wrong = -1;
+        az_wrong = -1;
+        sel_wrong = -1;
+        settle_wrong = -1;
+        comp_wrong = -1;
         rst_n = 1'b1;
         running = 1'b1;
         repeat (3) @(posedge clk);
         #1;
 
-        // the two frames after reset are sampled with settle high
-        convert(middle(100, Q_LO), 1'b0, "first frame after reset");
-        convert(middle(100, Q_LO), 1'b0, "second frame after reset");
-        convert(middle(100, Q_LO), 1'b1, "third frame after reset");
+        convert(middle(100, full_scale), 1'b0, "first frame after reset");
+        convert(middle(100, full_scale), 1'b0, "second frame after reset");
+        convert(middle(100, full_scale), 1'b1, "third frame after reset");
+    endtask
+
+    initial begin
+        wait (model.loaded);
+        repeat (10) @(posedge clk);
+        power_up(1'b0);
 
         // codes in the 0.6 pC range
         convert(middle(0, Q_LO), 1'b1, "code 0");
@@ -196,6 +216,13 @@ module ctrl_bench;
         convert(middle(60, Q_LO), 1'b0, "second frame after a change of range");
         convert(middle(60, Q_LO), 1'b1, "third frame after a change of range");
         convert(middle(200, Q_LO), 1'b1, "code 200");
+
+        // power-up in the 2.4 pC range, reset taken in the middle of a ramp
+        charge_pc = middle(30, Q_LO);
+        @(negedge ramp_rst);
+        repeat (100) @(posedge clk);
+        power_up(1'b1);
+        convert(middle(200, Q_HI), 1'b1, "code 200 after power-up");
 
         // let the frame timing checks see one more whole frame
         @(posedge ramp_rst);

@@ -33,7 +33,7 @@ module ctrl_reset_tb;
     // unknown bits of every output at every clock, reported once per phase
     int unknown_bits = 0;
     int samples = 0;
-    bit reported [3];
+    bit reported [5];
 
     function automatic string bit_name(input int index);
         case (index)
@@ -77,11 +77,28 @@ module ctrl_reset_tb;
         // release, with comp tripping in every frame and a change of range in the second
         comp_driven = 1'b1;
         rst_n = 1'b1;
-        for (int clock = 0; clock < 4 * FRAME; clock++) begin
+        for (int clock = 0; clock < 4 * FRAME + 150; clock++) begin
             @(negedge clk);
             if (clock == FRAME + 100)
                 range = 1'b1;
             count_unknown(2, "after reset");
+        end
+
+        // second reset in the middle of a ramp with range unknown, then a power-up with range high
+        comp_driven = 1'b0;
+        rst_n = 1'b0;
+        range = 1'bx;
+        comp = 1'bx;
+        repeat (4) @(negedge clk)
+            count_unknown(3, "in the second reset with the inputs unknown");
+        range = 1'b1;
+        comp = 1'b0;
+        comp_driven = 1'b1;
+        @(negedge clk);
+        rst_n = 1'b1;
+        for (int clock = 0; clock < 4 * FRAME; clock++) begin
+            @(negedge clk);
+            count_unknown(4, "after a power-up with range high");
         end
 
         $display("ctrl_reset: %0d samples, %0d unknown output bits", samples, unknown_bits);

@@ -92,6 +92,47 @@ module ctrl_directed_tb;
         check(!settle, "settle low in the third frame after a change of range");
         convert(80, 80, 1'b1);
 
+        // power-up in the 2.4 pC range is not a change of range: settle and valid as after the
+        // first reset, with the reset taken in the middle of a ramp
+        trip_at = 90;
+        @(negedge ramp_rst);
+        #(30 * CLOCK_NS);
+        rst_n = 1'b0;
+        #(10 * CLOCK_NS);
+        check(ramp_rst && az && !sel && settle && !valid, "outputs in the second reset");
+        check(code == 8'd0, "code cleared in the second reset");
+        #(10 * CLOCK_NS);
+        rst_n = 1'b1;
+        @(negedge az);
+        check(settle, "range high: settle high at the first sample after reset");
+        convert(90, 90, 1'b0);
+        @(negedge az);
+        check(settle, "range high: settle high at the second sample after reset");
+        convert(90, 90, 1'b0);
+        @(negedge az);
+        check(!settle, "range high: settle low in the third frame");
+        convert(90, 90, 1'b1);
+        convert(20, 20, 1'b1);
+
+        // a change of range a few clocks after reset is still seen as a change
+        @(negedge clk);
+        rst_n = 1'b0;
+        #(10 * CLOCK_NS);
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        range = 1'b0;
+        trip_at = 40;
+        repeat (2) @(negedge az);
+        check(settle, "range changed after reset: settle high at the second sample");
+        convert(40, 40, 1'b0);
+        @(negedge az);
+        check(settle, "range changed after reset: settle high at the third sample");
+        convert(40, 40, 1'b0);
+        @(negedge az);
+        check(!settle, "range changed after reset: settle low in the fourth frame");
+        convert(40, 40, 1'b1);
+
         $display("ctrl_directed: %0d passed, %0d failed", checks - failures, failures);
         $finish;
     end
