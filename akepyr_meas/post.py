@@ -3,7 +3,8 @@
     python3 -m akepyr_meas.post convert    worst code error of the planned steps (err_pct)
     python3 -m akepyr_meas.post ripple     largest code shift against the unrippled step, and the
                                            drift of the unrippled step over the run
-    python3 -m akepyr_meas.post settle     frames until the code settles after each event
+    python3 -m akepyr_meas.post settle     frames until the code settles after each event, and
+                                           the worse of the two power-ups
     python3 -m akepyr_meas.post stability  phase margin and crossover of each loop-gain run
     python3 -m akepyr_meas.post confirm    the small-signal figures, once the log shows that every
                                            operating point came from ngspice's DC analysis
@@ -71,28 +72,62 @@ def ripple_figures(waves, steps, high):
     return figures
 
 
-def settle_figures(waves, steps, high):
-    """Each step tag starts an event ('power_up', 'range'); the code settles once it stays within
-    1 LSB of the last code of that event, with valid high."""
-    found = conversions(waves, high)
+# power-up is judged on the worse of one power-up in each range
+SETTLE_GROUPS = {"power_up": ("power_up_lo", "power_up_hi")}
+
+
+def load_runs(folder):
+    """Every run of a deck with several transients: channel.dat and plan.txt for the first, then
+    channel_2.dat and plan_2.txt and so on while they exist."""
+    runs = [load(folder)]
+    number = 2
+    while (folder / f"channel_{number}.dat").exists() or (folder / f"plan_{number}.txt").exists():
+        runs.append((read_wrdata(folder / f"channel_{number}.dat", SIGNALS),
+                     read_plan(folder / f"plan_{number}.txt")))
+        number += 1
+    return runs
+
+
+def event_frames(found, step, end):
+    """Conversions from the event at step until end before the code stays within 1 LSB of the
+    event's last code with valid high, and that last code. A settled code must be followed by at
+    least one more conversion that confirms it."""
+    run = [c for c in found if step.time < c.sample_time < end]
+    if len(run) < 2:
+        raise WaveformError(f"event '{step.tag}' has fewer than two conversions")
+    final = run[-1].code
+    if not run[-1].valid:
+        raise WaveformError(f"event '{step.tag}' ends with an invalid code")
+    frames = len(run)
+    for count in range(len(run), 0, -1):
+        conversion = run[count - 1]
+        if conversion.valid and abs(conversion.code - final) <= 1:
+            frames = count - 1
+        else:
+            break
+    if frames > len(run) - 2:
+        raise WaveformError(f"event '{step.tag}' has no conversion after its first settled one")
+    return frames, final
+
+
+def settle_figures(runs, high):
+    """Each step tag starts an event ('power_up_lo', 'power_up_hi', 'range') that lasts until the
+    next step of its run. A group's figure is the worst of its events, all of which must be there."""
     figures = {}
-    for index, step in enumerate(steps):
-        end = steps[index + 1].time if index + 1 < len(steps) else float("inf")
-        run = [c for c in found if step.time < c.sample_time < end]
-        if len(run) < 2:
-            raise WaveformError(f"event '{step.tag}' has fewer than two conversions")
-        final = run[-1].code
-        if not run[-1].valid:
-            raise WaveformError(f"event '{step.tag}' ends with an invalid code")
-        frames = len(run)
-        for count in range(len(run), 0, -1):
-            conversion = run[count - 1]
-            if conversion.valid and abs(conversion.code - final) <= 1:
-                frames = count - 1
-            else:
-                break
-        figures[f"frames_{step.tag}"] = frames
-        figures[f"final_code_{step.tag}"] = final
+    for waves, steps in runs:
+        found = conversions(waves, high)
+        for index, step in enumerate(steps):
+            if f"frames_{step.tag}" in figures:
+                raise WaveformError(f"event '{step.tag}' appears twice")
+            end = steps[index + 1].time if index + 1 < len(steps) else float("inf")
+            frames, final = event_frames(found, step, end)
+            figures[f"frames_{step.tag}"] = frames
+            figures[f"final_code_{step.tag}"] = final
+    for group, tags in SETTLE_GROUPS.items():
+        missing = [tag for tag in tags if f"frames_{tag}" not in figures]
+        if missing:
+            raise WaveformError(f"no event '{missing[0]}' for the {group} figure")
+        figures[f"frames_{group}"] = max(figures[f"frames_{tag}"] for tag in tags)
     return figures
 
 
@@ -128,7 +163,8 @@ def confirmed_figures(log):
     return figures
 
 
-KINDS = {"convert": convert_figures, "ripple": ripple_figures, "settle": settle_figures}
+KINDS = {"convert": convert_figures, "ripple": ripple_figures}
+RUN_KINDS = {"settle": settle_figures}
 LOOP_KINDS = {"stability"}
 LOG_KINDS = {"confirm"}
 
@@ -139,12 +175,14 @@ def figures_of(kind, folder):
         return loop_figures(folder, read_loop_plan(folder / LOOP_PLAN))
     if kind in LOG_KINDS:
         return confirmed_figures((folder / RUN_LOG).read_text())
+    if kind in RUN_KINDS:
+        return list(RUN_KINDS[kind](load_runs(folder), logic_high()).items())
     waves, steps = load(folder)
     return list(KINDS[kind](waves, steps, logic_high()).items())
 
 
 def main(argv):
-    kinds = list(KINDS) + sorted(LOOP_KINDS) + sorted(LOG_KINDS)
+    kinds = list(KINDS) + list(RUN_KINDS) + sorted(LOOP_KINDS) + sorted(LOG_KINDS)
     if len(argv) != 1 or argv[0] not in kinds:
         print(f"usage: python3 -m akepyr_meas.post {{{'|'.join(kinds)}}}", file=sys.stderr)
         return 2

@@ -1,30 +1,50 @@
-Akepyr whole channel: start-up from a vdda ramp and one change of range
-* vdda rises from 0 over 100 us with rst_n low; the logic leaves reset at 151 us, so frame f
-* starts at t0 + f ms. Every frame converts a mid-scale charge of the 0.6 pC range, taken back
-* after its sample. The range changes to 2.4 pC early in frame 5.
+Akepyr whole channel: power-up in each range and one change of range
+* Two transients. The first powers up in the 2.4 pC range and changes to the 0.6 pC range early
+* in frame 4, the second powers up in the 0.6 pC range. In each, vdda and range rise from 0 over
+* 100 us with rst_n low and the logic leaves reset at 151 us, so frame f starts at t0 + f ms.
+* Every frame converts a mid-scale charge of its range, taken back after its sample.
 .include $ROOT/benches/channel.inc
 
 .param t0=150u
-.param t_range={t0 + 5*frame + 5*tclk}
-.param t_stop={t0 + 10*frame + 12*tclk}
+.param range_up=1
+.param frame_range=4
+.param frames=9
+.param q_up={range_up ? 1.2p : 0.3p}
+.param q_range={range_up ? 0.3p : 1.2p}
+.param t_range={t0 + frame_range*frame + 5*tclk}
+.param t_stop={t0 + frames*frame + 12*tclk}
 .csparam t_range={t_range}
 .csparam t_stop={t_stop}
 
 vvdda vdda 0 pwl(0 0 100u {vdd})
 vrstn rstn_src 0 pwl(0 0 151u 0 151.002u {vddd})
-vrange range_src 0 pwl(0 0 {t_range} 0 {t_range+2n} {vddd})
+vrange range_src 0 pwl(0 0 100u {range_up*vddd} {t_range} {range_up*vddd} {t_range+2n} {(1-range_up)*vddd})
 
-* one mid-scale charge a frame, each taken back after its sample
-iup 0 in pulse(0 30n {t0 + 10*tclk} 1u 1u 9u {frame})
-idown in 0 pulse(0 30n {t0 + 10*tclk + 200u} 1u 1u 9u {frame})
+* charge in 10 us pulses of 1 us edges, frame_range of them in the power-up range, then one a
+* frame in the other
+iup 0 in pulse(0 {q_up/10u} {t0 + 10*tclk} 1u 1u 9u {frame} {frame_range})
+idown in 0 pulse(0 {q_up/10u} {t0 + 10*tclk + 200u} 1u 1u 9u {frame} {frame_range})
+iup_range 0 in pulse(0 {q_range/10u} {t0 + frame_range*frame + 10*tclk} 1u 1u 9u {frame})
+idown_range in 0 pulse(0 {q_range/10u} {t0 + frame_range*frame + 10*tclk + 200u} 1u 1u 9u {frame})
 
 .options method=trap
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
+* power-up in the 2.4 pC range and the change to the 0.6 pC range
 tran 50n $&t_stop 0 250n
 wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-echo "step 0 0 0.3 power_up" > plan.txt
-echo "step $&t_range 1 0.3 range" >> plan.txt
+echo "step 0 1 1.2 power_up_hi" > plan.txt
+echo "step $&t_range 0 0.3 range" >> plan.txt
+
+* Power-up in the 0.6 pC range. The change of range is moved past the end of the run, and
+* reset builds the circuit afresh, so this run starts from all zero as the first did.
+alterparam range_up = 0
+alterparam frame_range = 100
+alterparam frames = 4
+reset
+tran 50n $&t_stop 0 250n
+wrdata channel_2.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+echo "step 0 0 0.3 power_up_lo" > plan_2.txt
 .endc
 .end

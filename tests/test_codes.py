@@ -95,9 +95,105 @@ def read_plan_lines(frames_and_tags):
 
 def test_settle_counts_frames_until_stable():
     waves = logic_waves([0, 0, 90, 127, 128, 128], valids=[0, 0, 1, 1, 1, 1], frames_before=0, tail=False)
-    figures = post.settle_figures(waves, [Step(0.0, 0, 0.3, "power_up")], HIGH)
+    lo = logic_waves([0, 0, 128, 128], valids=[0, 0, 1, 1], frames_before=0, tail=False)
+    figures = post.settle_figures([(waves, [Step(0.0, 1, 1.2, "power_up_hi")]),
+                                   (lo, [Step(0.0, 0, 0.3, "power_up_lo")])], HIGH)
+    assert figures["frames_power_up_hi"] == 3
+    assert figures["final_code_power_up_hi"] == 128
+    assert figures["frames_power_up_lo"] == 2
+
+
+def settle_runs(codes_hi, valids_hi, change_frame, codes_lo, valids_lo):
+    """A power-up in the 2.4 pC range with a change of range early in change_frame, and a
+    power-up in the 0.6 pC range, as the settle deck runs them."""
+    hi = logic_waves(codes_hi, valids=valids_hi, frames_before=0, tail=False)
+    lo = logic_waves(codes_lo, valids=valids_lo, frames_before=0, tail=False)
+    change = frame_start(change_frame) + 5 * CLOCK_PERIOD
+    return [(hi, [Step(0.0, 1, 1.2, "power_up_hi"), Step(change, 0, 0.3, "range")]),
+            (lo, [Step(0.0, 0, 0.3, "power_up_lo")])]
+
+
+HI_LATE = ([0, 0, 0, 120, 120, 0, 0, 0, 128, 128], [0, 0, 0, 1, 1, 0, 0, 0, 1, 1], 5)
+HI_ON_TIME = ([0, 0, 120, 121, 0, 0, 0, 128, 127], [0, 0, 1, 1, 0, 0, 0, 1, 1], 4)
+LO_LATE = ([0, 0, 0, 128, 128], [0, 0, 0, 1, 1])
+LO_ON_TIME = ([0, 0, 128, 128], [0, 0, 1, 1])
+
+
+@pytest.mark.parametrize("hi, lo, frames_hi, frames_lo", [(HI_LATE, LO_ON_TIME, 3, 2),
+                                                          (HI_ON_TIME, LO_LATE, 2, 3)])
+def test_settle_power_up_is_the_worse_range(hi, lo, frames_hi, frames_lo):
+    figures = post.settle_figures(settle_runs(*hi, *lo), HIGH)
+    assert figures["frames_power_up_hi"] == frames_hi
+    assert figures["frames_power_up_lo"] == frames_lo
     assert figures["frames_power_up"] == 3
-    assert figures["final_code_power_up"] == 128
+    assert figures["frames_range"] == 3
+
+
+def test_settle_range_event_ends_at_its_run():
+    # the power-up's last conversions lie before the change of range, the range's after it
+    figures = post.settle_figures(settle_runs(*HI_ON_TIME, *LO_ON_TIME), HIGH)
+    assert figures["final_code_power_up_hi"] == 121
+    assert figures["final_code_range"] == 127
+    assert figures["frames_power_up"] == 2
+
+
+def test_settle_needs_both_power_ups_and_unique_events():
+    hi, lo = settle_runs(*HI_ON_TIME, *LO_ON_TIME)
+    with pytest.raises(WaveformError, match="power_up_lo"):
+        post.settle_figures([hi], HIGH)
+    with pytest.raises(WaveformError, match="twice"):
+        post.settle_figures([hi, hi, lo], HIGH)
+
+
+def test_settle_needs_a_confirming_conversion():
+    # the change of range cuts the power-up off after its first valid code
+    hi_cut = ([0, 0, 120, 0, 0, 0, 128, 128], [0, 0, 1, 0, 0, 0, 1, 1], 3)
+    with pytest.raises(WaveformError, match="after its first settled"):
+        post.settle_figures(settle_runs(*hi_cut, *LO_ON_TIME), HIGH)
+    with pytest.raises(WaveformError, match="invalid"):
+        post.settle_figures(settle_runs(*HI_ON_TIME, [0, 0, 128, 128], [0, 0, 1, 0]), HIGH)
+
+
+def write_settle_folder(folder, runs):
+    plans = ["plan.txt", "plan_2.txt"]
+    data = ["channel.dat", "channel_2.dat"]
+    for (waves, steps), plan, name in zip(runs, plans, data):
+        write_wrdata(folder / name, waves, post.SIGNALS)
+        lines = [f"step {step.time:.9g} {step.range} {step.charge_pc} {step.tag}" for step in steps]
+        (folder / plan).write_text("\n".join(lines) + "\n")
+
+
+def test_settle_main_reads_both_runs(tmp_path, monkeypatch, capsys):
+    write_settle_folder(tmp_path, settle_runs(*HI_LATE, *LO_ON_TIME))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert post.main(["settle"]) == 0
+    printed = capsys.readouterr().out
+    assert "frames_power_up = 3" in printed.splitlines()
+    assert "frames_power_up_lo = 2" in printed.splitlines()
+    assert "frames_range = 3" in printed.splitlines()
+
+
+def test_settle_main_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch, capsys):
+    runs = settle_runs(*HI_ON_TIME, *LO_ON_TIME)
+    write_settle_folder(tmp_path, runs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    (tmp_path / "channel_2.dat").unlink()
+    assert post.main(["settle"]) == 1
+    assert "post:" in capsys.readouterr().err
+
+    write_settle_folder(tmp_path, runs)
+    (tmp_path / "plan_2.txt").write_text("step 0 0 0.3\n")
+    assert post.main(["settle"]) == 1
+
+    waves = runs[1][0]
+    at = frame_start(3) + 10 * CLOCK_PERIOD
+    index = np.searchsorted(waves["time"], at)
+    waves["code7"][index - 3:index + 3] = 0.6
+    write_settle_folder(tmp_path, runs)
+    assert post.main(["settle"]) == 1
+    assert "neither 0 nor 1" in capsys.readouterr().err
 
 
 def test_garbled_bit_fails():
