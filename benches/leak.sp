@@ -1,57 +1,83 @@
-* Current into the amplifier input at rest, by source, at the operating point
+* Current into the amplifier input at rest, by source, with the core between sources
+* The stack's POhm nodes have no DC operating point at slow_cold, so the core rests for 500 s from
+* a ramped start with in, out and vbase at 0.8 V (the static bench's harness), and every device
+* quantity is a mean over 400 to 500 s, when the well ladder and the stack's middle nodes have
+* settled. The OTA is left out: its thick-oxide pair has no gate-current model in the kit.
+.include $ROOT/spice/charge_amp.spice
+.param t_ramp=20u
 
-.param dcop=1
-.include $ROOT/benches/amp.inc
+vdda vdda 0 dc 0 pwl(0 0 {t_ramp} {vdd})
+vb vb0 0 dc 0 pwl(0 0 {t_ramp} 0.8)
+rb vb0 vbase 1k
+vin in0 0 dc 0 pwl(0 0 {t_ramp} 0.8)
+rin in0 in 1k
+vout out0 0 dc 0 pwl(0 0 {t_ramp} 0.8)
+rout out0 out 1k
 
-* stack and ladder start at vbase (ground here); without this fast_hot fell back to a transient
-* operating point
-.nodeset v(xamp.xcore.m1)=0 v(xamp.xcore.m2)=0 v(xamp.xcore.m3)=0 v(xamp.xcore.m4)=0
-+ v(xamp.xcore.m5)=0 v(xamp.xcore.m6)=0 v(xamp.xcore.s1)=0 v(xamp.xcore.s2)=0 v(xamp.xcore.s3)=0
-+ v(xamp.xcore.s4)=0 v(xamp.xcore.s5)=0 v(xamp.xcore.l1)=0 v(xamp.xcore.l2)=0 v(xamp.xcore.l3)=0
-+ v(xamp.xcore.l4)=0 v(xamp.xcore.l5)=0 v(xamp.xcore.t)=0 v(xamp.w1)=0 v(xamp.w2)=0 v(xamp.w3)=0
-+ v(xamp.w4)=0 v(xamp.w5)=0 v(xamp.w6)=0
+* 0.6 pC range, settle T open
+vrange range 0 dc 0
+vsettle settle 0 dc 0
+
+xcore vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
+
+* gear, as in the static bench
+.options method=gear
 
 * Each source's current into in comes from the device's own operating quantities: channel (ids),
-* gate to drain (igd) and drain junction (ijd), all on the terminal that sits on in. The net is
-* every source but the stack's channel, which carries it (their sum is zero at the operating
-* point). The stack's conductance is its twelve channel conductances in series. Device names
-* are the schematic's, so the bench runs with --schematic.
+* gate to drain (igd) and drain junction (ijd), all on the terminal that sits on in. The stack's
+* conductance is its twelve channel conductances in series. Device names are the schematic's,
+* so the bench runs with --schematic.
 .control
-op
+save in out vbase
+save @n.xcore.xmr6b.nsg13_hv_pmos[ids] @n.xcore.xmr6b.nsg13_hv_pmos[igd]
+save @n.xcore.xmr6b.nsg13_hv_pmos[ijd]
+save @n.xcore.xmst_in.nsg13_hv_pmos[ids] @n.xcore.xmst_in.nsg13_hv_pmos[igd]
+save @n.xcore.xmst_in.nsg13_hv_pmos[ijd] @n.xcore.xmst_in.nsg13_hv_pmos[gds]
+foreach device xmr1a xmr1b xmr2a xmr2b xmr3a xmr3b xmr4a xmr4b xmr5a xmr5b xmr6a xmr6b
+  save @n.xcore.{$device}.nsg13_hv_pmos[gds]
+end
+tran 1u 500 0 2
+option
 
-let stack_ch = @n.xamp.xcore.xmr6b.nsg13_hv_pmos[ids]
-let stack_gate = -@n.xamp.xcore.xmr6b.nsg13_hv_pmos[igd]
-let stack_junction = -@n.xamp.xcore.xmr6b.nsg13_hv_pmos[ijd]
-let tee_ch = @n.xamp.xcore.xmst_in.nsg13_hv_pmos[ids]
-let tee_gate = -@n.xamp.xcore.xmst_in.nsg13_hv_pmos[igd]
-let tee_junction = -@n.xamp.xcore.xmst_in.nsg13_hv_pmos[ijd]
-let ota_gate = -(@n.xamp.xota.xminn.nsg13_hv_nmos[igs] + @n.xamp.xota.xminn.nsg13_hv_nmos[igd] + @n.xamp.xota.xminn.nsg13_hv_nmos[igb])
-let total = stack_gate + stack_junction + tee_ch + tee_gate + tee_junction + ota_gate
+let stack_ch = @n.xcore.xmr6b.nsg13_hv_pmos[ids]
+let stack_gate = -@n.xcore.xmr6b.nsg13_hv_pmos[igd]
+let stack_junction = -@n.xcore.xmr6b.nsg13_hv_pmos[ijd]
+let tee_ch = @n.xcore.xmst_in.nsg13_hv_pmos[ids]
+let tee_gate = -@n.xcore.xmst_in.nsg13_hv_pmos[igd]
+let tee_junction = -@n.xcore.xmst_in.nsg13_hv_pmos[ijd]
+let net_in = stack_gate + stack_junction + tee_ch + tee_gate + tee_junction
 
-let stack_ch_fa = 1e15 * stack_ch
-let stack_gate_fa = 1e15 * stack_gate
-let stack_junction_fa = 1e15 * stack_junction
-let tee_ch_fa = 1e15 * tee_ch
-let tee_gate_fa = 1e15 * tee_gate
-let tee_junction_fa = 1e15 * tee_junction
-let ota_gate_fa = 1e15 * ota_gate
-let net_in_fa = 1e15 * total
-let net_in_abs_fa = abs(net_in_fa)
-
-let g_stack = 1 / (1/@n.xamp.xcore.xmr1a.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr1b.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr2a.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr2b.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr3a.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr3b.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr4a.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr4b.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr5a.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr5b.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr6a.nsg13_hv_pmos[gds] + 1/@n.xamp.xcore.xmr6b.nsg13_hv_pmos[gds])
-let g_ratio = @n.xamp.xcore.xmst_in.nsg13_hv_pmos[gds] / g_stack
-let rest_offset_mv = 1e3 * (v(out) - v(in))
-
-echo "stack_ch_fa = $&stack_ch_fa"
-echo "stack_gate_fa = $&stack_gate_fa"
-echo "stack_junction_fa = $&stack_junction_fa"
-echo "tee_ch_fa = $&tee_ch_fa"
-echo "tee_gate_fa = $&tee_gate_fa"
-echo "tee_junction_fa = $&tee_junction_fa"
-echo "ota_gate_fa = $&ota_gate_fa"
-echo "net_in_fa = $&net_in_fa"
-echo "net_in_abs_fa = $&net_in_abs_fa"
-echo "tee_stack_g_ratio = $&g_ratio"
-echo "out_minus_in_mv = $&rest_offset_mv"
+* means over the last 100 s, in fA and POhm; a failed measure keeps its old value, hence the
+* guards, and a figure that cannot be measured is not printed
+foreach name stack_ch stack_gate stack_junction tee_ch tee_gate tee_junction net_in
+  let mean = 1e30
+  meas tran mean avg {$name} from=400 to=500
+  if mean < 1e29
+    let mean_fa = 1e15 * mean
+    echo "{$name}_fa = $&mean_fa"
+  end
+end
+set ok = 1
+let r_stack = 0
+foreach device xmr1a xmr1b xmr2a xmr2b xmr3a xmr3b xmr4a xmr4b xmr5a xmr5b xmr6a xmr6b
+  let mean = -1
+  meas tran mean avg @n.xcore.{$device}.nsg13_hv_pmos[gds] from=400 to=500
+  if mean <= 0
+    set ok = 0
+  end
+  let r_stack = r_stack + 1 / mean
+end
+let mean = -1
+meas tran mean avg @n.xcore.xmst_in.nsg13_hv_pmos[gds] from=400 to=500
+if mean <= 0
+  set ok = 0
+end
+if $ok = 1
+  let g_ratio = mean * r_stack
+  let r_pohm = 1e-15 * r_stack
+  echo "stack_r_pohm = $&r_pohm"
+  echo "tee_stack_g_ratio = $&g_ratio"
+end
 .endc
 .end
