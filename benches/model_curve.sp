@@ -11,13 +11,15 @@ ipos 0 in pulse(0 {iamp} 460u 1u 1u 9u 40u 6)
 * trapezoidal, as in the gain deck: gear stalls on the POhm nodes once the loop has settled
 .options method=trap
 
-* abstol 5e-16 bounds the error charge on in at 5e-16 A x 700 us, 0.3 uV on C_F against 1 % of
-* an LSB (18 uV). At 1e-15 one step of the staircase came out 0.26 mV short at typ.
-.options abstol=5e-16
+* abstol 1e-15 bounds the error charge on in at 1e-15 A x 700 us, 0.5 uV on C_F against 1 % of
+* an LSB (18 uV). abstol is also the truncation-error floor of every capacitor current, so with
+* 0.5 us steps a pulse edge was crossed in two steps and one level of the staircase came out
+* 0.26 mV off; the largest step is 0.2 us for that reason.
+.options abstol=1e-15
 
 .control
 save out
-tran 0.1u 700u 0 0.5u
+tran 0.1u 700u 0 0.2u
 option
 
 * vout 31 to 39 us after each pulse starts; step 0 is the rest before the first

@@ -145,6 +145,48 @@ def model_table(spec, run):
     return "\n".join(lines)
 
 
+ELECTRON_C = 1.602176634e-19
+
+
+def one_printed(spec, bench, corner, name):
+    found = printed(spec, bench, corner, name)
+    if len(found) != 1:
+        raise SystemExit(f"datasheet_table: {bench} printed {name} {len(found)} times at {corner}")
+    return float(found[0])
+
+
+def dc_table(spec, run):
+    """The DC path and the input-referred noise at each corner, from the element, noise and
+    model benches of the run."""
+    rows = {key: [] for key in ("baseline", "stack", "tau", "noise_fc", "noise_e")}
+    for corner in CORNERS:
+        model = dict(re.findall(r"(?m)^(\w+) = (\S+)$",
+                                (spec / "model" / corner / "command.log").read_text()))
+        gain_v_per_c = float(model["gain_lo_mv_per_pc"]) * 1e9
+        noise_v = float(model["noise_estimate_lo_mv"]) * 1e-3
+        stack_a = one_printed(spec, "element_static", corner, "stack_pa") * 1e-12
+        swing_v = one_printed(spec, "element_static", corner, "swing_mv") * 1e-3
+        rows["baseline"].append(one_printed(spec, "noise", corner, "rest_out_mv"))
+        rows["stack"].append(stack_a * 1e12)
+        rows["tau"].append(swing_v / (stack_a * gain_v_per_c))
+        rows["noise_fc"].append(noise_v / gain_v_per_c * 1e15)
+        rows["noise_e"].append(noise_v / gain_v_per_c / ELECTRON_C)
+    words = [
+        ("baseline", "long-term rest output against vbase, 0.6 pC range (DC operating point)", "mV"),
+        ("stack", "stack current at full swing, 0.6 pC range", "pA"),
+        ("tau", "time constant of the DC path at full swing, 0.6 pC range", "s"),
+        ("noise_fc", "input-referred charge noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate)",
+         "fC rms"),
+        ("noise_e", "the same in electrons", "e rms"),
+    ]
+    lines = [MARK.format("dc"), "", f"From {run}.", "",
+             "| quantity | unit | slow_cold | typ | fast_hot |", "|---|---|---|---|---|"]
+    for key, text, unit in words:
+        lines.append(f"| {text} | {unit} | " + " | ".join(number(v) for v in rows[key]) + " |")
+    lines += ["", END]
+    return "\n".join(lines)
+
+
 def replace(text, kind, table):
     pattern = re.compile(re.escape(MARK.format(kind)) + ".*?" + re.escape(END), re.S)
     if len(pattern.findall(text)) > 1:
@@ -157,14 +199,16 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     spec, run = Path(argv[0]), argv[1]
-    tables = {"rows": rows_table(spec, run), "model": model_table(spec, run)}
+    tables = {"rows": rows_table(spec, run), "model": model_table(spec, run),
+              "dc": dc_table(spec, run)}
     for name in argv[2:]:
         path = Path(name)
         text = path.read_text()
         if MARK.format("rows") not in text:
             raise SystemExit(f"datasheet_table: {path} has no rows table between markers")
         for kind, table in tables.items():
-            text = replace(text, kind, table)
+            if MARK.format(kind) in text:
+                text = replace(text, kind, table)
         path.write_text(text)
     return 0
 
