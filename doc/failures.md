@@ -61,6 +61,12 @@ Figures come from schematic simulations at the corner named.
 
 **Series pair of thick-oxide devices in the settle T stopping the slow_cold ramp.** To halve the open T's floor conductance, the in-side device became two thick-oxide PMOS in series (0.3u/4u and 0.3u/8u, 10.9 MOhm closed at slow_cold). The leakage bench then gave a T-to-stack ratio of 0.0286 at fast_hot and 0.0105 at typ, and the extracted noise, ota_gain, fast_hot gain and baseline and slow_cold settle figures were unchanged. The extracted gain and baseline decks at slow_cold, though, stopped 16.67 us into the supply ramp with a time step too small at the first well diode. They stopped the same way with 8u/8u, 4u/12u and 6u/8u, with the node between the pair on a short Metal2 link instead of a track, and with only the second device added to the current extracted netlist, so the new node breaks the ramp, not the sizes. The leakage operating point also fell back to a transient one for 4u/4u, 6u/6u, 8u/4u and 12u/12u at fast_hot and for 2u/2u at typ, and on the schematic the slower closed pair left the 2.4 pC range about 10 mV above vbase when settle opened. The pair was taken out again, and the single 0.3u/8u device stays.
 
+**'timestep too small' at a well diode in the supply ramp.** Two of 16 gain runs in mismatch at tt with bcs capacitors stopped at 58 to 59 us, and the droop deck at slow_cold stopped at 16.7 us once its abstol was 1e-15, each with "trouble with xdw1". With the 20 us ramp the closed settle T charges the detector's 20 pF at only 5 to 10 V/ms, so the OTA sat at its upper rail and pumped the first ladder well to 1.12 V. When in reached vbase, out fell by 0.4 V at once and left that well floating on reverse junctions, where Newton stalled. Replacing the isolbox by its ddnwpsub diode alone only moved the failure to that diode. The amplifier harness now ramps the supply over 150 us and opens settle at 380 us, and all 16 samples pass (gain ratio 3.984 to 3.990).
+
+**A 0.26 mV step in the transfer curve at a looser abstol.** At abstol 1e-15 (and again at 5e-16) one level of the model's staircase came out 0.26 to 0.28 mV off the run at 1e-16, a different level at each corner. abstol is also the floor of the truncation-error test on every capacitor current, so the step grew to 0.5 us and the trapezoid crossed a 1 us pulse edge in two steps. With the largest step at 0.2 us every level lies within 50 uV of the run at 1e-16 at the three corners.
+
+**No operating point for the leakage bench at slow_cold.** The bench read the current into in from a DC operating point, which ngspice does not find at slow_cold. A transient read 50 us after settle opens gave stack conductances far from rest, because the middle nodes had not settled. The bench now rests the core between sources for 500 s, as the static element bench does, and reads means over the last 100 s.
+
 ## Ramp generator
 
 **1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
@@ -106,6 +112,8 @@ Figures come from schematic simulations at the corner named.
 **vlnggen writing `.so`.** The script names its library after a `.v` source and finds none among `.sv` files. The Makefile renames the library.
 
 **Whole-channel operating point through the transient fallback.** The channel decks ramp vdda from 0 but held vbase, vrst and iref at their values, so at t = 0 the core saw 0.8 V on its POhm nodes with no supply and ngspice fell back to a transient operating point. The bench levels now ramp with the supply.
+
+**Looser tolerances barely helped the whole-channel decks.** convert_mid at typ took 248 CPU s at abstol 1e-16, 142 s at 1e-15 and 140 s at 1e-14, always about 86,000 time points with the same codes; KLU took 274 s. About 30 points of every clock period come from the restart of the time step at the clock's 2 ns edges, so the cost follows the frames simulated.
 
 ## Layout
 
