@@ -34,8 +34,8 @@ xrsty y az vrst vssa sg13_lv_nmos w=0.15u l=0.13u $ twin of the X switch
 
 * bias diode on ibc and its mirrors
 xbias ibc ibc vdda vdda sg13_lv_pmos w=10u l=4u ng=2 $ 0.5 uA, low overdrive
-xsrcx sx ibc vdda vdda sg13_lv_pmos w=1u l=10u $ about 24 nA, long for matching
-xsrcy sy ibc vdda vdda sg13_lv_pmos w=1u l=10u $ twin of xsrcx
+xsrcx sx ibc vdda vdda sg13_lv_pmos w=6u l=15u $ about 80 nA, so sx slews onto the larger pair in a few us
+xsrcy sy ibc vdda vdda sg13_lv_pmos w=6u l=15u $ twin of xsrcx
 xnfeed nbias ibc vdda vdda sg13_lv_pmos w=2u l=4u $ about 0.1 uA into the NMOS diode
 xndio nbias nbias vssa vssa sg13_lv_nmos w=2u l=10u $ NMOS bias diode
 xtail tail nbias vssa vssa sg13_lv_nmos w=4u l=10u $ twice the diode, about 0.28 uA
@@ -45,19 +45,21 @@ xload out2 nbias vssa vssa sg13_lv_nmos w=2u l=10u $ same as the diode, about 0.
 * A differential pair on X and Y leaves one gate in an on device and the other in an
 * off device during the ramp, and their unequal tunnelling spreads the trip error. Each
 * follower here runs at its own fixed current whatever the other side does, so the two
-* gates leak alike and the difference cancels at the trip. Narrow, because the part of
-* the gate current that moves with the gate voltage scales with W.
-xfx vssa x sx sx sg13_lv_pmos w=1u l=3u $ 3 um2 for matching, own well
-xfy vssa y sy sy sg13_lv_pmos w=1u l=3u $ twin of xfx
+* gates leak alike and the difference cancels at the trip.
+* Offset bought with area, not stored while az is high (that needs a compensated loop over three stages); 20 um2 is what the fast_hot span allows.
+* The drains sit on a diode rather than vssa, which cut that span by about 0.25 mV at fast_hot.
+xfx fd x sx sx sg13_lv_pmos w=5u l=4u $ 20 um2 for matching, the old 1u/3u current density
+xfy fd y sy sy sg13_lv_pmos w=5u l=4u $ twin of xfx
+xfd fd fd vssa vssa sg13_lv_nmos w=1u l=10u $ both followers' drains, 0.2 to 0.35 V
 
 * stage 2, NMOS pair on the follower outputs with a PMOS mirror
-xpx out1 sx tail vssa sg13_lv_nmos w=4u l=16u $ 64 um2 for matching, long for a large Vgs
-xpy mir sy tail vssa sg13_lv_nmos w=4u l=16u $ twin of xpx
-xmird mir mir vdda vdda sg13_lv_pmos w=16u l=4u $ weak inversion, keeps the pair's drains high
-xmiro out1 mir vdda vdda sg13_lv_pmos w=16u l=4u $ twin of xmird
+xpx out1 sx tail vssa sg13_lv_nmos w=6u l=24u $ 144 um2 for matching, long for a large Vgs
+xpy mir sy tail vssa sg13_lv_nmos w=6u l=24u $ twin of xpx
+xmird mir mir vdda vdda sg13_lv_pmos w=32u l=4u ng=2 $ weak inversion, keeps the pair's drains high; 16 um fingers, wider ones have a higher Vt in the kit
+xmiro out1 mir vdda vdda sg13_lv_pmos w=32u l=4u ng=2 $ twin of xmird
 
 * stage 3 and output inverter
-xcs out2 out1 vdda vdda sg13_lv_pmos w=8u l=2u $ same W/L as the mirror, so it balances the load at zero input
+xcs out2 out1 vdda vdda sg13_lv_pmos w=8u l=2u $ half the mirror's W/L; stage 2's gain leaves under 0.3 mV of this imbalance at X
 xoutn comp out2 vssa vssa sg13_lv_nmos w=0.3u l=2u $ long, caps crossover current
 xoutp comp out2 vdda vdda sg13_lv_pmos w=0.6u l=2u $ long, caps crossover current
 
