@@ -4,8 +4,9 @@ Design review findings
 Findings of the review of the plan, with the fix taken and what covers each one. R1 to R6 come
 from the first review of the plan. C1 to C4 come from a second reading of the plan and the
 specification. D1 to D7 come from the review of the first cut and V1 to V6 from the review of the
-revised DC path. Every named bench, row, test and make target exists in this tree. Figures are
-from schematic simulations unless they name the extracted core.
+revised DC path. A1 to A8 come from the review of the built channel. Every named bench, row,
+test and make target exists in this tree. Figures are from schematic simulations unless they name
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,8 @@ from schematic simulations unless they name the extracted core.
      - Breaks gain ratio and conversion
      - No divider. The stack is six self-biased symmetric PMOS elements. The OTA gain is held
        with its real load over the output window.
-     - Bench ``ota_gain`` with rows ``ota_gain_mid`` and ``ota_gain_ends``; rows ``gain_ratio``
+     - Bench ``ota_open_loop`` with rows ``ota_gain_mid``, ``ota_gain_low_end`` and
+       ``ota_gain_high_end``; rows ``gain_ratio``
        and ``gain_ratio_mismatch``
    * - R2
      - Zero input with vout a few mV above vbase puts X below Y when the ramp starts. comp is high
@@ -33,8 +35,7 @@ from schematic simulations unless they name the extracted core.
        gives 255. The capture window runs two clocks late and the code is published early in the
        next frame.
      - ``tests/rtl/ctrl_directed_tb.sv`` (codes 0, 1, 128, 254, 255 and no trip); ``comp_trip``
-       prints ``zero_high`` for vout 5 mV above vbase. The logic bench around the model is not
-       built yet (pending).
+       prints ``zero_high`` for vout 5 mV above vbase; row ``logic_bench``.
    * - R3
      - A stack of a fixed current scale carries 2.53 pA at full swing at slow_cold, and 1.85 TOhm
        at fast_hot turns 10 fA of leakage into 18.5 mV of baseline.
@@ -82,8 +83,8 @@ from schematic simulations unless they name the extracted core.
      - The comparator's common mode follows the code (X from 0.25 to about 0.45 V), so offset and
        delay can bend the transfer by more than 1 LSB while the model assumes one offset.
      - Hides INL in the model
-     - The trip error is measured at six sample levels at the real ramp slope (D5, D6). The model
-       that takes it in is not built yet.
+     - The trip error is measured at six sample levels at the real ramp slope (D5, D6), and the
+       model takes it in.
      - Bench ``comp_trip`` with row ``comp_trip_span``
    * - C4
      - Two ripple phases 90 degrees apart can both read a 1 LSB shift when the largest shift is
@@ -118,11 +119,11 @@ from schematic simulations unless they name the extracted core.
      - Hides or invents failures
      - ``gmin=1e-18 abstol=1e-16`` in the configuration. Transient benches start from a ramped
        supply. Small-signal benches put ground on vbase and count a figure only when the operating
-       point came from DC analysis. ``noise`` converges at every corner with the extracted core;
-       ``ota_gain`` finds none at slow_cold away from the rest level (failure log), so its mid
-       and low levels give no value there.
-     - signoff's notes; ``akepyr_meas.post confirm``; ``signoff/pending`` lists the slow_cold
-       ota_gain rows at 0.55 and 0.30 V
+       point came from DC analysis. ``noise`` and ``stability`` converge at every corner with
+       the extracted core. The OTA's gain bench leaves the stack out of its loop and folds in a
+       bound on the core's DC conductance, because with the stack in the loop no operating point
+       was found at slow_cold away from the rest level (failure log).
+     - signoff's notes; ``akepyr_meas.post confirm``
    * - D5
      - Gate tunnelling of the comparator's PMOS pair spreads the trip error by 3.6 mV at typ and
        14.9 mV at fast_hot.
@@ -134,7 +135,7 @@ from schematic simulations unless they name the extracted core.
      - The trip level moves with the code by about 0.23 V.
      - Hides INL
      - Trip error measured at six levels at every corner.
-     - Bench ``comp_trip``; the model that uses it is not built yet
+     - Bench ``comp_trip``; rows ``inl`` and ``model_agreement``
    * - D7
      - At the corners the ripple shift was rest-point drift.
      - Hides the ripple figure
@@ -178,3 +179,65 @@ from schematic simulations unless they name the extracted core.
      - Departs from the element limit
      - Wells on the driven ladder (D2).
      - Row ``element_static``
+   * - A1
+     - A lamp-modulated detector signal is bipolar. C_F is cleared only by settle, and the stack
+       pulls the mean output to vbase, so with a 2 Hz lamp the codes run 0 to 170, 0 to 85 or
+       all 0, depending on the lamp phase at which settle opened and on the temperature.
+     - Breaks the function in an NDIR sensor
+     - A ``zero`` input that holds settle for a frame, raised by the host at each lamp-on edge.
+       It comes with the next step of the plan of work (the NDIR application).
+     - Not yet covered; the logic bench, the settle bench and a lamp bench on the model will
+   * - A2
+     - The DC path's time constant spans 1.2 s at fast_hot to hours at slow_cold, so a 250 ms
+       half-period loses about 10 % of its charge at fast_hot, while the 1 ms droop row is met.
+     - Costs the application's gain accuracy
+     - A stack current of at most 48 fA at full swing (tau at least 12.5 s) at every corner. It
+       comes with the next step of the plan of work. The datasheet gives tau and the stack
+       current per corner today.
+     - Datasheet table of the DC path (from ``element_static`` and the model bench); not yet a row
+   * - A3
+     - With the detector returned to vssa, vbase reaches vout with the noise gain (16.2 in the
+       0.6 pC range), so 0.11 mV on vbase is 1 LSB. The benches drive vbase from an ideal source.
+     - Hides a ripple and noise path of a real chip
+     - The benches keep the specification's detector to ground. The datasheet recommends the
+       return to vbase and states vbase's noise and ripple requirement for both returns.
+     - ``make vbase`` (outside CI), datasheet application section
+   * - A4
+     - The comparator's 1u/3u followers gave about 1.8 mV of offset sigma at X and the ramp's
+       0.3u/30u mirror units about 1.3 % of I_RAMP, so the 90 % step met 5 % at about 2.9 sigma
+       and the mismatch run tried mid-scale only.
+     - Costs production margin on ``convert_mismatch``
+     - Followers 5u/4u at 80 nA, larger stage-2 pair and mirror (0.77 mV sigma at X on 30
+       samples); ramp mirror units 2u/30u, 2u/120u and 3u/60u (0.44 % on 30 samples). The
+       mismatch run adds a 90 % step in each range.
+     - Rows ``comp_offset_sigma``, ``ramp_current_mismatch`` and ``convert_full_scale_mismatch``;
+       ``comp_trip_span``, ``ramp_current``
+   * - A5
+     - The plan's target for the open T (at most 0.05 of the stack's conductance) was aimed at a
+       shunt from in to vbase, which only adds G_T / G_stack times the OTA offset to the rest
+       output once the stack has settled.
+     - A target that protects nothing
+     - Target removed. The leakage bench reads every corner (the core rests 500 s between
+       sources), and the datasheet gives the long-term baseline per corner.
+     - ``make leak``; datasheet table of the DC path
+   * - A6
+     - The baseline row reads the output 30 to 50 us after settle opens, so it measures what the
+       settle T leaves and cannot see leakage, which acts over the DC path's time constant.
+     - A figure narrower than its name
+     - The datasheet says what the row measures and gives the long-term rest output (the DC
+       operating point of the noise bench) beside it.
+     - Datasheet
+   * - A7
+     - ``make check`` took 275 CPU minutes, more than a 2-core machine runs in CI's 120 minutes.
+     - Stops every landing on a small machine
+     - Tolerances set per deck from an error bound with a recorded comparison at 1e-16
+       (``doc/tolerances.md``), the phase margin from an AC loop gain at the rest point, the
+       comparisons of the other decks, and fewer frames in the whole-channel decks.
+     - The CPU time of ``make check`` stated in the README, from the CI run
+   * - A8
+     - The range synchroniser reset to 0, so a power-up in the 2.4 pC range was taken for a
+       change of range and the first valid code came a frame late.
+     - Misstates power-up in the 2.4 pC range
+     - The synchroniser takes the pin's level after reset without flagging a change.
+     - Row ``settle_power_up`` (power-up in each range); ``ctrl_bench`` and
+       ``tests/rtl/ctrl_directed_tb.sv`` power up in both ranges

@@ -47,3 +47,12 @@ def test_option_listing_is_not_an_error():
     assert reports_error(listing + "Error: no such vector v(out)\n")
     assert reports_error(listing + "doAnalyses: TRAN:  Timestep too small; transient failed\n")
     assert reports_error("Truncation error correction: 3 points\n")
+
+
+def test_gmin_stepping_warnings_are_not_errors():
+    stepping = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not reports_error(stepping)
+    assert reports_error(stepping + "Warning: source stepping failed\n")
+    assert reports_error("Warning: Dynamic gmin stepping failed twice\n")
