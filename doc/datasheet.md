@@ -115,6 +115,78 @@ The drawn core is judged on its own too (`signoff/ca_core.toml`, same run): DRC 
 and the bank's capacitance ratio on the extracted netlist 3.983 / 3.958 / 3.968 at typ /
 slow_cold / fast_hot.
 
+## Design
+
+### Charge-domain comparison
+
+The comparison is made in the charge domain. At the end of each reset phase the amplifier output
+is sampled on C_S, the plate S is then moved to vbase, and the sample appears on X as a step of
+about 0.45 (vbase - vout). The ramp reaches Y through C_R, an equal capacitor with an equal load,
+so the comparator trips when the ramp has risen by vbase - vout while both of its inputs start
+from the same reset level. C_F, C_S, C_R and C_RAMP are all the same 14.8 x 14.8 um cap_cmim unit,
+so the converter gain rests on unit ratios, the ramp current's mirror ratio and the clock, and
+the MIM corner (0.9 to 1.1 of nominal) cancels. The comparator's first stage is a source follower
+on each of X and Y at its own fixed current (5u/4u at 80 nA), so both gates tunnel alike during
+the ramp, and the comparison is made by an NMOS pair behind them.
+
+### The input node and its DC path
+
+The amplifier input `in` is a fA node. Its only DC path is a stack of six pseudo-resistor
+elements from out to in, each two PMOS back to back with the gate on the middle node, so that a
+rest offset stays small while a full-scale output step droops by less than 0.4 % in 1 ms. Any
+current into in moves the rest output by that current times the stack's resistance, which is
+POhm-scale in the cold, so every source of leakage into in is removed where it starts:
+
+- The OTA's input pair is thick oxide (sg13_hv_nmos 128u/1u), which the kit models with no gate
+  current. A thin-oxide pair tunnels 0.2 to 1.8 pA over the corners.
+- The settle switch across C_F is a T. Its device on in is thick oxide (sg13_hv_pmos 0.3u/8u)
+  with its gate at vdda while open, and the inner node of the T is held at vbase.
+- The stack's n-wells are fed from a well ladder (six short thin-oxide elements from out to
+  vbase), so each stack well sits at its element's middle node and the wells' leakage to
+  substrate comes from out and vbase rather than through the stack.
+- The stack devices themselves are thick oxide (sg13_hv_pmos 0.3u/2u). A thin-oxide stack long
+  enough for the droop limit left no operating point that ngspice could find
+  (`doc/failures.md`).
+
+These thick-oxide devices are a departure from the specification's sg13_lv devices, made for the
+reasons above. Every other device is sg13_lv, and the channel runs from the 1.2 V supply. The
+kit's PSP cards add 1e-15 S across every MOS channel in simulation, so no element looks larger
+than 1 POhm there; the physical stack at -40 C is larger still, and unmodelled leakage (MIM
+dielectric, surfaces) is the limit of any claim below 1 fA.
+
+### Conversion logic
+
+`akepyr_ctrl` counts the frame, drives the ramp reset, the comparator reset (`az`), the plate
+select (`sel`) and `settle`, and counts ramp clocks until the synchronised `comp` is high.
+
+| port | direction | meaning |
+|---|---|---|
+| `clk` | in | 320 kHz conversion clock |
+| `rst_n` | in | asynchronous reset, active low |
+| `range` | in | 0 selects 0.6 pC full scale, 1 selects 2.4 pC |
+| `comp` | in | comparator output, high once the ramp has passed the sample |
+| `ramp_rst`, `az`, `sel` | out | ramp reset, comparator reset and plate select |
+| `settle` | out | closes the switch across C_F |
+| `code[7:0]` | out | code of the last conversion |
+| `valid` | out | the code is good |
+
+`settle` is high while `rst_n` is low and for the two frames after reset, in either range: the
+range synchroniser takes the pin's level after reset without counting it as a change. After a
+change of `range` it stays high for the rest of that frame and two more.
+
+### Simulation
+
+Every simulation runs with `gmin=1e-18 abstol=1e-16` in the configuration. Transient benches
+start from a ramped supply with settle high, as the chip does after reset, so their first
+operating point is the all-zero one; the amplifier decks ramp over 150 us, so the closed settle
+T can bring in along with vbase. Small-signal benches (`noise`, `stability`) put the simulator's
+ground on vbase and count a figure only when ngspice found the operating point by DC analysis.
+The OTA's gain bench (`ota_open_loop`) loads the OTA with the core's capacitors and folds in a
+bound on the core's DC conductance, because with the stack in its loop no operating point was
+found at slow_cold. A transient deck that sets a looser abstol of its own does so only where its
+error bound is under 1 % of its limit and a run at 1e-16 at every corner gave the same figures;
+`doc/tolerances.md` keeps those comparisons.
+
 ## The model
 
 The real-number SystemVerilog model (`model/akepyr_model.sv`) runs the real conversion logic
@@ -150,6 +222,42 @@ Printed by the model bench in the run of `.ci/run` on a clean clone of dae435e (
 | code of 1.2 pC, transistors |  | 129 | 128 | 128 |
 
 <!-- end of generated table -->
+
+## Application
+
+### Reading the channel
+
+The host reads `code` and `valid` once a frame, early in the next frame (table under
+Conversion). A negative charge (vout above vbase) reads 0 with `valid` high, because the
+comparator is already high when the ramp starts, and a charge beyond full scale reads 255, so 0
+and 255 mean "at or beyond the end of the range". The charge stays on C_F until the stack carries
+it away, which takes seconds to hours (the time constants below), so a persistent over-range or
+negative charge keeps the code at 255 or 0. The host recovers by pulling `rst_n` low for at least
+one clock: settle closes C_F's switch while `rst_n` is low and for the two frames after it, and
+the third frame after reset converts from rest (row `settle_power_up`, in either range). A change
+of `range` clears C_F the same way for the rest of its frame and two more.
+
+### DC path and baseline
+
+The baseline rows read the rest output 30 to 50 us after settle opens, so they give what the
+settle T leaves behind and cannot see leakage, which acts over the DC path's time constant. Once
+the stack has settled the output rests at vbase + Vos (1 + G_T / G_stack) + I_in R_stack, with
+Vos the OTA's offset, G_T the open settle T's conductance, G_stack the stack's and I_in the net
+current into in from every other source. The table gives that long-term rest for the nominal
+circuit as the DC operating point of the noise bench, and the DC path's time constant at full
+swing, tau = swing / (I_stack x charge gain), with the stack current at full swing, which is
+also the largest DC input current that the channel carries at full scale.
+
+<!-- dc table, generated by scripts/datasheet_table.py; do not edit by hand -->
+<!-- end of generated table -->
+
+The terms of the long-term rest come from `make leak` (schematic, outside CI), which rests the
+core for 500 s with in, out and vbase at 0.8 V and reads each device's currents over the last
+100 s. On 2a9687e it gave, at slow_cold / typ / fast_hot: net current into in 1.9e-22 / -1.7e-20
+/ -1.5e-16 A (the stack's drain junction on in dominates), G_T / G_stack 0.017 / 0.021 / 0.057,
+and a stack resistance at rest of 328 / 0.084 / 0.00063 POhm from the devices' own conductances,
+which leave out the 1e-15 S that the PSP cards add across every channel. I_in R_stack is then
+below 0.1 mV at every corner, and the open T adds at most 6 % to the OTA's offset.
 
 ## Plots
 
