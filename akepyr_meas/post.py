@@ -1,6 +1,9 @@
 """Figures of the whole-channel decks, run by signoff after each deck.
 
     python3 -m akepyr_meas.post convert    worst code error of the planned steps (err_pct)
+    python3 -m akepyr_meas.post convert_mid
+                                           worst code error of the mid-scale steps (err_pct) and
+                                           of the 90 % steps (err_fs_pct), over every run
     python3 -m akepyr_meas.post ripple     largest code shift against the unrippled step, and the
                                            drift of the unrippled step over the run
     python3 -m akepyr_meas.post settle     frames until the code settles after each event, and
@@ -27,10 +30,13 @@ PLAN = "plan.txt"
 SIGNALS = ["ramp_rst", "az", "valid"] + CODE_BITS
 
 
-def load(folder):
-    waves = read_wrdata(folder / WAVEFORMS, SIGNALS)
-    steps = read_plan(folder / PLAN)
-    return waves, steps
+def load(folder, number=1):
+    """Waveforms and plan of one transient: channel.dat and plan.txt for the first, channel_2.dat
+    and plan_2.txt for the second and so on."""
+    if number == 1:
+        return read_wrdata(folder / WAVEFORMS, SIGNALS), read_plan(folder / PLAN)
+    return (read_wrdata(folder / f"channel_{number}.dat", SIGNALS),
+            read_plan(folder / f"plan_{number}.txt"))
 
 
 def logic_high():
@@ -40,18 +46,45 @@ def logic_high():
     return float(value)
 
 
+def step_figures(found, step, figures):
+    """Code and valid of the conversion after step into figures, and its error in % of full
+    scale (100 when the code is not valid)."""
+    conversion = conversion_after(found, step.time)
+    ideal = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range])
+    figures[f"code_{step.tag}"] = conversion.code
+    figures[f"valid_{step.tag}"] = int(conversion.valid)
+    return error_pct(conversion.code, ideal) if conversion.valid else 100.0
+
+
 def convert_figures(waves, steps, high):
     found = conversions(waves, high)
     figures = {}
-    errors = []
-    for step in steps:
-        conversion = conversion_after(found, step.time)
-        ideal = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range])
-        error = error_pct(conversion.code, ideal) if conversion.valid else 100.0
-        figures[f"code_{step.tag}"] = conversion.code
-        figures[f"valid_{step.tag}"] = int(conversion.valid)
-        errors.append(error)
+    errors = [step_figures(found, step, figures) for step in steps]
     figures["err_pct"] = worst(errors)
+    return figures
+
+
+# The mid-scale steps alone set err_pct, which the locked rows judge; the 90 % steps set their own
+# figure.
+CONVERT_MID_GROUPS = {"err_pct": ("lo_50", "hi_50"), "err_fs_pct": ("lo_90", "hi_90")}
+
+
+def convert_mid_figures(runs, high):
+    """Every step of every run, each tag once; each group's figure is the worst error of its
+    steps, all of which must be there."""
+    figures = {}
+    errors = {}
+    for waves, steps in runs:
+        found = conversions(waves, high)
+        for step in steps:
+            if step.tag in errors:
+                raise WaveformError(f"step '{step.tag}' appears twice")
+            errors[step.tag] = step_figures(found, step, figures)
+    for name, tags in CONVERT_MID_GROUPS.items():
+        missing = [tag for tag in tags if tag not in errors]
+        if missing:
+            raise WaveformError(f"no step '{missing[0]}' for {name}")
+        figures[name] = worst(errors[tag] for tag in tags)
     return figures
 
 
@@ -82,8 +115,7 @@ def load_runs(folder):
     runs = [load(folder)]
     number = 2
     while (folder / f"channel_{number}.dat").exists() or (folder / f"plan_{number}.txt").exists():
-        runs.append((read_wrdata(folder / f"channel_{number}.dat", SIGNALS),
-                     read_plan(folder / f"plan_{number}.txt")))
+        runs.append(load(folder, number))
         number += 1
     return runs
 
@@ -164,7 +196,7 @@ def confirmed_figures(log):
 
 
 KINDS = {"convert": convert_figures, "ripple": ripple_figures}
-RUN_KINDS = {"settle": settle_figures}
+RUN_KINDS = {"settle": settle_figures, "convert_mid": convert_mid_figures}
 LOOP_KINDS = {"stability"}
 LOG_KINDS = {"confirm"}
 

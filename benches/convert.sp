@@ -34,10 +34,14 @@ xhi2 in charge_step at={at_hi2} q=1.2p
 xhi3 in charge_step at={at_hi3} q=2.16p
 
 .options method=trap
+* abstol 1e-15 bounds the charge error on in at 1e-15 A x 11 ms / 1.33 pF = 8.3 uV, against
+* 1 % of the limit (5 % of full scale, 0.23 mV)
+.options abstol=1e-15
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 50n $&t_stop 0 250n
+tran 50n $&t_stop 0 1u
+option
 wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_lo1 0 0.06 lo_10" > plan.txt
 echo "step $&at_lo2 0 0.3 lo_50" >> plan.txt

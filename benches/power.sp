@@ -18,10 +18,14 @@ vrange range_src 0 0
 xmid in charge_step at={at_mid} q=0.3p
 
 .options method=trap
+* abstol 1e-15 A at 1.2 V is 1.2 fW against the limit's 0.4 uW at 1 %, and the charge error
+* on in over the run is 1e-15 A x 3 ms / 1.33 pF = 2.3 uV
+.options abstol=1e-15
 .save i(vvdda)
 
 .control
-tran 50n $&t_to 0 250n
+tran 50n $&t_to 0 1u
+option
 meas tran idd_avg avg i(vvdda) from=$&t_from to=$&t_to
 if idd_avg < 0
   let vdda_uw = -1e6 * supply * idd_avg

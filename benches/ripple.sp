@@ -59,10 +59,14 @@ x10 in charge_step at={at10} q=0.3p
 x11 in charge_step at={at11} q=0.3p
 
 .options method=trap
+* abstol 1e-15 bounds the charge error on in at 1e-15 A x 12 ms / 1.33 pF = 9.1 uV, against
+* 1 % of the limit (1 LSB, 18 uV)
+.options abstol=1e-15
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 50n $&t_stop 0 250n
+tran 50n $&t_stop 0 1u
+option
 wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at2 0 0.3 ref" > plan.txt
 echo "step $&at3 0 0.3 phase0" >> plan.txt

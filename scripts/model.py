@@ -114,7 +114,10 @@ def output_noise(folder, header, netlist):
 
 def transistor_codes(folder, header, netlist, high):
     run_deck(folder, "convert_mid", deck_text("convert_mid.sp", header, netlist), [])
-    figures = convert_figures(*load(folder), high)
+    # the deck powers up once in each range and writes one data file a run
+    figures = {}
+    for number in (1, 2):
+        figures.update(convert_figures(*load(folder, number), high))
     codes = {}
     for range_, (tag, _) in MID_SCALE.items():
         if not figures[f"valid_{tag}"]:

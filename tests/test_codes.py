@@ -234,3 +234,70 @@ def test_missing_logic_level_fails(tmp_path, monkeypatch):
     assert post.main(["convert"]) == 1
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     assert post.main(["convert"]) == 0
+
+
+def convert_mid_runs(codes_lo, codes_hi, valids_lo=None, valids_hi=None):
+    """A power-up in each range as the convert_mid deck runs them: the mid-scale step in frame 2
+    and the 90 % step in frame 3."""
+    runs = []
+    for range_, codes, valids, (mid, high) in ((0, codes_lo, valids_lo, (0.3, 0.54)),
+                                               (1, codes_hi, valids_hi, (1.2, 2.16))):
+        label = "lo" if range_ == 0 else "hi"
+        steps = [Step(sample_time(2) - 30e-6, range_, mid, f"{label}_50"),
+                 Step(sample_time(3) - 30e-6, range_, high, f"{label}_90")]
+        runs.append((logic_waves(codes, valids), steps))
+    return runs
+
+
+def test_convert_mid_splits_mid_scale_and_90_percent_steps():
+    figures = post.convert_mid_figures(convert_mid_runs([130, 233], [128, 226]), HIGH)
+    assert figures["code_lo_50"] == 130 and figures["code_hi_90"] == 226
+    assert figures["valid_hi_50"] == 1
+    # 0.54 pC and 2.16 pC are code 230.4 in their ranges
+    assert figures["err_pct"] == pytest.approx(2 / 256 * 100)
+    assert figures["err_fs_pct"] == pytest.approx(4.4 / 256 * 100)
+
+
+@pytest.mark.parametrize("codes_lo, codes_hi, expected_mid, expected_high",
+                         [([131, 230], [127, 236], 3, 5.6), ([127, 236], [131, 230], 3, 5.6),
+                          ([128, 224], [128, 230], 0, 6.4), ([128, 230], [128, 224], 0, 6.4)])
+def test_convert_mid_worst_in_either_range(codes_lo, codes_hi, expected_mid, expected_high):
+    figures = post.convert_mid_figures(convert_mid_runs(codes_lo, codes_hi), HIGH)
+    assert figures["err_pct"] == pytest.approx(expected_mid / 256 * 100)
+    assert figures["err_fs_pct"] == pytest.approx(expected_high / 256 * 100)
+
+
+def test_convert_mid_invalid_code_is_a_full_error():
+    figures = post.convert_mid_figures(convert_mid_runs([128, 230], [128, 230], valids_hi=[1, 0]), HIGH)
+    assert figures["err_pct"] == pytest.approx(0.0)
+    assert figures["err_fs_pct"] == 100.0
+
+
+def test_convert_mid_needs_every_step_once():
+    lo, hi = convert_mid_runs([128, 230], [128, 230])
+    with pytest.raises(WaveformError, match="no step 'hi_50'"):
+        post.convert_mid_figures([lo], HIGH)
+    with pytest.raises(WaveformError, match="appears twice"):
+        post.convert_mid_figures([lo, lo, hi], HIGH)
+
+
+def test_convert_mid_main_reads_both_runs(tmp_path, monkeypatch, capsys):
+    runs = convert_mid_runs([129, 231], [128, 228])
+    write_settle_folder(tmp_path, runs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert post.main(["convert_mid"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "code_hi_90 = 228" in printed
+    assert "err_pct = 0.3906" in printed
+    assert "err_fs_pct = 0.9375" in printed
+
+    # the model bench reads each run by number
+    assert post.convert_figures(*post.load(tmp_path, 2), HIGH)["code_hi_50"] == 128
+
+    (tmp_path / "channel_2.dat").unlink()
+    assert post.main(["convert_mid"]) == 1
+    assert "post:" in capsys.readouterr().err
+    write_settle_folder(tmp_path, runs)
+    (tmp_path / "plan_2.txt").write_text("step 0 1 1.2\n")
+    assert post.main(["convert_mid"]) == 1
