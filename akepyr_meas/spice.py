@@ -65,8 +65,15 @@ def run_deck(folder, name, text, wanted):
     missing = [key for key in wanted if key not in values]
     if missing:
         raise WaveformError(f"{name}: no value for {', '.join(missing)}")
-    # the title line is echoed as 'Circuit: ...' and may itself name an error figure
-    output = re.sub(r"(?m)^Circuit: .*$", "", result.stdout + result.stderr)
-    if re.search(r"(?i)\b(error|failed)\b", output):
+    if reports_error(result.stdout + result.stderr):
         raise WaveformError(f"{name}: ngspice reported an error, see {name}.log")
     return values
+
+
+# Lines that name an error without reporting one: the title line echoed as 'Circuit: ...' and
+# the heading of the option listing that the channel decks print after their transient
+NOT_ERRORS = re.compile(r"(?m)^(Circuit: .*|Truncation error correction:)$")
+
+
+def reports_error(output):
+    return re.search(r"(?i)\b(error|failed)\b", NOT_ERRORS.sub("", output)) is not None

@@ -1,6 +1,6 @@
 import pytest
 
-from akepyr_meas.spice import named_values, typical_header
+from akepyr_meas.spice import named_values, reports_error, typical_header
 from akepyr_meas.waveforms import WaveformError
 
 SLOW = """* slow_cold
@@ -38,3 +38,12 @@ def test_typical_header_without_temperature_fails():
 def test_named_values_last_wins_and_skips_noise():
     text = "rest_mv = 801.5\nNo. of Data Rows : 1\nrest_mv = 802\nvalue = nan\n"
     assert named_values(text) == {"rest_mv": 802.0}
+
+
+def test_option_listing_is_not_an_error():
+    listing = "Circuit: convert error check\nTolerances (absolute):\nabstol      (current) = 1e-15\n" \
+              "Truncation error correction:\ntrtol = 1.000000\n"
+    assert not reports_error(listing)
+    assert reports_error(listing + "Error: no such vector v(out)\n")
+    assert reports_error(listing + "doAnalyses: TRAN:  Timestep too small; transient failed\n")
+    assert reports_error("Truncation error correction: 3 points\n")
