@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim model-sweep layout layout-png test check demo sim crossings leak flow plots clean
+.PHONY: all setup cosim model-sweep layout layout-png test check demo sim crossings leak vbase flow plots clean
 
 all: cosim
 
@@ -90,6 +90,15 @@ leak: cosim layout
 		signoff sim $(CROSSING_CONFIG) leak --corner $$corner --samples 0 --schematic \
 			--out build/leak/$$corner; \
 	done
+
+# vbase ripple and noise with the detector returned to vssa and to vbase, at the three corners,
+# two at a time
+vbase: cosim layout
+	rm -rf build/vbase && mkdir -p build/vbase
+	for corner in typ slow_cold fast_hot; do echo $$corner; done | xargs -P 2 -n 1 sh -c \
+		'signoff sim $(CROSSING_CONFIG) vbase_ripple --corner $$0 --samples 0 -j 1 \
+		--out build/vbase/$$0 > build/vbase/$$0.log 2>&1; echo "exit $$?" >> build/vbase/$$0.log'
+	grep -h -E "^(ground|vbase)_|^exit" build/vbase/*.log
 
 # the conversion logic through the kit's OpenROAD flow, outside signoff
 flow:
