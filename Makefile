@@ -98,7 +98,7 @@ vbase: cosim layout
 	for corner in typ slow_cold fast_hot; do echo $$corner; done | xargs -P 2 -n 1 sh -c \
 		'signoff sim $(CROSSING_CONFIG) vbase_ripple --corner $$0 --samples 0 -j 1 \
 		--out build/vbase/$$0 > build/vbase/$$0.log 2>&1; echo "exit $$?" >> build/vbase/$$0.log'
-	grep -h -E "^(ground|vbase)_|^exit" build/vbase/*.log
+	grep -h -E "^vbase_ripple|^exit" build/vbase/*.log
 
 # the conversion logic through the kit's OpenROAD flow, outside signoff
 flow:

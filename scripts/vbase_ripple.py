@@ -2,8 +2,8 @@
 """Ripple and noise on vbase at this corner, with the detector returned to vssa and to vbase.
 
 signoff runs this as a command bench outside CI. For each return it runs the noise bench's harness
-with an AC source in series with vbase's 1 kOhm source, and a whole-channel conversion with 1 mV
-peak to peak at 320 kHz on vbase, both built from the project's bench files at run time."""
+with an AC drive on vbase's source, behind its 1 kOhm, and a whole-channel conversion with 1 mV
+peak to peak at 320 kHz on the same source, both built from the project's bench files at run time."""
 
 import os
 import sys
@@ -22,9 +22,7 @@ from model import deck_text, inlined  # noqa: E402
 
 RIPPLE_HZ = 320e3
 RIPPLE_PEAK_V = 0.5e-3
-# Four phases 90 degrees apart instead of the ripple bench's eight, to halve the run. A phase
-# between two of them can shift the code by up to 1 / cos(45 deg) more than the worst one seen.
-PHASES_DEG = (0, 90, 180, 270)
+PHASES_DEG = (0, 45, 90, 135, 180, 225, 270, 315)
 MID_SCALE_PC = 0.3
 FULL_SCALE_PC = 0.6
 CODES = 256
@@ -83,8 +81,10 @@ def channel_deck(header, netlist, detector_return, phases=PHASES_DEG):
               "vrange range_src 0 0"]
     lines += [f"x{frame} in charge_step at={{at{frame}}} q={MID_SCALE_PC}p" for frame in frames]
     signals = "v(ramp_rst) v(az) v(valid) " + " ".join(f"v(code{bit})" for bit in range(7, -1, -1))
+    # The largest step is 250 ns, not the 1 us of the other whole-channel runs, so the ripple gets
+    # 12 points a period. At typ with the detector to vssa, 1 us read one phase 1 LSB low.
     lines += ["", ".options method=trap abstol=1e-15", f".save {signals}", "", ".control",
-              "tran 50n $&t_stop 0 1u", f"wrdata channel.dat {signals}"]
+              "tran 50n $&t_stop 0 250n", f"wrdata channel.dat {signals}"]
     for index, (frame, tag) in enumerate(zip(frames, tags)):
         redirect = ">" if index == 0 else ">>"
         lines.append(f'echo "step $&at{frame} 0 {MID_SCALE_PC} {tag}" {redirect} plan.txt')
@@ -109,14 +109,14 @@ AC_ANALYSIS = f"""if $rest_ok
   let out_im = imag(v(out))
   let base_re = real(v(vbase))
   let base_im = imag(v(vbase))
-  let source_re = real(v(vbx))
-  let source_im = imag(v(vbx))
+  let source_re = real(v(vb0))
+  let source_im = imag(v(vb0))
   wrdata vbase_ac.dat {' '.join(AC_COLUMNS)}
   let gain_1k = abs(v(out)[{AC_1K_INDEX}]) / abs(v(vbase)[{AC_1K_INDEX}])
   echo "unconfirmed_vout_per_vbase_1k = $&gain_1k"
 
   echo "operating_point_section = detector_ac"
-  alter @vbac[acmag]=0
+  alter @vb[acmag]=0
   alter @idet[acmag]=1
   ac lin 1 1k 1k
   let ohm_1k = abs(v(out))
@@ -128,10 +128,12 @@ end
 
 
 def ac_deck(header, netlist, detector_return):
-    """The noise bench's harness and rest check, ground on vbase as there, with an AC source in
-    series with vbase's 1 kOhm source."""
+    """The noise bench's harness and rest check, ground on vbase as there, with an AC magnitude on
+    vbase's source, in series with its 1 kOhm. A separate AC source in series added a node, and
+    the operating point then failed at slow_cold."""
     text = deck_text("noise.sp", header, netlist)
-    text = substituted(text, "rb vb0 vbase 1k", "vbac vb0 vbx dc 0 ac 1\nrb vbx vbase 1k", "amp.inc")
+    text = substituted(text, "vb vb0 vss dc {dcop*0.8} pwl(", "vb vb0 vss dc {dcop*0.8} ac 1 pwl(",
+                       "amp.inc")
     if detector_return == "vbase":
         text = substituted(text, "cdet in vss 20p", "cdet in vbase 20p", "amp.inc")
     text = substituted(text, ".control\nop\n",

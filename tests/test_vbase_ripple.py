@@ -65,6 +65,6 @@ def test_decks_take_the_return_and_the_ripple(detector_return):
     assert channel.count("sin(2*pi*fripple*time") == len(vbase_ripple.PHASES_DEG)
     assert channel.count("plan.txt") == len(vbase_ripple.PHASES_DEG) + 2
     assert ac.count("cdet in vbase 20p" if detector_return == "vbase" else "cdet in vss 20p") == 1
-    assert "vbac vb0 vbx dc 0 ac 1\nrb vbx vbase 1k" in ac
+    assert "vb vb0 vss dc {dcop*0.8} ac 1 pwl(" in ac and "rb vb0 vbase 1k" in ac
     assert ac.count("operating_point_section") == 3
     assert "noise v(out)" not in ac
