@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim model-sweep layout layout-png test check demo sim crossings leak vbase flow plots clean
+.PHONY: all setup cosim model-sweep layout layout-png test check release demo sim crossings leak vbase flow plots clean
 
 all: cosim
 
@@ -56,9 +56,15 @@ test: setup cosim
 # the README's test command: unit tests, then every sign-off configuration whole
 check: test layout
 	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
+	done
+
+# the release bars on every configuration: nothing may be open
+release: test layout
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config --release || exit 1; \
 	done
 
 # one mid-scale conversion in each range at typ, from power-up

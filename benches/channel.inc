@@ -21,8 +21,6 @@ rvbase vbase_src vbase 1k
 vvrst vrst_src 0 pwl(0 0 20u 0.25)
 rvrst vrst_src vrst 1k
 iiref vdda iref pwl(0 0 20u 0.5u)
-vclk clk_src 0 pulse(0 {vddd} 0 2n 2n {0.5*tclk-2n} {tclk})
-rclk clk_src clk 1k
 rrange range_src range 1k
 rrstn rstn_src rstn 1k
 cdet in 0 20p
@@ -35,9 +33,20 @@ xchip vdda 0 in vbase vrst iref range ramp_rst az sel settle comp vout akepyr
 .options rshunt=1e16
 
 * logic inputs: input buffers switching at 30 and 70 % of vddd, 200 ps after the edge
-abr_in [comp range rstn clk] [d_comp d_range d_rstn d_clk] bridge_in
+abr_in [comp range rstn] [d_comp d_range d_rstn] bridge_in
 .model bridge_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=200p fall_delay=200p
 cw_comp comp 0 5f
+
+* 320 kHz clock, rising at 0, straight into the logic
+* The clock drives no analog node, and as a 2 ns analog pulse through 1 kOhm its edges were
+* breakpoints after which ngspice restarts the time step at 0.16 ns, 36 time points a clock period
+* and about 85 % of a conversion's CPU time. An event source gives the logic the same edges,
+* 1.2 ns after the nominal instant as the analog pulse and its input buffer did, and the codes
+* were the same at every corner (doc/tolerances.md).
+vclk_freq clk_control 0 dc 1
+aclk clk_control d_clk clock
+.model clock d_osc cntl_array=[0 2] freq_array=[320k 320k] duty_cycle=0.5 init_phase=180
++ rise_delay=1.2n fall_delay=1.2n
 
 * the logic; vlnggen takes vector bits in the order listed, most significant first
 actrl [d_comp d_range d_rstn d_clk]

@@ -6,7 +6,6 @@ with an AC drive on vbase's source, behind its 1 kOhm, and a whole-channel conve
 peak to peak at 320 kHz on the same source, both built from the project's bench files at run time."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -202,27 +201,10 @@ def transfer_figures(frequency, vout, vbase, source, ohm_1k):
     return figures
 
 
-# At fast_hot both gmin stepping methods give up and source stepping finds the rest point. That
-# is still ngspice's DC analysis, so those two warnings alone do not void the run.
-STEPPING = re.compile(r"(?m)^Warning: (Dynamic|True) gmin stepping failed\s*$")
-
-
-def only_stepping_warnings(log):
-    """True when the words error and failed appear in log only in gmin stepping's warnings."""
-    rest = STEPPING.sub("", re.sub(r"(?m)^Circuit: .*$", "", log))
-    return re.search(r"(?i)\b(error|failed)\b", rest) is None
-
-
 def small_signal(folder, header, netlist, detector_return):
     folder.mkdir(exist_ok=True)
     spiceinit(folder)
-    try:
-        run_deck(folder, "vbase_ac", ac_deck(header, netlist, detector_return), [])
-    except WaveformError as error:
-        if "reported an error" not in str(error):
-            raise
-        if not only_stepping_warnings((folder / "vbase_ac.log").read_text()):
-            raise
+    run_deck(folder, "vbase_ac", ac_deck(header, netlist, detector_return), [])
     confirmed = dict(confirmed_figures((folder / "vbase_ac.log").read_text()))
     missing = [name for name in ("vout_per_vbase_1k", "vout_per_amp_1k") if name not in confirmed]
     if missing:

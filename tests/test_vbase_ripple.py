@@ -68,11 +68,3 @@ def test_decks_take_the_return_and_the_ripple(detector_return):
     assert "vb vb0 vss dc {dcop*0.8} ac 1 pwl(" in ac and "rb vb0 vbase 1k" in ac
     assert ac.count("operating_point_section") == 3
     assert "noise v(out)" not in ac
-
-
-def test_gmin_stepping_warnings_alone_pass():
-    log = ("Circuit: * error budget\nWarning: Dynamic gmin stepping failed\n"
-           "Warning: True gmin stepping failed\nNote: Source stepping completed\n")
-    assert vbase_ripple.only_stepping_warnings(log)
-    assert not vbase_ripple.only_stepping_warnings(log + "Error: no such vector out\n")
-    assert not vbase_ripple.only_stepping_warnings(log + "Warning: source stepping failed\n")
