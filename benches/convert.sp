@@ -40,7 +40,7 @@ xhi3 in charge_step at={at_hi3} q=2.16p
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 50n $&t_stop 0 1u
+tran 50n $&t_stop 0 250n
 option
 wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_lo1 0 0.06 lo_10" > plan.txt

@@ -31,7 +31,7 @@ xhigh in charge_step at={at_high} q={q_high}
 
 .control
 * power-up in the 0.6 pC range
-tran 50n $&t_stop 0 1u
+tran 50n $&t_stop 0 250n
 option
 wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_mid 0 0.3 lo_50" > plan.txt
@@ -41,7 +41,7 @@ echo "step $&at_high 0 0.54 lo_90" >> plan.txt
 * zero as the first did
 alterparam range_up = 1
 reset
-tran 50n $&t_stop 0 1u
+tran 50n $&t_stop 0 250n
 wrdata channel_2.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_mid 1 1.2 hi_50" > plan_2.txt
 echo "step $&at_high 1 2.16 hi_90" >> plan_2.txt

@@ -24,7 +24,7 @@ xmid in charge_step at={at_mid} q=0.3p
 .save i(vvdda)
 
 .control
-tran 50n $&t_to 0 1u
+tran 50n $&t_to 0 250n
 option
 meas tran idd_avg avg i(vvdda) from=$&t_from to=$&t_to
 if idd_avg < 0

@@ -65,7 +65,7 @@ x11 in charge_step at={at11} q=0.3p
 .save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 50n $&t_stop 0 1u
+tran 50n $&t_stop 0 250n
 option
 wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at2 0 0.3 ref" > plan.txt

@@ -35,7 +35,7 @@ idown_range in 0 pulse(0 {q_range/10u} {t0 + frame_range*frame + 10*tclk + 200u}
 
 .control
 * power-up in the 2.4 pC range and the change to the 0.6 pC range
-tran 50n $&t_stop 0 1u
+tran 50n $&t_stop 0 250n
 option
 wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step 0 1 1.2 power_up_hi" > plan.txt
@@ -47,7 +47,7 @@ alterparam range_up = 0
 alterparam frame_range = 100
 alterparam frames = 4
 reset
-tran 50n $&t_stop 0 1u
+tran 50n $&t_stop 0 250n
 wrdata channel_2.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step 0 0 0.3 power_up_lo" > plan_2.txt
 .endc

@@ -101,7 +101,8 @@ and the bank's ratio on the extracted netlist). The channel's ca_core rows are j
 extracted core. `akepyr.toml` also runs the real-number model with its block runs at each corner
 (`scripts/model.py`), the logic bench around the model (`scripts/ctrl_bench.sh`), the reset test
 (`scripts/ctrl_reset.sh`) and the kit's OpenROAD flow on the logic (`scripts/flow.sh`), and plants
-four faults. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator (the
+four faults. The design and the simulation settings are described in the datasheet's design
+section. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator (the
 logic's library is built by ngspice's `vlnggen`, and the model and logic bench are Verilator
 binaries), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
 Magic, Netgen and KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and
@@ -112,12 +113,14 @@ While designing, one bench runs at one corner with
 
     make sim BENCH=convert CORNER=typ
 
-Three design runs stay outside CI. `make plots` runs the model, the noise bench and one
-whole-channel conversion at typ and draws the datasheet's plots. `make crossings` runs one shortest bench per block at the
-corner crossings (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, and each process against the
-other extreme of the passives) and writes `doc/crossings.md`. `make leak` prints the current
-into in at rest by source, on the schematic at the three corners. `make layout-png` renders
-`doc/ca_core_layout.png`.
+Design runs stay outside CI. `make plots` runs the model, the noise bench and one
+whole-channel conversion at typ and draws the datasheet's plots. `make crossings` runs one
+shortest bench per block at the corner crossings (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C,
+and each process against the other extreme of the passives) and writes `doc/crossings.md`.
+`make leak` prints the current into in at rest by source, on the schematic at the three corners.
+`make vbase` measures ripple on vbase with the detector returned to ground and to vbase.
+`make layout-png` renders `doc/ca_core_layout.png`. `make release` runs every configuration with
+signoff's release bars, under which nothing may be open.
 
 ## Tree
 
@@ -131,14 +134,15 @@ into in at rest by source, on the schematic at the three corners. `make layout-p
 | `cosim/` | bench-side wrapper for d_cosim |
 | `benches/` | ngspice decks, one a bench; `channel.inc` is the whole channel with its logic and `amp.inc` the charge amplifier with its bias and load |
 | `layout/` | Magic script that draws ca_core, the bank-ratio deck of its own configuration, and the PNG renderer |
-| `crossings/` | configuration of the design runs outside CI (corner crossings, leakage bench) |
+| `crossings/` | configuration of the design runs outside CI (corner crossings, leakage, vbase ripple, loop gain from tones) |
 | `scripts/baseline.py` | rest-output bench at the run's corner against typical 27 C |
 | `scripts/model.py` | model bench: block runs, parameters, INL sweep and agreement |
 | `scripts/flow.sh`, `ctrl_bench.sh`, `ctrl_reset.sh` | the logic's command benches |
 | `scripts/plots.py`, `datasheet_table.py` | the datasheet's plots and tables |
 | `plots/` | configuration of the plot runs outside CI |
 | `scripts/crossings_report.py` | writes `doc/crossings.md` from the crossing runs |
+| `scripts/vbase_ripple.py` | vbase ripple and transfer with the detector returned to ground and to vbase |
 | `akepyr_meas/` | code extraction, figures from transients and the INL fit, used by the benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, the directed logic bench, test inputs in `cases/` and planted faults |
-| `doc/` | the datasheet and its plots, design review findings, the failure log, the crossing results and the layout picture |
+| `doc/` | the datasheet and its plots, design review findings, the failure log, the tolerance record, the crossing results and the layout picture |

@@ -36,7 +36,7 @@ the baseline limit. The channel still runs from the 1.2 V supply.
 | analog supply `vdda` | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
 | detector | current source with 20 pF from `in` to ground |
-| source impedance of `vbase`, `vrst`, `clk` and `range` | 1 kOhm |
+| source impedance of `vbase`, `vrst` and `range` | 1 kOhm |
 | corners simulated | typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 85 C, bcs passives) |
 
 ## Conversion
@@ -288,6 +288,9 @@ stack and its well ladder in one row, the range switches and the settle T.
 The kit's PSP cards put 1e-15 S across every MOS channel, so no stack element looks larger than
 1 POhm in simulation; the physical stack at -40 C is larger still. Leakage that the kit does not
 model (the MIM dielectric, surfaces) bounds every claim below 1 fA at `in`. The stack's n-well
-diodes are in the simulation at a larger area than drawn. The OTA's gain at 0.55 and 0.30 V at
-slow_cold has no figure, because ngspice finds no DC operating point for the OTA with the stack
-in its loop there (`signoff/pending`).
+diodes are in the simulation at a larger area than drawn. The OTA's gain rows come from the OTA
+with the core's capacitors as load and a bound on the core's DC conductance folded in (at most
+0.1 of the OTA's output conductance, at fast_hot), not from the OTA with the stack in its loop,
+for which ngspice found no operating point at slow_cold. In the whole-channel benches the clock
+reaches the logic as an event source rather than as a 2 ns pulse through 1 kOhm, because it
+drives no analog node (`doc/tolerances.md`).

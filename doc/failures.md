@@ -67,6 +67,14 @@ Figures come from schematic simulations at the corner named.
 
 **No operating point for the leakage bench at slow_cold.** The bench read the current into in from a DC operating point, which ngspice does not find at slow_cold. A transient read 50 us after settle opens gave stack conductances far from rest, because the middle nodes had not settled. The bench now rests the core between sources for 500 s, as the static element bench does, and reads means over the last 100 s.
 
+**OTA gain 46 to 48 dB after widening the folding sources.** Widened alone, the folding source became a 12:1 mirror of the bias unit and ran at 6 uA. The vbp unit and the vcn-line mirror in bias_gen were scaled with it (32u/4u in two 16 um fingers), so the 6:1 ratio holds.
+
+**Folding source at 7.8 uA instead of 3 uA.** A single 32 um finger in bias_gen modelled much weaker than two of 16 um. Both sides use 16 um fingers.
+
+**Folding source and cascode sharing the 0.28 V unevenly.** After the cascode was widened to 64u/2u the split at ff, 1.08 V, 85 C moved to 0.175 / 0.106 V. The vcp diode went from 4u/8u to 6u/8u (8u/8u overshot to 0.118 / 0.164 V), which gives 0.142 / 0.139 V and 67.8 dB at vout 0.80 V there, against 65.4 dB before.
+
+**No operating point for the OTA's gain bench at slow_cold.** With the stack in the loop no DC method converged away from the rest level, and the core alone had none once out left vbase, with in at vbase or in = out and with node sets on the even split. The gain bench now loads the OTA with the inner C_F units and C_S, and bounds the core's DC conductance at out in a second pass from the first stack and ladder devices, the open range switch and the open settle device (middle nodes held through 1 GOhm, which converged at the 0.30 V level at slow_cold). The loop pass runs at abstol 1e-12: it has no fA node, since the servo holds inn, and at 1e-16 it fell back to a transient operating point at random levels. Every level that converged at 1e-16 gave the same figures to every printed digit.
+
 ## Ramp generator
 
 **1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
@@ -78,6 +86,8 @@ Figures come from schematic simulations at the corner named.
 **Slope 578 V/s at typ with a 9/1000 ratio.** The loaded ramp node holds 23.5 units, not 24. The ratio became 5/17 x 3/10 x 1/10 (4.41 nA), 567 V/s.
 
 **Reset switch leaking 5.7 pA at fast_hot with L = 0.5 um.** Long NMOS have the lower threshold. A 0.5u/0.13u switch leaks 1.25 pA.
+
+**Ramp current low at fast_hot with long mirror units.** Units longer than needed for matching lost up to 3.5 % of I_RAMP at fast_hot through gate tunnelling, and a 1u/120u final unit gave 4.31 nA against the 4.344 nA limit. The final units stop at 3u/60u and the first mirror's at 2u/30u; units narrower than about 2 um matched poorly because the kit draws a fixed width error on every device.
 
 ## Comparator
 
@@ -101,6 +111,12 @@ Figures come from schematic simulations at the corner named.
 
 **Slow follower settling.** At 10 nA a follower was still settling after the sample step, which read as 0.4 mV of hold drift. They run at 24 nA.
 
+**Comparator pair squeezed at slow_cold.** With an 8u/32u pair and a 32u/8u mirror there was no trip at X = 0.48 V at slow_cold: the longer mirror's higher threshold put the pair in triode (Vds 0.03 V). The mirror keeps L = 4 um, in fingers of at most 16 um, because a 48 um finger modelled with a threshold of 0.54 V.
+
+**Follower slewing after the plate moved.** A large stage-2 pair on 21 nA followers made sx slew for about 25 us after S moved, and X read 7 to 10 mV off during the hold. The followers run at 80 nA.
+
+**Trip-error spread growing with follower area.** At fast_hot the spread over the sample levels was 0.68 mV with 1u/3u followers, 1.34 mV with 4u/3u and 2.85 mV with 8u/6u, from gate current that depends on the X level. The followers are 5u/4u (1.62 mV) with their drains on an NMOS diode, which took about 0.25 mV off the spread.
+
 ## Whole channel
 
 **vout creeping up by 3 mV/ms after the first charge step.** Codes fell by about 1.7 LSB a frame, so a 90 % step read 224 instead of 230 and the ripple bench read 14 LSB of shift that was not ripple. The block alone behaved once a floating probe node was removed, and the drift went away with ideal capacitors, with zero-volt probes on the input, or with the solver's pivot threshold raised from 1e-3 to 0.9. No tolerance setting (reltol, abstol, vntol, chgtol, trtol) changed it. Each cap_cmim has 55 mOhm in series with its top plate, so the matrix holds 18 S beside fA-level device conductances, and the sparse solver's round-off put a few pA into the amplifier input. Every simulation now runs with `pivrel=0.9` (the `[spice]` options of the sign-off configuration).
@@ -114,6 +130,12 @@ Figures come from schematic simulations at the corner named.
 **Whole-channel operating point through the transient fallback.** The channel decks ramp vdda from 0 but held vbase, vrst and iref at their values, so at t = 0 the core saw 0.8 V on its POhm nodes with no supply and ngspice fell back to a transient operating point. The bench levels now ramp with the supply.
 
 **Looser tolerances barely helped the whole-channel decks.** convert_mid at typ took 248 CPU s at abstol 1e-16, 142 s at 1e-15 and 140 s at 1e-14, always about 86,000 time points with the same codes; KLU took 274 s. About 30 points of every clock period come from the restart of the time step at the clock's 2 ns edges, so the cost follows the frames simulated.
+
+**The clock's edges set the cost of a conversion.** With the clock as a 2 ns pulse through 1 kOhm, each edge is a pair of breakpoints, after which ngspice cuts the step to 0.16 ns and doubles it back, about 36 points a clock period. A 3 ms run took 95 CPU s at typ, of which a run with the clock as an event source (XSPICE d_osc into the logic) needed 13 s, with the same code. The clock drives no analog node, so the decks now use the event source, with the largest step at 250 ns for the analog nodes; at 1 us the vbase ripple bench had read one phase 1 LSB low.
+
+**A second run starting a frame late.** With the event clock at init_phase 180 the clock starts high with no event, and in the second transient of a deck (after `reset`) the bridges from the logic stayed at 0 V through the first frame, so the settle bench counted one frame too few. init_phase 179.862 puts the rising edges 1.2 ns after each multiple of the period, as the analog pulse and its input buffer did, and both runs start alike.
+
+**Gmin-stepping warnings read as errors.** At fast_hot, after the OTA's folding sources were widened, the noise deck's operating point came from source stepping after both gmin-stepping methods gave up, and the model bench rejected the log for the word "failed". Those two warnings are now passed over; a fallback to the transient operating point is still caught by `akepyr_meas.post confirm`.
 
 ## Layout
 
@@ -146,3 +168,7 @@ Figures come from schematic simulations at the corner named.
 **Verilator's `$sscanf` returning -1 after a full match.** With a trailing `%s` that finds nothing, Verilator 5.046 returns -1 where Icarus returns 2, which made the sweep refuse every line. The sweep counts the words on a line itself and reads two fields.
 
 **INL of an ideal converter reading 0.25 LSB.** With 0.1 LSB rms of model noise and 9 inputs an LSB, each transition found by counting carries about 0.08 LSB rms (the Cramér-Rao limit for one sweep at that density), and after the endpoint fit the worst of 255 codes lay between 0.21 and 0.33 LSB over 40 seeds. The model bench sweeps 40 inputs an LSB, which brings that floor to about 0.1 LSB.
+
+**The option listing read as an error.** After the decks began to print the options in force, the model bench rejected its convert_mid run: the listing's heading "Truncation error correction:" names an error. The bench's log scan passes over that heading line.
+
+**The vbase bench's AC run without an operating point at slow_cold.** A separate AC source in series with vbase's 1 kOhm added a node, and the operating point no longer converged. The AC drive now sits on vbase's own source, so the DC netlist is the noise bench's.
