@@ -40,14 +40,14 @@ cw_comp comp 0 5f
 * 320 kHz clock straight into the logic
 * The clock drives no analog node, and as a 2 ns analog pulse through 1 kOhm its edges were
 * breakpoints after which ngspice restarts the time step at 0.16 ns, 36 time points a clock period
-* and about 85 % of a conversion's CPU time. An event source gives the logic the same edges, 1.2 ns
-* after each multiple of the period as the analog pulse and its input buffer did (init_phase),
-* and the codes were the same at every corner (doc/tolerances.md). With init_phase at exactly 180
-* the clock started high with no event, and after a reset the second run's bridges stayed low
-* for a frame.
+* and about 85 % of a conversion's CPU time. An event source gives the logic edges 0.35 ns before
+* each multiple of the period (init_phase), within 2 ns of where the analog pulse and its input
+* buffer put them, and the codes were the same at every corner (doc/tolerances.md). The clock
+* must start low: started high, the bridges from the logic stayed at 0 V through the first frame
+* of a deck's second run, after its reset.
 vclk_freq clk_control 0 dc 1
 aclk clk_control d_clk clock
-.model clock d_osc cntl_array=[0 2] freq_array=[320k 320k] duty_cycle=0.5 init_phase=179.862
+.model clock d_osc cntl_array=[0 2] freq_array=[320k 320k] duty_cycle=0.5 init_phase=180.04
 + rise_delay=1n fall_delay=1n
 
 * the logic; vlnggen takes vector bits in the order listed, most significant first

@@ -133,7 +133,7 @@ Figures come from schematic simulations at the corner named.
 
 **The clock's edges set the cost of a conversion.** With the clock as a 2 ns pulse through 1 kOhm, each edge is a pair of breakpoints, after which ngspice cuts the step to 0.16 ns and doubles it back, about 36 points a clock period. A 3 ms run took 95 CPU s at typ, of which a run with the clock as an event source (XSPICE d_osc into the logic) needed 13 s, with the same code. The clock drives no analog node, so the decks now use the event source, with the largest step at 250 ns for the analog nodes; at 1 us the vbase ripple bench had read one phase 1 LSB low.
 
-**A second run starting a frame late.** With the event clock at init_phase 180 the clock starts high with no event, and in the second transient of a deck (after `reset`) the bridges from the logic stayed at 0 V through the first frame, so the settle bench counted one frame too few. init_phase 179.862 puts the rising edges 1.2 ns after each multiple of the period, as the analog pulse and its input buffer did, and both runs start alike.
+**A second run starting a frame late.** With the event clock starting high (init_phase 180 or 179.862), the bridges from the logic stayed at 0 V through the first frame of a deck's second transient, after its `reset`, so the settle bench counted one frame too few for the power-up in the 0.6 pC range. A clock that starts low does not do this; init_phase 180.04 puts the rising edges 0.35 ns before each multiple of the period, within 2 ns of the analog pulse's.
 
 **Gmin-stepping warnings read as errors.** At fast_hot, after the OTA's folding sources were widened, the noise deck's operating point came from source stepping after both gmin-stepping methods gave up, and the model bench rejected the log for the word "failed". Those two warnings are now passed over; a fallback to the transient operating point is still caught by `akepyr_meas.post confirm`.
 

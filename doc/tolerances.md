@@ -9,7 +9,7 @@ Operating points and small-signal benches on `in` keep 1e-16. Every deck below p
 
 ## Whole-channel decks
 
-The whole-channel decks (the channel with its logic in d_cosim through Verilator) run at abstol 1e-15 with a largest time step of 1 us and `method=trap`. Most of their time points come from the 2 ns clock edges, which restart the step, so the number of frames simulated sets the cost and the tolerance changes it little.
+The whole-channel decks (the channel with its logic in d_cosim through Verilator) run at abstol 1e-15 with a largest time step of 250 ns and `method=trap`, and the logic's clock comes from an event source (`benches/channel.inc`). The clock drives no analog node; as a 2 ns pulse through 1 kOhm its edges restarted the time step 640 times a frame, and that was about 85 % of the CPU time.
 
 | deck | rows | longest transient | error bound at 1e-15 | 1 % of the limit |
 |---|---|---|---|---|
@@ -19,9 +19,41 @@ The whole-channel decks (the channel with its logic in d_cosim through Verilator
 | power | power | 3.03 ms | 2.3 uV, and 1.2 fW of supply power | 0.4 uW |
 | settle | settle_power_up, settle_range | 9.19 ms (and 4.19 ms) | 6.9 uV | 18 uV (the 1 LSB settling band) |
 
+### The decks as committed, at 1e-15 and at 1e-16
+
+Run on the tree of this record (the commit after 6d21d65), blocks schematic except ca_core, which is its extracted layout (capacitance only), with `signoff sim` at one corner and no mismatch samples. The 1e-16 runs used a scratch copy of each deck with only its abstol line removed. CPU seconds are user time of that command, eight runs at a time on eight cores.
+
+| deck | corner | CPU s at 1e-15 / 1e-16 | figures, the same at both |
+|---|---|---|---|
+| convert_mid | typ | 74 / 82 | codes 128, 229, 128, 230 (lo_50, lo_90, hi_50, hi_90); err_pct 0, err_fs_pct 0.5469 |
+| convert_mid | slow_cold | 127 / 158 | codes 128, 230, 128, 231; err_pct 0, err_fs_pct 0.2344 |
+| convert_mid | fast_hot | 65 / 67 | codes 129, 230, 129, 231; err_pct 0.3906, err_fs_pct 0.2344 |
+| settle | typ | 153 / 149 | frames 2 (power-up, 2.4 pC), 3 (range), 2 (power-up, 0.6 pC); final codes 128 |
+| settle | slow_cold | 239 / 298 | frames 2, 3, 2; final codes 128 |
+| settle | fast_hot | 118 / 119 | frames 2, 3, 2; final codes 129 |
+| ripple | typ | 114 / 114 | code 128 in all ten frames; shift 0, drift 0 |
+| ripple | slow_cold | 167 / 179 | code 128 in all ten frames; shift 0, drift 0 |
+| ripple | fast_hot | 101 / 101 | code 129 in all ten frames; shift 0, drift 0 |
+| convert | typ | 105 / 108 | codes 27, 128, 229, 26, 128, 230; err_pct 0.5469 |
+| power | typ | 31 / 29 | 12.223 uW |
+
+### The event clock against the analog clock
+
+The same decks with the clock as a 2 ns pulse through 1 kOhm into the logic's input bridge and a largest step of 1 us, at abstol 1e-15, on the same tree (ripple and power with the logic library of the tree before the power-up fix, which runs in the 0.6 pC range only and does not touch them). The codes and figures were the same as with the event clock at every corner.
+
+| deck | corner | CPU s, analog clock | figures |
+|---|---|---|---|
+| convert_mid | typ / slow_cold / fast_hot | 197 / 247 / 205 | as above |
+| settle | typ / slow_cold / fast_hot | 332 / 413 / 319 | as above |
+| ripple | typ / slow_cold / fast_hot | 288 / 332 / 280 | as above |
+| convert | typ | 268 | as above |
+| power | typ | 92 | 12.223 uW |
+
+### First comparison, analog clock
+
 The comparison below was run on revision 2f22919. Blocks are schematics except ca_core, which is its extracted layout (capacitance only). The 1e-16 runs used a scratch copy of each deck in which only the abstol line was changed, and every run used `signoff sim` at one corner with no mismatch samples. CPU seconds are user plus system time of that command on one core, the extraction of ca_core included (under 1 s). They were taken on a shared machine under full load, so they vary by several percent from run to run.
 
-### convert_mid
+#### convert_mid
 
 Each run powers up in one range and converts the mid-scale step in frame 2 and the 90 % step in frame 3. err_pct (the locked rows) is the worse of the two mid-scale steps, and err_fs_pct the worse of the two 90 % steps.
 
@@ -36,14 +68,14 @@ Each run powers up in one range and converts the mid-scale step in frame 2 and t
 
 Every code was valid.
 
-### convert (typ only)
+#### convert (typ only)
 
 | corner | abstol | CPU s | lo_10 | lo_50 | lo_90 | hi_10 | hi_50 | hi_90 | err_pct |
 |---|---|---|---|---|---|---|---|---|---|
 | typ | 1e-16 | 220 | 27 | 128 | 229 | 27 | 128 | 230 | 0.5469 |
 | typ | 1e-15 | 193 | 27 | 128 | 229 | 27 | 128 | 230 | 0.5469 |
 
-### ripple
+#### ripple
 
 The code was the same in all ten frames of each run (the two unrippled references and the eight phases).
 
@@ -56,14 +88,14 @@ The code was the same in all ten frames of each run (the two unrippled reference
 | fast_hot | 1e-16 | 226 | 128 | 0 | 0 |
 | fast_hot | 1e-15 | 202 | 128 | 0 | 0 |
 
-### power (typ only)
+#### power (typ only)
 
 | corner | abstol | CPU s | idd_avg | vdda_uw |
 |---|---|---|---|---|
 | typ | 1e-16 | 62 | -10.119 uA | 12.143 |
 | typ | 1e-15 | 62 | -10.119 uA | 12.143 |
 
-### settle
+#### settle
 
 | corner | abstol | CPU s | frames_power_up_hi | frames_power_up_lo | frames_range | final codes |
 |---|---|---|---|---|---|---|
@@ -74,7 +106,7 @@ The code was the same in all ten frames of each run (the two unrippled reference
 | fast_hot | 1e-16 | 243 | 2 | 2 | 3 | 128 |
 | fast_hot | 1e-15 | 235 | 2 | 2 | 3 | 128 |
 
-### Cost against the earlier decks
+#### Cost against the earlier decks
 
 The decks before this change ran at abstol 1e-16 with a largest step of 250 ns (revision e0d6289). convert_mid then converted one mid-scale step in each range with a change of range in the middle, 7 frames against the 8 it runs now. The runs below are at typ, on the same machine and in the same way as above.
 
@@ -88,8 +120,53 @@ The decks before this change ran at abstol 1e-16 with a largest step of 250 ns (
 
 The model bench runs convert_mid as well, with the same options, and took 449 CPU s at typ in all.
 
-## Amplifier decks
+## Amplifier and block decks
 
-| deck | abstol | error bound | comparison at 1e-16 |
+### droop
+
+Error bound 1e-15 A x 1.45 ms / 1.33 pF = 1.1 uV, against 1 % of the limit (0.4 % of 0.45 V is 1.8 mV, so 18 uV). Run on ef990d1 with the widened OTA; blocks schematic, ca_core extracted.
+
+| corner | abstol | CPU s | lo_pct | hi_pct |
+|---|---|---|---|---|
+| typ | 1e-16 | 755 | 0.00714545 | 0.00177517 |
+| typ | 1e-15 | 68 | 0.00714545 | 0.00177517 |
+| slow_cold | 1e-16 | 1106 | -0.000439996 | -0.000121871 |
+| slow_cold | 1e-15 | 171 | -0.000439996 | -0.000121871 |
+| fast_hot | 1e-16 | 514 | 0.0867467 | 0.0216675 |
+| fast_hot | 1e-15 | 96 | 0.0867266 | 0.0216475 |
+
+At fast_hot the two differ by 0.1 uV of droop, inside the bound.
+
+### model_curve (the model's transfer curve)
+
+Error bound 1e-15 A x 700 us / 1.33 pF = 0.5 uV against 1 % of an LSB (18 uV). abstol is also the floor of the truncation-error test on every capacitor current, so at 1e-15 (and at 5e-16) with the deck's earlier largest step of 0.5 us one level of the staircase came out 0.26 to 0.28 mV off, at a different level at each corner. With the largest step at 0.2 us, every level at every corner and in both ranges lay within 50 uV (0.03 LSB) of the run at 1e-16 and 0.5 us, on 94c3df9 plus the 150 us ramp:
+
+| corner | range | levels 3 to 7 at 1e-16 (V) | the same at 1e-15, 0.2 us (V) |
 |---|---|---|---|
-| droop | 1e-15 | 1e-15 A x 1.45 ms / 1.33 pF = 1.1 uV, against 1 % of the limit (18 uV) | not yet recorded |
+| typ | 0.6 pC | 0.66438 0.57453 0.48470 0.39489 0.30511 | 0.66436 0.57450 0.48466 0.39484 0.30506 |
+| typ | 2.4 pC | 0.66447 0.57434 0.48421 0.39410 0.30399 | 0.66445 0.57431 0.48418 0.39406 0.30394 |
+| slow_cold | 0.6 pC | 0.67692 0.59510 0.51328 0.43148 0.34970 | 0.67691 0.59508 0.51326 0.43145 0.34966 |
+| slow_cold | 2.4 pC | 0.67784 0.59578 0.51374 0.43169 0.34966 | 0.67782 0.59576 0.51371 0.43166 0.34961 |
+| fast_hot | 0.6 pC | 0.64821 0.54861 0.44905 0.34954 0.25053 | 0.64819 0.54859 0.44903 0.34951 0.25050 |
+| fast_hot | 2.4 pC | 0.64852 0.54856 0.44859 0.34864 0.24885 | 0.64852 0.54854 0.44858 0.34863 0.24882 |
+
+Levels 0 to 2 were the same to 10 uV. At fast_hot the deck took 184 CPU s at 1e-16 against 21 s at 1e-15 (0.5 us step) in one range.
+
+### ota_open_loop
+
+The OTA's gain bench has no fA node: the servo holds inn, and the core's DC elements are in a second pass of their own, which keeps 1e-16. Its loop pass runs at abstol 1e-12, because at 1e-16 it fell back to ngspice's transient operating point at random levels. Every level that converged at 1e-16 (typ all three, the ff, 1.08 V, 85 C crossing all three, slow_cold 0.80 and 0.55 V, fast_hot 0.80 V) gave the same gain to every printed digit.
+
+### stability
+
+The phase margin comes from an AC loop gain at the small-signal rest point (ground on vbase, as the noise bench), not from tones in a transient. On 1d2e1ee, before the OTA was widened, the two agreed within 0.1 degree at every corner (degrees, with C_S / unloaded):
+
+| corner | range | AC | tones (CI run of dae435e) |
+|---|---|---|---|
+| typ | 0.6 pC | 82.26 / 76.98 | 82.19 / 76.93 |
+| typ | 2.4 pC | 76.62 / 74.42 | 76.57 / 74.42 |
+| slow_cold | 0.6 pC | 83.31 / 78.37 | 83.27 / 78.36 |
+| slow_cold | 2.4 pC | 77.65 / 75.53 | 77.65 / 75.48 |
+| fast_hot | 0.6 pC | 80.64 / 75.32 | 80.59 / 75.37 |
+| fast_hot | 2.4 pC | 75.18 / 73.18 | 75.20 / 73.24 |
+
+The tone deck stays as `stability_tones` in the design configuration `crossings/akepyr.toml`.
