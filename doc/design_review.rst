@@ -231,8 +231,9 @@ the extracted core.
      - ``make check`` took 275 CPU minutes, more than a 2-core machine runs in CI's 120 minutes.
      - Stops every landing on a small machine
      - Tolerances set per deck from an error bound with a recorded comparison at 1e-16
-       (``doc/tolerances.md``), the phase margin from an AC loop gain at the rest point, the
-       comparisons of the other decks, and fewer frames in the whole-channel decks.
+       (``doc/tolerances.md``), the phase margin from an AC loop gain at the rest point, and the
+       logic's clock from an event source in the whole-channel decks, whose 2 ns analog edges
+       had cost about 85 % of a conversion's CPU time.
      - The CPU time of ``make check`` stated in the README, from the CI run
    * - A8
      - The range synchroniser reset to 0, so a power-up in the 2.4 pC range was taken for a

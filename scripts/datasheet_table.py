@@ -50,6 +50,7 @@ SOURCES = {
     "flow": "routed logic, OpenSTA at the flow's slow and fast corners",
     "ota_open_loop": "schematic OTA, the core's capacitors and a bound on its DC conductance",
     "ramp": "schematic", "comp_trip": "schematic", "bias": "schematic",
+    "comp_offset": "schematic, mismatch at typ", "ramp_match": "schematic, mismatch at typ",
 }
 
 
@@ -85,6 +86,11 @@ def printed(spec, bench, corner, name):
 
 def cells(row, values, spec):
     by_where = values.get(row["name"], {})
+    if row.get("statistic"):
+        found = [float(value) for values_at in by_where.values() for value in values_at]
+        if len(found) != 1:
+            return ["", "no value", ""]
+        return ["", f"{row['statistic']} {number(found[0])} ({row['samples']} samples)", ""]
     if row.get("samples"):
         wheres = [where for where in by_where if "sample" in where]
         samples = [float(value) for where in wheres for value in by_where[where]]
@@ -149,7 +155,11 @@ ELECTRON_C = 1.602176634e-19
 
 
 def one_printed(spec, bench, corner, name):
-    found = printed(spec, bench, corner, name)
+    """A figure that the deck itself printed once in its run log."""
+    path = spec / bench / corner / "run.log"
+    if not path.exists():
+        raise SystemExit(f"datasheet_table: no {path}")
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", path.read_text())
     if len(found) != 1:
         raise SystemExit(f"datasheet_table: {bench} printed {name} {len(found)} times at {corner}")
     return float(found[0])
