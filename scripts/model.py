@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from akepyr_meas.linearity import read_codes, sweep_inl  # noqa: E402
-from akepyr_meas.post import FULL_SCALE_PC, confirmed_figures, convert_figures, load  # noqa: E402
+from akepyr_meas.post import (FULL_SCALE_PC, confirmed_figures, convert_mid_figures,  # noqa: E402
+                              load_runs)
 from akepyr_meas.spice import run_deck, spiceinit  # noqa: E402
 from akepyr_meas.waveforms import WaveformError, crossings, read_wrdata  # noqa: E402
 
@@ -114,10 +115,7 @@ def output_noise(folder, header, netlist):
 
 def transistor_codes(folder, header, netlist, high):
     run_deck(folder, "convert_mid", deck_text("convert_mid.sp", header, netlist), [])
-    # the deck powers up once in each range and writes one data file a run
-    figures = {}
-    for number in (1, 2):
-        figures.update(convert_figures(*load(folder, number), high))
+    figures = convert_mid_figures(load_runs(folder), high)
     codes = {}
     for range_, (tag, _) in MID_SCALE.items():
         if not figures[f"valid_{tag}"]:

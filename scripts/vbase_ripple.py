@@ -81,8 +81,8 @@ def channel_deck(header, netlist, detector_return, phases=PHASES_DEG):
               "vrange range_src 0 0"]
     lines += [f"x{frame} in charge_step at={{at{frame}}} q={MID_SCALE_PC}p" for frame in frames]
     signals = "v(ramp_rst) v(az) v(valid) " + " ".join(f"v(code{bit})" for bit in range(7, -1, -1))
-    # The largest step is 250 ns, not the 1 us of the other whole-channel runs, so the ripple gets
-    # 12 points a period. At typ with the detector to vssa, 1 us read one phase 1 LSB low.
+    # The largest step is 250 ns, so the ripple gets 12 points a period. At typ with the detector
+    # to vssa, 1 us read one phase 1 LSB low.
     lines += ["", ".options method=trap abstol=1e-15", f".save {signals}", "", ".control",
               "tran 50n $&t_stop 0 250n", f"wrdata channel.dat {signals}"]
     for index, (frame, tag) in enumerate(zip(frames, tags)):
