@@ -1,5 +1,5 @@
 * Whole-channel harness: Akepyr with its conversion logic in d_cosim and the bench levels.
-* The deck supplies vdda, vddd, range_src, rstn_src and the detector current into in.
+* The deck supplies vdda, vddd, range_src, zero_src, rstn_src and the detector current into in.
 .include $ROOT/spice/charge_amp.spice
 .include $ROOT/spice/akepyr.spice
 
@@ -22,6 +22,7 @@ vvrst vrst_src 0 pwl(0 0 20u 0.25)
 rvrst vrst_src vrst 1k
 iiref vdda iref pwl(0 0 20u 0.5u)
 rrange range_src range 1k
+rzero zero_src zero 1k
 rrstn rstn_src rstn 1k
 cdet in 0 20p
 
@@ -33,7 +34,7 @@ xchip vdda 0 in vbase vrst iref range ramp_rst az sel settle comp vout akepyr
 .options rshunt=1e16
 
 * logic inputs: input buffers switching at 30 and 70 % of vddd, 200 ps after the edge
-abr_in [comp range rstn] [d_comp d_range d_rstn] bridge_in
+abr_in [comp range zero rstn] [d_comp d_range d_zero d_rstn] bridge_in
 .model bridge_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=200p fall_delay=200p
 cw_comp comp 0 5f
 
@@ -51,7 +52,7 @@ aclk clk_control d_clk clock
 + rise_delay=1n fall_delay=1n
 
 * the logic; vlnggen takes vector bits in the order listed, most significant first
-actrl [d_comp d_range d_rstn d_clk]
+actrl [d_zero d_comp d_range d_rstn d_clk]
 + [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_settle d_sel d_az d_ramp_rst]
 + ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/akepyr_ctrl.so"

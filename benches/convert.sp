@@ -25,6 +25,7 @@ Akepyr whole channel: 10, 50 and 90 % steps in each range, each from rest
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 pwl(0 0 {t_range} 0 {t_range+2n} {vddd})
+vzero zero_src 0 0
 
 xlo1 in charge_step at={at_lo1} q=0.06p
 xlo2 in charge_step at={at_lo2} q=0.3p

@@ -19,6 +19,7 @@ Akepyr whole channel: a mid-scale and a 90 % step in each range, each from power
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 pwl(0 0 20u {range_up*vddd})
+vzero zero_src 0 0
 
 xmid in charge_step at={at_mid} q={q_mid}
 xhigh in charge_step at={at_high} q={q_high}

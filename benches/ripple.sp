@@ -46,6 +46,7 @@ bvdda vdda 0 v = vdd * min(time / 20u, 1) + ripple * (0
 + )
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
+vzero zero_src 0 0
 
 x2 in charge_step at={at2} q=0.3p
 x3 in charge_step at={at3} q=0.3p

@@ -19,6 +19,7 @@ Akepyr whole channel: power-up in each range and one change of range
 vvdda vdda 0 pwl(0 0 100u {vdd})
 vrstn rstn_src 0 pwl(0 0 151u 0 151.002u {vddd})
 vrange range_src 0 pwl(0 0 100u {range_up*vddd} {t_range} {range_up*vddd} {t_range+2n} {(1-range_up)*vddd})
+vzero zero_src 0 0
 
 * charge in 10 us pulses of 1 us edges, frame_range of them in the power-up range, then one a
 * frame in the other

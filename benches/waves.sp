@@ -11,6 +11,7 @@ Akepyr whole channel: the analog nodes of one mid-scale conversion in the 0.6 pC
 vvdda vdda 0 pwl(0 0 20u {vdd})
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
+vzero zero_src 0 0
 
 xlo in charge_step at={at_lo} q=0.3p
 

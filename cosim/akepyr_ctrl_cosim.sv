@@ -2,7 +2,7 @@
 // and one output vector.
 
 module akepyr_ctrl_cosim (
-    input  logic [3:0]  inputs,   // comp range rst_n clk
+    input  logic [4:0]  inputs,   // zero comp range rst_n clk
     output logic [12:0] outputs   // valid code[7:0] settle sel az ramp_rst
 );
 
@@ -11,6 +11,7 @@ module akepyr_ctrl_cosim (
         .rst_n    (inputs[1]),
         .range    (inputs[2]),
         .comp     (inputs[3]),
+        .zero     (inputs[4]),
         .ramp_rst (outputs[0]),
         .az       (outputs[1]),
         .sel      (outputs[2]),

@@ -8,6 +8,7 @@ module akepyr_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       range,
+    input  logic       zero,
     input  real        charge_pc,
     output logic       ramp_rst,
     output logic       az,
@@ -25,7 +26,7 @@ module akepyr_model (
     localparam int TRIP_MAX  = 16;
     localparam int RAMP_MAX  = 1200;
 
-    akepyr_ctrl ctrl (.clk, .rst_n, .range, .comp, .ramp_rst, .az, .sel, .settle, .code, .valid);
+    akepyr_ctrl ctrl (.clk, .rst_n, .range, .zero, .comp, .ramp_rst, .az, .sel, .settle, .code, .valid);
 
     // parameters
     real         vbase_v;

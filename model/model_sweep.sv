@@ -8,6 +8,7 @@ module model_sweep;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       range = 1'b0;
+    logic       zero = 1'b0;
     real        charge_pc = 0.0;
     logic       ramp_rst, az, sel, settle, comp, valid;
     logic [7:0] code;

@@ -3,12 +3,14 @@
 // is taken when az falls at t = 61, and the ramp runs for 256 clocks from t = 64. comp is read as
 // a level through a two-flop synchroniser, so the capture window runs two clocks late and the
 // code is published early in the next frame, with valid low for any conversion that settle or
-// a change of range has spoilt.
+// a change of range has spoilt. zero clears C_F on request: seen high, it holds settle for the
+// rest of that frame and the next one.
 
 module akepyr_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       range,
+    input  logic       zero,
     input  logic       comp,
     output logic       ramp_rst,
     output logic       az,
@@ -26,6 +28,7 @@ module akepyr_ctrl (
     localparam int unsigned CAPTURE_FIRST = RAMP_START + SYNC_LATENCY;  // sees the first ramp edge
     localparam int unsigned PUBLISH   = SYNC_LATENCY;                   // in the next frame
     localparam int unsigned SETTLE_FRAMES = 2;
+    localparam int unsigned ZERO_FRAMES = 1;
 
     logic [8:0] t;
     logic       last_clock;
@@ -51,6 +54,7 @@ module akepyr_ctrl (
 
     // synchronisers
     logic comp_meta, comp_sync;
+    logic zero_meta, zero_sync;
     logic range_meta, range_sync, range_last;
     logic [1:0] range_fill;
 
@@ -60,6 +64,8 @@ module akepyr_ctrl (
         if (!rst_n) begin
             comp_meta  <= 1'b0;
             comp_sync  <= 1'b0;
+            zero_meta  <= 1'b0;
+            zero_sync  <= 1'b0;
             range_meta <= 1'b0;
             range_sync <= 1'b0;
             range_last <= 1'b0;
@@ -67,6 +73,8 @@ module akepyr_ctrl (
         end else begin
             comp_meta  <= comp;
             comp_sync  <= comp_meta;
+            zero_meta  <= zero;
+            zero_sync  <= zero_meta;
             range_meta <= range;
             range_sync <= range_meta;
             range_last <= range_fill[1] ? range_sync : range_meta;
@@ -76,8 +84,9 @@ module akepyr_ctrl (
 
     wire range_changed = range_fill[1] && (range_sync != range_last);
 
-    // settle: held through reset and the two frames after it, and after a change of range
-    // through the rest of that frame and the two frames after it
+    // settle: held through reset and the two frames after it, after a change of range through
+    // the rest of that frame and the two frames after it, and while zero is seen through the rest
+    // of that frame and the next one
     logic [1:0] settle_left;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -87,6 +96,12 @@ module akepyr_ctrl (
         end else if (range_changed) begin
             settle_left <= 2'(SETTLE_FRAMES + 1);
             settle      <= 1'b1;
+        end else if (zero_sync) begin
+            settle <= 1'b1;
+            if (last_clock)
+                settle_left <= (settle_left > 2'(ZERO_FRAMES + 1)) ? settle_left - 2'd1 : 2'(ZERO_FRAMES);
+            else if (settle_left < 2'(ZERO_FRAMES + 1))
+                settle_left <= 2'(ZERO_FRAMES + 1);
         end else if (last_clock && settle_left != 0) begin
             settle_left <= settle_left - 2'd1;
             settle      <= (settle_left > 2'd1);
@@ -124,11 +139,12 @@ module akepyr_ctrl (
                     capturing <= 1'b0;
             end
 
-            // the sample is spoilt by settle at the sampling instant or by a later change of range
+            // The sample is spoilt by settle at the sampling instant or by a later change of range.
+            // S leaves vout at t = 62, so a settle that zero raises up to then spoils it too.
             if (t == 9'(AZ_END - 1)) begin
-                sample_clean <= !settle;
+                sample_clean <= !settle && !zero_sync;
                 spoilt       <= range_changed;
-            end else if (range_changed) begin
+            end else if (range_changed || (t == 9'(AZ_END) && zero_sync)) begin
                 spoilt <= 1'b1;
             end
 

@@ -9,6 +9,7 @@ module ctrl_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       range;
+    logic       zero;
     logic       comp;
     logic       ramp_rst, az, sel, settle, valid;
     logic [7:0] code;
@@ -64,41 +65,50 @@ module ctrl_reset_tb;
         // reset asserted with the clock running and the inputs left unknown
         rst_n = 1'b0;
         range = 1'bx;
+        zero = 1'bx;
         comp = 1'bx;
         repeat (4) @(negedge clk)
             count_unknown(0, "in reset with the inputs unknown");
 
         // inputs driven, still in reset
         range = 1'b0;
+        zero = 1'b0;
         comp = 1'b0;
         repeat (4) @(negedge clk)
             count_unknown(1, "in reset with the inputs driven");
 
-        // release, with comp tripping in every frame and a change of range in the second
+        // release, with comp tripping in every frame, a change of range in the second and a
+        // zero pulse in the third
         comp_driven = 1'b1;
         rst_n = 1'b1;
         for (int clock = 0; clock < 4 * FRAME + 150; clock++) begin
             @(negedge clk);
             if (clock == FRAME + 100)
                 range = 1'b1;
+            zero = (clock >= 2 * FRAME + 30 && clock < 2 * FRAME + 33);
             count_unknown(2, "after reset");
         end
 
-        // second reset in the middle of a ramp with range unknown, then a power-up with range high
+        // second reset in the middle of a ramp with range and zero unknown, then a power-up with
+        // range and zero high
         comp_driven = 1'b0;
         rst_n = 1'b0;
         range = 1'bx;
+        zero = 1'bx;
         comp = 1'bx;
         repeat (4) @(negedge clk)
             count_unknown(3, "in the second reset with the inputs unknown");
         range = 1'b1;
+        zero = 1'b1;
         comp = 1'b0;
         comp_driven = 1'b1;
         @(negedge clk);
         rst_n = 1'b1;
         for (int clock = 0; clock < 4 * FRAME; clock++) begin
             @(negedge clk);
-            count_unknown(4, "after a power-up with range high");
+            if (clock == FRAME)
+                zero = 1'b0;
+            count_unknown(4, "after a power-up with range and zero high");
         end
 
         $display("ctrl_reset: %0d samples, %0d unknown output bits", samples, unknown_bits);

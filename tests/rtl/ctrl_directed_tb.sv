@@ -6,7 +6,7 @@ module ctrl_directed_tb;
 
     localparam real CLOCK_NS = 3125.0;
 
-    logic clk = 1'b0, rst_n = 1'b0, range = 1'b0, comp = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b0, range = 1'b0, zero = 1'b0, comp = 1'b0;
     logic ramp_rst, az, sel, settle, valid;
     logic [7:0] code;
     int failures = 0;
