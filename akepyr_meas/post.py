@@ -6,8 +6,9 @@
                                            of the 90 % steps (err_fs_pct), over every run
     python3 -m akepyr_meas.post ripple     largest code shift against the unrippled step, and the
                                            drift of the unrippled step over the run
-    python3 -m akepyr_meas.post settle     frames until the code settles after each event, and
-                                           the worse of the two power-ups
+    python3 -m akepyr_meas.post settle     frames until the code settles after each event, the
+                                           worse of the two power-ups, and the code that a zero
+                                           cleared
     python3 -m akepyr_meas.post stability  phase margin and crossover of each loop-gain run
     python3 -m akepyr_meas.post confirm    the small-signal figures, once the log shows that every
                                            operating point came from ngspice's DC analysis
@@ -142,9 +143,32 @@ def event_frames(found, step, end):
     return frames, final
 
 
+# A zero event must clear a charge, so the code before it has to lie off the rest code and the
+# code it settles to at the code of its planned charge (0), each by the convert rows' 5 %.
+ZERO_EVENT = "zero"
+REST_TOLERANCE_PCT = 5.0
+
+
+def zero_codes(found, step, final):
+    """The last code before the zero event, checked against the rest code the event ends at."""
+    before = [c for c in found if c.sample_time < step.time]
+    if not before or not before[-1].valid:
+        raise WaveformError(f"event '{step.tag}' has no valid conversion before it")
+    held = before[-1].code
+    rest = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range])
+    if error_pct(final, rest) > REST_TOLERANCE_PCT:
+        raise WaveformError(f"event '{step.tag}' settles at code {final}, not at the code of "
+                            f"{step.charge_pc:g} pC ({rest:.1f})")
+    if error_pct(held, final) <= REST_TOLERANCE_PCT:
+        raise WaveformError(f"event '{step.tag}' starts at code {held}, too close to its rest "
+                            f"code {final} to show a clear")
+    return held
+
+
 def settle_figures(runs, high):
-    """Each step tag starts an event ('power_up_lo', 'power_up_hi', 'range') that lasts until the
-    next step of its run. A group's figure is the worst of its events, all of which must be there."""
+    """Each step tag starts an event ('power_up_lo', 'power_up_hi', 'range', 'zero') that lasts
+    until the next step of its run. A group's figure is the worst of its events, all of which must
+    be there."""
     figures = {}
     for waves, steps in runs:
         found = conversions(waves, high)
@@ -155,6 +179,8 @@ def settle_figures(runs, high):
             frames, final = event_frames(found, step, end)
             figures[f"frames_{step.tag}"] = frames
             figures[f"final_code_{step.tag}"] = final
+            if step.tag == ZERO_EVENT:
+                figures[f"held_code_{step.tag}"] = zero_codes(found, step, final)
     for group, tags in SETTLE_GROUPS.items():
         missing = [tag for tag in tags if f"frames_{tag}" not in figures]
         if missing:

@@ -94,7 +94,7 @@ module akepyr_ctrl (
             settle_left <= 2'(SETTLE_FRAMES);
             settle      <= 1'b1;
         end else if (range_changed) begin
-            settle_left <= 2'(SETTLE_FRAMES + 1);
+            settle_left <= last_clock ? 2'(SETTLE_FRAMES) : 2'(SETTLE_FRAMES + 1);
             settle      <= 1'b1;
         end else if (zero_sync) begin
             settle <= 1'b1;

@@ -196,6 +196,80 @@ def test_settle_main_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch, ca
     assert "neither 0 nor 1" in capsys.readouterr().err
 
 
+# power-up in the 0.6 pC range, a mid-scale charge left on C_F in frames 3 and 4 and zero raised
+# early in frame 5, as the settle deck's second run
+LO_ZERO = ([0, 0, 128, 128, 128, 0, 0, 2, 2], [0, 0, 1, 1, 1, 0, 0, 1, 1])
+
+
+def zero_runs(codes_lo, valids_lo, zero_frame=5):
+    hi, (lo, steps) = settle_runs(*HI_ON_TIME, codes_lo, valids_lo)
+    zero = Step(frame_start(zero_frame) + 10 * CLOCK_PERIOD, 0, 0.0, "zero")
+    return [hi, (lo, steps + [zero])]
+
+
+def test_settle_zero_counts_frames_to_the_rest_code():
+    figures = post.settle_figures(zero_runs(*LO_ZERO), HIGH)
+    assert figures["frames_zero"] == 2
+    assert figures["final_code_zero"] == 2
+    assert figures["held_code_zero"] == 128
+    # the power-up ends where the zero starts, at the held charge
+    assert figures["frames_power_up_lo"] == 2
+    assert figures["final_code_power_up_lo"] == 128
+    assert figures["frames_power_up"] == 2
+
+    late = post.settle_figures(zero_runs([0, 0, 128, 128, 128, 0, 0, 9, 5, 2, 2],
+                                         [0, 0, 1, 1, 1, 0, 0, 1, 1, 1, 1]), HIGH)
+    assert late["frames_zero"] == 4
+
+
+def test_settle_zero_that_never_clears_fails():
+    # the held charge is read on with valid high: settled at once, but not at the rest code
+    with pytest.raises(WaveformError, match="not at the code of 0 pC"):
+        post.settle_figures(zero_runs([0, 0, 128, 128, 128, 0, 0, 128, 128],
+                                      [0, 0, 1, 1, 1, 0, 0, 1, 1]), HIGH)
+    # still falling at the end of the run
+    with pytest.raises(WaveformError, match="not at the code of 0 pC"):
+        post.settle_figures(zero_runs([0, 0, 128, 128, 128, 0, 0, 90, 60, 30],
+                                      [0, 0, 1, 1, 1, 0, 0, 1, 1, 1]), HIGH)
+    # never valid again
+    with pytest.raises(WaveformError, match="invalid"):
+        post.settle_figures(zero_runs([0, 0, 128, 128, 128, 0, 0, 2, 2],
+                                      [0, 0, 1, 1, 1, 0, 0, 0, 0]), HIGH)
+
+
+def test_settle_zero_needs_a_held_charge_before_it():
+    # nothing to clear: the code before the zero already reads rest
+    with pytest.raises(WaveformError, match="too close to its rest"):
+        post.settle_figures(zero_runs([0, 0, 3, 3, 3, 0, 0, 2, 2],
+                                      [0, 0, 1, 1, 1, 0, 0, 1, 1]), HIGH)
+    # the conversion before the zero is not valid
+    hi, (lo, steps) = zero_runs([0, 0, 128, 128, 128, 0, 0, 2, 2], [0, 0, 1, 1, 0, 0, 0, 1, 1])
+    with pytest.raises(WaveformError, match="no valid conversion before"):
+        post.settle_figures([hi, (lo, steps[1:])], HIGH)
+
+
+def test_settle_main_prints_the_zero_event(tmp_path, monkeypatch, capsys):
+    runs = zero_runs(*LO_ZERO)
+    write_settle_folder(tmp_path, runs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert post.main(["settle"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "frames_zero = 2" in printed
+    assert "held_code_zero = 128" in printed
+    assert "frames_power_up = 2" in printed
+
+    # garbled plans: a field missing, the zero twice, a range that does not exist
+    lines = (tmp_path / "plan_2.txt").read_text().splitlines()
+    for garbled in ([lines[0], lines[1].rsplit(" ", 1)[0]],
+                    lines + [lines[1]],
+                    [lines[0], lines[1].replace(" 0 0.0 zero", " 2 0.0 zero")],
+                    [lines[0], lines[1].replace(" 0 0.0 zero", " 0 none zero")]):
+        (tmp_path / "plan_2.txt").write_text("\n".join(garbled) + "\n")
+        assert post.main(["settle"]) == 1
+        assert "post:" in capsys.readouterr().err
+
+
 def test_garbled_bit_fails():
     waves = logic_waves([25])
     at = frame_start(3) + 10 * CLOCK_PERIOD

@@ -18,5 +18,5 @@ def test_ctrl_directed_bench(tmp_path):
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
     summary = re.search(r"ctrl_directed: (\d+) passed, (\d+) failed", result.stdout)
     assert summary, result.stdout + result.stderr
-    assert int(summary.group(1)) > 20
+    assert int(summary.group(1)) > 300
     assert int(summary.group(2)) == 0, result.stdout

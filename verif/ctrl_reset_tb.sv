@@ -77,15 +77,17 @@ module ctrl_reset_tb;
         repeat (4) @(negedge clk)
             count_unknown(1, "in reset with the inputs driven");
 
-        // release, with comp tripping in every frame, a change of range in the second and a
-        // zero pulse in the third
+        // release, with comp tripping in every frame, a change of range in the second, a zero
+        // pulse early in the third, one over the sample in the fourth and one over the frame's end
         comp_driven = 1'b1;
         rst_n = 1'b1;
         for (int clock = 0; clock < 4 * FRAME + 150; clock++) begin
             @(negedge clk);
             if (clock == FRAME + 100)
                 range = 1'b1;
-            zero = (clock >= 2 * FRAME + 30 && clock < 2 * FRAME + 33);
+            zero = (clock >= 2 * FRAME + 30 && clock < 2 * FRAME + 33)
+                || (clock >= 3 * FRAME + 57 && clock < 3 * FRAME + 60)
+                || (clock >= 4 * FRAME - 3 && clock < 4 * FRAME + 2);
             count_unknown(2, "after reset");
         end
 

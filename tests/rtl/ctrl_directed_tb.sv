@@ -1,5 +1,5 @@
 // Directed checks of akepyr_ctrl: the level capture at both ends of the code range, the
-// publication latency, and settle and valid around reset and a change of range.
+// publication latency, and settle and valid around reset, a change of range and zero.
 `timescale 1ns/1ps
 
 module ctrl_directed_tb;
@@ -48,6 +48,149 @@ module ctrl_directed_tb;
         #1;
         check(code == 8'(expected), $sformatf("trip %0d: code %0d, expected %0d", trip, code, expected));
         check(valid == expect_valid, $sformatf("trip %0d: valid %0b, expected %0b", trip, valid, expect_valid));
+    endtask
+
+
+    // Zero checks. From the last reset on, the bench keeps the frame position and its own
+    // two-flop copies of zero and range, and from them the settle and valid that the logic must
+    // give: settle is held through frame hold_frame (frame 1 after reset, the frame after one in
+    // which zero is seen, the second frame after one in which a change of range is seen), and a
+    // conversion is valid when its sample is taken with settle low, zero is not seen at t = 60 or
+    // 61 and no change of range is seen from t = 60 until the code is published at t = 2.
+    localparam int FRAME = 320;
+    localparam int FRAMES_TRACED = 64;
+
+    bit   modelling = 1'b0;
+    int   frame = 0, position = 0, hold_frame = 1;
+    int   next_frame, next_hold;
+    logic zero_1 = 1'b0, zero_2 = 1'b0;
+    logic range_1 = 1'b0, range_2 = 1'b0, range_3 = 1'b0;
+    logic expect_settle = 1'b1;
+    bit   conversion_clean = 1'b0, expect_valid = 1'b0;
+    int   settle_wrong = -1;
+    logic settle_wrong_level;
+    bit [FRAME-1:0] settle_trace [FRAMES_TRACED];
+    bit   valid_trace [FRAMES_TRACED];
+
+    wire range_seen = (range_2 != range_3);
+    wire [31:0] clock_index = frame * FRAME + position;
+
+    always @(posedge clk or negedge rst_n) begin : frame_model
+        if (!rst_n) begin
+            frame         <= 0;
+            position      <= 0;
+            hold_frame    <= 1;
+            expect_settle <= 1'b1;
+            zero_1        <= 1'b0;
+            zero_2        <= 1'b0;
+            range_1       <= range;
+            range_2       <= range;
+            range_3       <= range;
+        end else begin
+            next_frame = (position == FRAME - 1) ? frame + 1 : frame;
+            next_hold = hold_frame;
+            if (zero_2 && next_hold < frame + 1)
+                next_hold = frame + 1;
+            if (range_seen && next_hold < frame + 2)
+                next_hold = frame + 2;
+            frame         <= next_frame;
+            position      <= (position == FRAME - 1) ? 0 : position + 1;
+            hold_frame    <= next_hold;
+            expect_settle <= (next_hold >= next_frame);
+            zero_1        <= zero;
+            zero_2        <= zero_1;
+            range_1       <= range;
+            range_2       <= range_1;
+            range_3       <= range_2;
+        end
+    end
+
+    // settle in every clock, valid and code at every publication (t = 3)
+    always @(negedge clk) begin : frame_check
+        if (!rst_n) begin
+            conversion_clean = 1'b0;
+            expect_valid = 1'b0;
+            settle_wrong = -1;
+        end else if (modelling) begin
+            if (frame < FRAMES_TRACED)
+                settle_trace[frame][position] = settle;
+            if (settle !== expect_settle && settle_wrong < 0) begin
+                settle_wrong = clock_index;
+                settle_wrong_level = expect_settle;
+            end
+
+            if (position == 60)
+                conversion_clean = !expect_settle && !zero_2 && !range_seen;
+            else if (position == 61)
+                conversion_clean = conversion_clean && !zero_2 && !range_seen;
+            else
+                conversion_clean = conversion_clean && !range_seen;
+            if (position == 2)
+                expect_valid = conversion_clean;
+
+            if (position == 3) begin
+                check(settle_wrong < 0, $sformatf("settle %0b expected in frame %0d t = %0d",
+                      settle_wrong_level, settle_wrong / FRAME, settle_wrong % FRAME));
+                settle_wrong = -1;
+                check(valid === expect_valid, $sformatf("valid %b of the conversion of frame %0d, expected %0b",
+                      valid, frame - 1, expect_valid));
+                if (expect_valid)
+                    check(code == 8'(trip_at), $sformatf("code %0d of frame %0d, expected %0d",
+                          code, frame - 1, trip_at));
+                if (frame >= 1 && frame <= FRAMES_TRACED)
+                    valid_trace[frame - 1] = valid;
+            end
+        end
+    end
+
+    task automatic wait_clock(input int index);
+        do @(negedge clk); while (clock_index != index);
+    endtask
+
+    // the pins change at the negedge two clocks before the logic sees them
+    task automatic zero_seen(input int at_frame, input int at_position, input int clocks);
+        wait_clock(at_frame * FRAME + at_position - 2);
+        zero = 1'b1;
+        wait_clock(at_frame * FRAME + at_position - 2 + clocks);
+        zero = 1'b0;
+    endtask
+
+    task automatic range_seen_at(input int at_frame, input int at_position);
+        wait_clock(at_frame * FRAME + at_position - 2);
+        range = !range;
+    endtask
+
+    task automatic reset_at_negedge();
+        @(negedge clk);
+        rst_n = 1'b0;
+        #(10 * CLOCK_NS);
+        @(negedge clk);
+        rst_n = 1'b1;
+    endtask
+
+    // settle over clocks first to last (frame, position) of the trace
+    task automatic settle_span(input int first_frame, input int first_position, input int last_frame,
+                               input int last_position, input bit level, input string what);
+        int wrong = -1;
+        for (int index = first_frame * FRAME + first_position; index <= last_frame * FRAME + last_position; index++)
+            if (settle_trace[index / FRAME][index % FRAME] !== level && wrong < 0)
+                wrong = index;
+        check(wrong < 0, $sformatf("%s: settle %0b expected from frame %0d t = %0d to frame %0d t = %0d, not at frame %0d t = %0d",
+              what, level, first_frame, first_position, last_frame, last_position, wrong / FRAME, wrong % FRAME));
+    endtask
+
+    // settle rises after clock (frame, position) of the trace and falls at the start of frame low_frame
+    task automatic settle_held(input int rise_frame, input int rise_position, input int low_frame, input string what);
+        settle_span(rise_frame, rise_position, rise_frame, rise_position, 1'b0, what);
+        settle_span(rise_frame, rise_position + 1, low_frame - 1, FRAME - 1, 1'b1, what);
+        settle_span(low_frame, 0, low_frame, 0, 1'b0, what);
+    endtask
+
+    task automatic valids(input int first_frame, input bit [15:0] levels, input int count, input string what);
+        for (int k = 0; k < count; k++)
+            check(valid_trace[first_frame + k] === levels[count - 1 - k],
+                  $sformatf("%s: valid %b of the conversion of frame %0d, expected %0b",
+                  what, valid_trace[first_frame + k], first_frame + k, levels[count - 1 - k]));
     endtask
 
     initial begin
@@ -132,6 +275,95 @@ module ctrl_directed_tb;
         @(negedge az);
         check(!settle, "range changed after reset: settle low in the fourth frame");
         convert(40, 40, 1'b1);
+
+        // zero: from a fresh reset, frame f of the checks starts f frames after it
+        range = 1'b0;
+        trip_at = 77;
+        reset_at_negedge();
+        modelling = 1'b1;
+
+        // one-clock pulses early in a frame, after the sample, on the last clock, and on the pin
+        // in the last clock
+        zero_seen(3, 20, 1);
+        zero_seen(6, 200, 1);
+        zero_seen(9, 319, 1);
+        zero_seen(13, 1, 1);
+
+        // around the sample: az falls at t = 61 and S leaves vout at t = 62
+        zero_seen(16, 59, 1);
+        zero_seen(19, 60, 1);
+        zero_seen(22, 61, 1);
+        zero_seen(25, 62, 1);
+
+        // held over several frames, released mid-frame and on the last clock
+        zero_seen(28, 100, 3 * FRAME + 51);
+        zero_seen(34, 100, FRAME + 220);
+
+        // with a change of range: the range's hold is longer, the zero's is longer, zero first,
+        // the range on the last clock, both on the same clock
+        range_seen_at(38, 100);
+        zero_seen(38, 150, 1);
+        range_seen_at(42, 100);
+        zero_seen(44, 50, 1);
+        zero_seen(47, 50, 1);
+        range_seen_at(48, 100);
+        zero_seen(52, 100, 1);
+        range_seen_at(52, 319);
+        wait_clock(56 * FRAME + 28);
+        range = !range;
+        zero = 1'b1;
+        @(negedge clk);
+        zero = 1'b0;
+        wait_clock(61 * FRAME + 10);
+
+        valids(2, 4'b1001, 4, "one-clock zero at t = 20");
+        settle_held(3, 20, 5, "one-clock zero at t = 20");
+        valids(6, 3'b101, 3, "one-clock zero at t = 200");
+        settle_held(6, 200, 8, "one-clock zero at t = 200");
+        valids(9, 3'b101, 3, "zero seen on the last clock");
+        settle_held(9, 319, 11, "zero seen on the last clock");
+        valids(12, 4'b1001, 4, "zero pin high on the last clock");
+        settle_held(13, 1, 15, "zero pin high on the last clock");
+        valids(16, 3'b001, 3, "zero seen at t = 59");
+        settle_held(16, 59, 18, "zero seen at t = 59");
+        valids(19, 3'b001, 3, "zero seen at t = 60");
+        settle_held(19, 60, 21, "zero seen at t = 60");
+        valids(22, 3'b001, 3, "zero seen at t = 61");
+        settle_held(22, 61, 24, "zero seen at t = 61");
+        valids(25, 3'b101, 3, "zero seen at t = 62");
+        settle_held(25, 62, 27, "zero seen at t = 62");
+        valids(28, 6'b100001, 6, "zero held for three frames");
+        settle_held(28, 100, 33, "zero held for three frames");
+        valids(34, 4'b1001, 4, "zero held to the last clock");
+        settle_held(34, 100, 37, "zero held to the last clock");
+        valids(38, 4'b0001, 4, "zero after a change of range");
+        settle_held(38, 100, 41, "zero after a change of range");
+        valids(42, 5'b00001, 5, "zero in the last frame of a range hold");
+        settle_held(42, 100, 46, "zero in the last frame of a range hold");
+        valids(47, 5'b00001, 5, "change of range after zero");
+        settle_held(47, 50, 51, "change of range after zero");
+        valids(52, 4'b0001, 4, "change of range on the last clock");
+        settle_held(52, 100, 55, "change of range on the last clock");
+        valids(56, 4'b0001, 4, "zero and range on the same clock");
+        settle_held(56, 30, 59, "zero and range on the same clock");
+
+        // zero high in reset: released early in frame 0 settle is as after reset, held it keeps
+        // settle high until the frame after the one where it is last seen
+        zero = 1'b1;
+        reset_at_negedge();
+        check(settle, "settle high with zero high after reset");
+        zero_seen(0, 8, 1);
+        wait_clock(3 * FRAME + 10);
+        valids(0, 3'b001, 3, "zero released in frame 0");
+        settle_span(0, 0, 1, FRAME - 1, 1'b1, "zero released in frame 0");
+        settle_span(2, 0, 2, FRAME - 1, 1'b0, "zero released in frame 0");
+        zero = 1'b1;
+        reset_at_negedge();
+        zero_seen(2, 100, 1);
+        wait_clock(5 * FRAME + 10);
+        valids(0, 5'b00001, 5, "zero held from reset into frame 2");
+        settle_span(0, 0, 3, FRAME - 1, 1'b1, "zero held from reset into frame 2");
+        settle_span(4, 0, 4, FRAME - 1, 1'b0, "zero held from reset into frame 2");
 
         $display("ctrl_directed: %0d passed, %0d failed", checks - failures, failures);
         $finish;
