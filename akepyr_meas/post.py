@@ -143,8 +143,9 @@ def event_frames(found, step, end):
     return frames, final
 
 
-# A zero event must clear a charge, so the code before it has to lie off the rest code and the
-# code it settles to at the code of its planned charge (0), each by the convert rows' 5 %.
+# A zero event must clear a charge. The code before it must lie more than 5 % of full scale (the
+# convert rows' bound) from the code it settles at, and that code within 5 % of the code of its
+# planned charge (0).
 ZERO_EVENT = "zero"
 REST_TOLERANCE_PCT = 5.0
 

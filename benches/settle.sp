@@ -31,8 +31,8 @@ vrange range_src 0 pwl(0 0 100u {range_up*vddd} {t_range} {range_up*vddd} {t_ran
 vzero zero_src 0 pwl(0 0 {t_zero} 0 {t_zero+2n} {vddd} {t_zero+4*tclk} {vddd} {t_zero+4*tclk+2n} 0)
 
 * charge in 10 us pulses of 1 us edges, frame_range of them in the power-up range but none from
-* the frame before the zero on, then one a frame in the other range; the last pulse before the
-* zero is not taken back
+* the frame before the zero on, then one a frame in the other range. The last pulse before the
+* zero is not taken back.
 iup 0 in pulse(0 {q_up/10u} {t0 + 10*tclk} 1u 1u 9u {frame} {pulses_up})
 idown in 0 pulse(0 {q_up/10u} {t0 + 10*tclk + 200u} 1u 1u 9u {frame} {pulses_back})
 iup_range 0 in pulse(0 {q_range/10u} {t0 + frame_range*frame + 10*tclk} 1u 1u 9u {frame})

@@ -50,13 +50,10 @@ module ctrl_directed_tb;
         check(valid == expect_valid, $sformatf("trip %0d: valid %0b, expected %0b", trip, valid, expect_valid));
     endtask
 
-
-    // Zero checks. From the last reset on, the bench keeps the frame position and its own
-    // two-flop copies of zero and range, and from them the settle and valid that the logic must
-    // give: settle is held through frame hold_frame (frame 1 after reset, the frame after one in
-    // which zero is seen, the second frame after one in which a change of range is seen), and a
-    // conversion is valid when its sample is taken with settle low, zero is not seen at t = 60 or
-    // 61 and no change of range is seen from t = 60 until the code is published at t = 2.
+    // Reference for the zero checks, from the last reset on: the frame position, two-flop copies
+    // of zero and range, and the settle and valid they imply. settle is held through hold_frame,
+    // and a conversion is valid if its sample sees settle low, zero is not seen at t = 60 or 61
+    // and the range does not change from t = 60 until the code is published at t = 2.
     localparam int FRAME = 320;
     localparam int FRAMES_TRACED = 64;
 
