@@ -22,14 +22,17 @@ $(COSIM): cosim/akepyr_ctrl_cosim.sv $(RTL)
 		../../cosim/akepyr_ctrl_cosim.sv ../../rtl/akepyr_ctrl.sv
 	mv build/cosim/.so $@
 
-# the real-number model's code sweep; the model bench builds its own copy with MODEL_DIR in its run folder
+# the real-number model's code sweep, with the parameter include akepyr_params.svh from MODEL_PARAMS
+# (a folder); the model and lamp benches build their own copies with MODEL_DIR in their run folders
 MODEL_DIR ?= build/model
+MODEL_PARAMS ?= tests/cases/model_ideal
 MODEL_SWEEP := $(MODEL_DIR)/model_sweep
 MODEL_SOURCES := model/model_sweep.sv model/akepyr_model.sv $(RTL)
+VERILATE_MODEL = verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -j 2 -I$(MODEL_PARAMS)
 
-$(MODEL_SWEEP): $(MODEL_SOURCES)
+$(MODEL_SWEEP): $(MODEL_SOURCES) $(MODEL_PARAMS)/akepyr_params.svh
 	mkdir -p $(MODEL_DIR)
-	verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -j 2 --top-module model_sweep --Mdir $(MODEL_DIR) -o model_sweep $(MODEL_SOURCES)
+	$(VERILATE_MODEL) --top-module model_sweep --Mdir $(MODEL_DIR) -o model_sweep $(MODEL_SOURCES)
 
 model-sweep: $(MODEL_SWEEP)
 

@@ -1,7 +1,9 @@
 // Real-number model of one Akepyr channel around its conversion logic.
-// The amplifier output is sampled when az falls, from the range's transfer curve plus noise, and
-// the comparator trips when the ramp table's rise reaches the sample's distance below vbase plus
-// the trip error. Every table comes from the parameter file named by +model_params.
+// charge_pc is the charge that has reached in. C_F holds what arrived since settle last opened,
+// less what the DC path has carried off, and the output is sampled when az falls from the range's
+// transfer curve plus noise. The comparator trips when the ramp table's rise reaches the
+// sample's distance below vbase plus the trip error. The tables come from akepyr_params.svh,
+// which the build finds on its include path.
 `timescale 1ns/1ps
 
 module akepyr_model (
@@ -22,197 +24,62 @@ module akepyr_model (
     output real        threshold_v
 );
 
-    localparam int CURVE_MAX = 64;
-    localparam int TRIP_MAX  = 16;
-    localparam int RAMP_MAX  = 1200;
-
     akepyr_ctrl ctrl (.clk, .rst_n, .range, .zero, .comp, .ramp_rst, .az, .sel, .settle, .code, .valid);
 
     // parameters
-    real         vbase_v;
-    real         tclk_s;
-    logic [63:0] seed;
-    real         noise_v [2];
-    int          curve_n [2];
-    real         curve_q_pc [2][CURVE_MAX];
-    real         curve_vout_v [2][CURVE_MAX];
-    int          trip_n;
-    real         trip_level_v [TRIP_MAX];
-    real         trip_error_v [TRIP_MAX];
-    int          ramp_n;
-    real         ramp_t_s [RAMP_MAX];
-    real         ramp_v [RAMP_MAX];
-    bit          loaded = 1'b0;
+    // The tables are variables, not localparams, because Icarus has no unpacked array parameters.
+    `include "akepyr_params.svh"
+
+`ifndef AKEPYR_PARAMS_END
+    $fatal(1, "akepyr_params.svh ends before its last entry");
+`endif
+
+    if (TCLK_S <= 0.0)
+        $fatal(1, "akepyr_params.svh: TCLK_S must be positive");
+    if (NOISE_LO_V < 0.0 || NOISE_HI_V < 0.0)
+        $fatal(1, "akepyr_params.svh: negative noise");
+    if (CURVE_N < 2 || TRIP_N < 1 || RAMP_N < 2 || DISCHARGE_N < 2)
+        $fatal(1, "akepyr_params.svh: a table is too short");
+
+    real curve_q_pc [2][CURVE_N];
+    real curve_vout_v [2][CURVE_N];
+    real discharge_v [2][DISCHARGE_N];
+    real discharge_pc_per_s [2][DISCHARGE_N];
+    real noise_v [2];
+    bit  loaded = 1'b0;
     logic [63:0] state;
 
-    // parameter file reader
-    string path;
-    int    fd;
-    int    line_number;
-    bit    line_ended;
-    real   entry [RAMP_MAX];
-    int    entry_count;
-
-    // Icarus reads "\r" as "r", so characters are compared by code
-    localparam int NEWLINE = 10;
-
-    function automatic bit is_blank(input int c);
-        return c == 32 || c == 9 || c == 13;
-    endfunction
-
-    // next word of the current line, "" once the line has ended
-    function automatic string next_word();
-        string word = "";
-        int c;
-        if (line_ended)
-            return "";
-        c = $fgetc(fd);
-        while (is_blank(c))
-            c = $fgetc(fd);
-        while (c != -1 && c != NEWLINE && !is_blank(c)) begin
-            word = $sformatf("%s%c", word, 8'(c));
-            c = $fgetc(fd);
-        end
-        if (c == -1 || c == NEWLINE)
-            line_ended = 1'b1;
-        return word;
-    endfunction
-
-    function automatic bit is_number(input string word);
-        real value;
-        if (word.len() == 0)
-            return 1'b0;
-        for (int i = 0; i < word.len(); i++)
-            if (!(word[i] >= "0" && word[i] <= "9") && word[i] != "." && word[i] != "+"
-                && word[i] != "-" && word[i] != "e" && word[i] != "E")
-                return 1'b0;
-        return $sscanf(word, "%g", value) == 1;
-    endfunction
-
-    function automatic bit is_count(input string word);
-        if (word.len() == 0 || word.len() > 6)
-            return 1'b0;
-        for (int i = 0; i < word.len(); i++)
-            if (word[i] < "0" || word[i] > "9")
-                return 1'b0;
-        return 1'b1;
-    endfunction
-
-    // reads one line "name count value1 ... valueN" into entry
-    task automatic read_entry(input string name, input int max_count);
-        string word;
-        line_number++;
-        line_ended = 1'b0;
-        word = next_word();
-        if (word != name)
-            $fatal(1, "%s line %0d: expected %s, found '%s'", path, line_number, name, word);
-        word = next_word();
-        if (!is_count(word))
-            $fatal(1, "%s line %0d: %s has no count", path, line_number, name);
-        entry_count = word.atoi();
-        if (entry_count < 1 || entry_count > max_count)
-            $fatal(1, "%s line %0d: %s count %0d outside 1 to %0d", path, line_number, name,
-                   entry_count, max_count);
-        for (int i = 0; i < entry_count; i++) begin
-            word = next_word();
-            if (word == "")
-                $fatal(1, "%s line %0d: %s has %0d values, not %0d", path, line_number, name, i,
-                       entry_count);
-            if (!is_number(word))
-                $fatal(1, "%s line %0d: %s value '%s' is not a number", path, line_number, name, word);
-            void'($sscanf(word, "%g", entry[i]));
-        end
-        if (next_word() != "")
-            $fatal(1, "%s line %0d: %s has values beyond its count of %0d", path, line_number, name,
-                   entry_count);
-    endtask
-
-    task automatic check_ascending(input string name, input bit strict);
-        for (int i = 1; i < entry_count; i++)
-            if (entry[i] < entry[i - 1] || (strict && entry[i] == entry[i - 1]))
-                $fatal(1, "%s line %0d: %s is not ascending", path, line_number, name);
-    endtask
-
-    task automatic read_curve(input int r, input string q_name, input string vout_name);
-        read_entry(q_name, CURVE_MAX);
-        check_ascending(q_name, 1'b1);
-        curve_n[r] = entry_count;
-        for (int i = 0; i < entry_count; i++)
-            curve_q_pc[r][i] = entry[i];
-        read_entry(vout_name, curve_n[r]);
-        if (entry_count != curve_n[r])
-            $fatal(1, "%s line %0d: %s has %0d points, %s has %0d", path, line_number, vout_name,
-                   entry_count, q_name, curve_n[r]);
-        for (int i = 0; i < entry_count; i++)
-            curve_vout_v[r][i] = entry[i];
-    endtask
+    // Icarus cannot pass a fixed-size table to an open array argument, hence a macro
+`define AKEPYR_ASCENDING(table, count, strict) \
+        for (int i = 1; i < count; i++) \
+            if (table[i] < table[i - 1] || (strict && table[i] == table[i - 1])) \
+                $fatal(1, "akepyr_params.svh: %s is not ascending at entry %0d", `"table`", i);
 
     initial begin
-        string word;
-        if (!$value$plusargs("model_params=%s", path))
-            $fatal(1, "akepyr_model: no +model_params=PATH");
-        fd = $fopen(path, "r");
-        if (fd == 0)
-            $fatal(1, "akepyr_model: cannot open %s", path);
-        line_number = 0;
-
-        read_entry("vbase_v", 1);
-        vbase_v = entry[0];
-        read_entry("tclk_s", 1);
-        tclk_s = entry[0];
-        if (tclk_s <= 0.0)
-            $fatal(1, "%s line %0d: tclk_s must be positive", path, line_number);
-        read_entry("seed", 1);
-        if (entry[0] < 0.0 || entry[0] != $floor(entry[0]) || entry[0] >= 9.0e15)
-            $fatal(1, "%s line %0d: seed must be a whole number below 9e15", path, line_number);
-        seed = 64'(longint'(entry[0]));
-        read_entry("noise_lo_v", 1);
-        noise_v[0] = entry[0];
-        read_entry("noise_hi_v", 1);
-        noise_v[1] = entry[0];
-        if (noise_v[0] < 0.0 || noise_v[1] < 0.0)
-            $fatal(1, "%s: negative noise", path);
-
-        read_curve(0, "curve_lo_q_pc", "curve_lo_vout_v");
-        read_curve(1, "curve_hi_q_pc", "curve_hi_vout_v");
-
-        read_entry("trip_level_v", TRIP_MAX);
-        check_ascending("trip_level_v", 1'b1);
-        trip_n = entry_count;
-        for (int i = 0; i < trip_n; i++)
-            trip_level_v[i] = entry[i];
-        read_entry("trip_error_v", trip_n);
-        if (entry_count != trip_n)
-            $fatal(1, "%s line %0d: trip_error_v has %0d points, trip_level_v %0d", path,
-                   line_number, entry_count, trip_n);
-        for (int i = 0; i < trip_n; i++)
-            trip_error_v[i] = entry[i];
-
-        read_entry("ramp_t_s", RAMP_MAX);
-        check_ascending("ramp_t_s", 1'b1);
-        if (entry[0] != 0.0)
-            $fatal(1, "%s line %0d: ramp_t_s must start at 0", path, line_number);
-        ramp_n = entry_count;
-        for (int i = 0; i < ramp_n; i++)
-            ramp_t_s[i] = entry[i];
-        read_entry("ramp_rise_v", ramp_n);
-        check_ascending("ramp_rise_v", 1'b0);
-        if (entry_count != ramp_n || entry[0] != 0.0)
-            $fatal(1, "%s line %0d: ramp_rise_v must have %0d points and start at 0", path,
-                   line_number, ramp_n);
-        for (int i = 0; i < ramp_n; i++)
-            ramp_v[i] = entry[i];
-
-        // nothing but blank lines may follow
-        while (!$feof(fd)) begin
-            line_number++;
-            line_ended = 1'b0;
-            word = next_word();
-            if (word != "")
-                $fatal(1, "%s line %0d: unexpected '%s' after the last entry", path, line_number, word);
+        `AKEPYR_ASCENDING(curve_lo_q_pc, CURVE_N, 1'b1)
+        `AKEPYR_ASCENDING(curve_hi_q_pc, CURVE_N, 1'b1)
+        `AKEPYR_ASCENDING(trip_level_v, TRIP_N, 1'b1)
+        `AKEPYR_ASCENDING(ramp_t_s, RAMP_N, 1'b1)
+        `AKEPYR_ASCENDING(ramp_v, RAMP_N, 1'b0)
+        `AKEPYR_ASCENDING(discharge_lo_v, DISCHARGE_N, 1'b1)
+        `AKEPYR_ASCENDING(discharge_hi_v, DISCHARGE_N, 1'b1)
+        if (ramp_t_s[0] != 0.0 || ramp_v[0] != 0.0)
+            $fatal(1, "akepyr_params.svh: the ramp table must start at 0 s and 0 V");
+        for (int i = 0; i < CURVE_N; i++) begin
+            curve_q_pc[0][i] = curve_lo_q_pc[i];
+            curve_q_pc[1][i] = curve_hi_q_pc[i];
+            curve_vout_v[0][i] = curve_lo_vout_v[i];
+            curve_vout_v[1][i] = curve_hi_vout_v[i];
         end
-        $fclose(fd);
-        state = seed ^ 64'h9e37_79b9_7f4a_7c15;
+        for (int i = 0; i < DISCHARGE_N; i++) begin
+            discharge_v[0][i] = discharge_lo_v[i];
+            discharge_v[1][i] = discharge_hi_v[i];
+            discharge_pc_per_s[0][i] = discharge_lo_pc_per_s[i];
+            discharge_pc_per_s[1][i] = discharge_hi_pc_per_s[i];
+        end
+        noise_v[0] = NOISE_LO_V;
+        noise_v[1] = NOISE_HI_V;
+        state = SEED ^ 64'h9e37_79b9_7f4a_7c15;
         loaded = 1'b1;
     end
 
@@ -221,20 +88,33 @@ module akepyr_model (
         int i = 1;
         if (q <= curve_q_pc[r][0])
             return curve_vout_v[r][0];
-        if (q >= curve_q_pc[r][curve_n[r] - 1])
-            return curve_vout_v[r][curve_n[r] - 1];
+        if (q >= curve_q_pc[r][CURVE_N - 1])
+            return curve_vout_v[r][CURVE_N - 1];
         while (curve_q_pc[r][i] < q)
             i++;
         return curve_vout_v[r][i - 1] + (q - curve_q_pc[r][i - 1])
                * (curve_vout_v[r][i] - curve_vout_v[r][i - 1]) / (curve_q_pc[r][i] - curve_q_pc[r][i - 1]);
     endfunction
 
+    function automatic real discharge_at(input int r, input real v);
+        int i = 1;
+        if (v <= discharge_v[r][0])
+            return discharge_pc_per_s[r][0];
+        if (v >= discharge_v[r][DISCHARGE_N - 1])
+            return discharge_pc_per_s[r][DISCHARGE_N - 1];
+        while (discharge_v[r][i] < v)
+            i++;
+        return discharge_pc_per_s[r][i - 1] + (v - discharge_v[r][i - 1])
+               * (discharge_pc_per_s[r][i] - discharge_pc_per_s[r][i - 1])
+               / (discharge_v[r][i] - discharge_v[r][i - 1]);
+    endfunction
+
     function automatic real trip_error_at(input real d);
         int i = 1;
         if (d <= trip_level_v[0])
             return trip_error_v[0];
-        if (d >= trip_level_v[trip_n - 1])
-            return trip_error_v[trip_n - 1];
+        if (d >= trip_level_v[TRIP_N - 1])
+            return trip_error_v[TRIP_N - 1];
         while (trip_level_v[i] < d)
             i++;
         return trip_error_v[i - 1] + (d - trip_level_v[i - 1])
@@ -243,7 +123,7 @@ module akepyr_model (
 
     function automatic real rise_at(input real t);
         int low = 0;
-        int high = ramp_n - 1;
+        int high = RAMP_N - 1;
         if (t <= 0.0)
             return 0.0;
         if (t >= ramp_t_s[high])
@@ -255,7 +135,8 @@ module akepyr_model (
             else
                 high = middle;
         end
-        return ramp_v[low] + (t - ramp_t_s[low]) * (ramp_v[high] - ramp_v[low]) / (ramp_t_s[high] - ramp_t_s[low]);
+        return ramp_v[low] + (t - ramp_t_s[low]) * (ramp_v[high] - ramp_v[low])
+               / (ramp_t_s[high] - ramp_t_s[low]);
     endfunction
 
     // time from the ramp start at which the rise reaches level, -1 if it never does
@@ -263,11 +144,12 @@ module akepyr_model (
         int i = 1;
         if (level <= 0.0)
             return 0.0;
-        if (level > ramp_v[ramp_n - 1])
+        if (level > ramp_v[RAMP_N - 1])
             return -1.0;
         while (ramp_v[i] < level)
             i++;
-        return ramp_t_s[i - 1] + (level - ramp_v[i - 1]) * (ramp_t_s[i] - ramp_t_s[i - 1]) / (ramp_v[i] - ramp_v[i - 1]);
+        return ramp_t_s[i - 1] + (level - ramp_v[i - 1]) * (ramp_t_s[i] - ramp_t_s[i - 1])
+               / (ramp_v[i] - ramp_v[i - 1]);
     endfunction
 
     // noise: xorshift64 and Box-Muller
@@ -288,6 +170,27 @@ module akepyr_model (
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
+    // charge on C_F
+    // Settle shorts C_F, so while it is high the reference follows the input. Once it opens,
+    // the DC path's discharge is integrated clock by clock at the output the held charge gives.
+    real reference_pc = 0.0;
+    real lost_pc = 0.0;
+
+    function automatic real held_pc();
+        return charge_pc - reference_pc - lost_pc;
+    endfunction
+
+    always @(posedge clk) begin
+        int r;
+        if (settle !== 1'b0) begin
+            reference_pc = charge_pc;
+            lost_pc = 0.0;
+        end else begin
+            r = int'(range);
+            lost_pc += discharge_at(r, curve_at(r, held_pc()) - curve_at(r, 0.0)) * TCLK_S;
+        end
+    end
+
     // sample
     real trip_ns = -1.0;
     real ramp_start_ns = 0.0;
@@ -307,8 +210,8 @@ module akepyr_model (
         if (settle)
             vout_v = curve_at(bank, 0.0);
         else
-            vout_v = curve_at(bank, charge_pc) + noise_v[bank] * gauss();
-        level = vbase_v - vout_v;
+            vout_v = curve_at(bank, held_pc()) + noise_v[bank] * gauss();
+        level = VBASE_V - vout_v;
         threshold_v = level + trip_error_at(level);
         trip_ns = trip_time(threshold_v);
         if (trip_ns >= 0.0)
@@ -341,10 +244,10 @@ module akepyr_model (
 
     always @(posedge clk) begin
         real error_ns;
-        error_ns = $realtime - last_edge_ns - tclk_s * 1.0e9;
+        error_ns = $realtime - last_edge_ns - TCLK_S * 1.0e9;
         if (last_edge_ns >= 0.0 && (error_ns > 1.0e-3 || error_ns < -1.0e-3))
-            $fatal(1, "akepyr_model: clock period %.3f ns, tclk_s gives %.3f ns", $realtime - last_edge_ns,
-                   tclk_s * 1.0e9);
+            $fatal(1, "akepyr_model: clock period %.3f ns, TCLK_S gives %.3f ns", $realtime - last_edge_ns,
+                   TCLK_S * 1.0e9);
         last_edge_ns = $realtime;
     end
 

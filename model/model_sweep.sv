@@ -1,9 +1,8 @@
-// Code sweep of the real-number model, one valid code for each line of the sweep file
+// Code sweep of the real-number model, one valid code for each line of the sweep file, each
+// converted from rest: the line's charge arrives as settle opens, and zero follows its sample
 `timescale 1ns/1ps
 
 module model_sweep;
-
-    localparam int MAX_FRAMES = 6;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -18,16 +17,8 @@ module model_sweep;
 
     initial begin
         wait (model.loaded);
-        forever #(model.tclk_s * 0.5e9) clk = ~clk;
+        forever #(model.TCLK_S * 0.5e9) clk = ~clk;
     end
-
-    // returns early in the next frame, once the conversion sampled in this one is published
-    task automatic next_publication();
-        @(negedge az);
-        @(posedge ramp_rst);
-        repeat (3) @(posedge clk);
-        #1;
-    endtask
 
     function automatic int word_count(input string line);
         int count = 0;
@@ -43,7 +34,7 @@ module model_sweep;
 
     initial begin
         string sweep_path, codes_path, line;
-        int    sweep, codes, fields, line_range, line_number, frames;
+        int    sweep, codes, fields, line_range, line_number;
         real   line_charge;
 
         if (!$value$plusargs("sweep=%s", sweep_path))
@@ -58,11 +49,9 @@ module model_sweep;
             $fatal(1, "model_sweep: cannot write %s", codes_path);
         wait (model.loaded);
 
-        // reset, then start early in frame 0
+        // reset, then the first line once settle opens
         repeat (4) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
-        repeat (2) @(posedge clk);
-        #1;
 
         line_number = 0;
         while ($fgets(line, sweep) > 0) begin
@@ -72,17 +61,25 @@ module model_sweep;
                 $fatal(1, "%s line %0d: expected 'range charge_pc'", sweep_path,
                        line_number);
             range = line_range[0];
+
+            if (settle !== 1'b0)
+                @(negedge settle);
             charge_pc = line_charge;
 
-            // conversions spoilt by settle or a change of range come out with valid low
-            frames = 0;
-            do begin
-                frames++;
-                if (frames > MAX_FRAMES)
-                    $fatal(1, "%s line %0d: no valid code in %0d frames", sweep_path, line_number,
-                           MAX_FRAMES);
-                next_publication();
-            end while (valid !== 1'b1);
+            // zero after the sample holds settle through the next frame, which clears C_F
+            @(negedge az);
+            repeat (4) @(posedge clk);
+            @(negedge clk);
+            zero = 1'b1;
+            charge_pc = 0.0;
+            repeat (3) @(negedge clk);
+            zero = 1'b0;
+
+            @(posedge ramp_rst);
+            repeat (3) @(posedge clk);
+            #1;
+            if (valid !== 1'b1)
+                $fatal(1, "%s line %0d: the conversion is not valid", sweep_path, line_number);
             $fwrite(codes, "%0d %.9g %0d\n", line_range, line_charge, code);
         end
         if (line_number == 0)

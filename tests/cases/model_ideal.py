@@ -1,30 +1,34 @@
 #!/usr/bin/env python3
-"""Writes model_ideal.params beside this file: the ideal channel for the logic bench and the
-model's known-answer test (no noise, straight transfer curves, no trip error, an ideal ramp)."""
+"""Writes model_ideal/akepyr_params.svh beside this file (or into the folder given): the ideal
+channel for the logic bench and the model's known-answer test, with no noise, straight transfer
+curves, no trip error, an ideal ramp and no DC path."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+from akepyr_meas.model_params import write_include  # noqa: E402
 
 TCLK = 3.125e-6
 SWING = 0.45
 
 
-def line(name, values):
-    return f"{name} {len(values)} " + " ".join(f"{value:.12g}" for value in values)
-
-
 def main():
-    lines = [line("vbase_v", [0.8]), line("tclk_s", [TCLK]), line("seed", [1]),
-             line("noise_lo_v", [0]), line("noise_hi_v", [0])]
-    for label, full_scale in (("lo", 0.6), ("hi", 2.4)):
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE / "model_ideal"
+    curves = {}
+    for range_, full_scale in ((0, 0.6), (1, 2.4)):
         charge = np.round(np.arange(-1, 12) * full_scale / 10, 12)
-        lines += [line(f"curve_{label}_q_pc", charge),
-                  line(f"curve_{label}_vout_v", np.round(0.8 - charge * SWING / full_scale, 12))]
-    lines += [line("trip_level_v", [0, 0.5]), line("trip_error_v", [0, 0])]
+        curves[range_] = (charge, np.round(0.8 - charge * SWING / full_scale, 12))
     clocks = np.arange(281)
-    lines += [line("ramp_t_s", clocks * TCLK), line("ramp_rise_v", clocks * SWING / 256)]
-    (Path(__file__).parent / "model_ideal.params").write_text("\n".join(lines) + "\n")
+    no_discharge = ([-1.0, 0.0, 1.0], [0.0, 0.0, 0.0])
+    write_include(folder, "tests/cases/model_ideal.py", vbase_v=0.8, tclk_s=TCLK, seed=1,
+                  noise_v=(0.0, 0.0), curves=curves, trip=([0.0, 0.5], [0.0, 0.0]),
+                  ramp=(clocks * TCLK, clocks * SWING / 256),
+                  discharge={0: no_discharge, 1: no_discharge})
 
 
 if __name__ == "__main__":
