@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT  := build/layout/ca_core.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup cosim model-sweep layout layout-png test check release demo sim crossings leak vbase flow plots clean
+.PHONY: all setup cosim model-sweep lamp-bench layout layout-png test check release demo sim crossings leak vbase flow plots clean
 
 all: cosim
 
@@ -35,6 +35,16 @@ $(MODEL_SWEEP): $(MODEL_SOURCES) $(MODEL_PARAMS)/akepyr_params.svh
 	$(VERILATE_MODEL) --top-module model_sweep --Mdir $(MODEL_DIR) -o model_sweep $(MODEL_SOURCES)
 
 model-sweep: $(MODEL_SWEEP)
+
+# the lamp bench's model top, same parameters
+LAMP_BENCH := $(MODEL_DIR)/lamp_bench
+LAMP_SOURCES := model/lamp_bench.sv model/akepyr_model.sv $(RTL)
+
+$(LAMP_BENCH): $(LAMP_SOURCES) $(MODEL_PARAMS)/akepyr_params.svh
+	mkdir -p $(MODEL_DIR)
+	$(VERILATE_MODEL) --top-module lamp_bench --Mdir $(MODEL_DIR) -o lamp_bench $(LAMP_SOURCES)
+
+lamp-bench: $(LAMP_BENCH)
 
 # ca_core drawn headless from its script; Magic writes the generated device cells beside it
 $(LAYOUT): layout/ca_core.tcl

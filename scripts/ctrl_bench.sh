@@ -6,7 +6,7 @@ dir=${SIGNOFF_DIR:-$(mktemp -d)}
 build=$dir/ctrl_bench
 mkdir -p "$build"
 
-if ! verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -j 2 --top-module ctrl_bench \
+if ! verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -j 2 -Itests/cases/model_ideal --top-module ctrl_bench \
         --Mdir "$build" -o ctrl_bench verif/ctrl_bench.sv model/akepyr_model.sv rtl/akepyr_ctrl.sv \
         > "$dir/ctrl_bench_build.log" 2>&1; then
     tail -n 20 "$dir/ctrl_bench_build.log" >&2
@@ -14,7 +14,7 @@ if ! verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -j 2 --top-mod
     exit 1
 fi
 
-"$build/ctrl_bench" +model_params=tests/cases/model_ideal.params > "$dir/ctrl_bench.log" 2>&1
+"$build/ctrl_bench" > "$dir/ctrl_bench.log" 2>&1
 status=$?
 grep '^FAIL' "$dir/ctrl_bench.log"
 

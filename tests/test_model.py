@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,29 +7,46 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-IDEAL = ROOT / "tests/cases/model_ideal.params"
+IDEAL = ROOT / "tests/cases/model_ideal"
+INCLUDE = "akepyr_params.svh"
 FULL_SCALE = {0: 0.6, 1: 2.4}
+TCLK = 3.125e-6
+SOURCES = [ROOT / "model/model_sweep.sv", ROOT / "model/akepyr_model.sv", ROOT / "rtl/akepyr_ctrl.sv"]
+
+
+def build(params, folder):
+    """Verilator build of the sweep with the include in params; the result and the binary."""
+    if shutil.which("verilator") is None:
+        pytest.fail("Verilator is not installed")
+    result = subprocess.run(["make", "-s", "model-sweep", f"MODEL_DIR={folder}",
+                             f"MODEL_PARAMS={params}"], cwd=ROOT, capture_output=True, text=True)
+    return result, folder / "model_sweep"
+
+
+def build_icarus(params, folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    image = folder / "model_sweep.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(params), "-o", str(image)]
+                            + [str(source) for source in SOURCES], capture_output=True, text=True)
+    return result, ["vvp", "-n", str(image)]
 
 
 @pytest.fixture(scope="module")
 def sweep_binary(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("Verilator is not installed")
-    build = tmp_path_factory.mktemp("model")
-    subprocess.run(["make", "-s", "model-sweep", f"MODEL_DIR={build}"], cwd=ROOT, check=True,
-                   capture_output=True, text=True)
-    return build / "model_sweep"
+    result, binary = build(IDEAL, tmp_path_factory.mktemp("model"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return binary
 
 
-def run_sweep(binary, params, lines, folder):
+def run_sweep(binary, lines, folder):
     sweep = folder / "sweep.txt"
     codes = folder / "codes.txt"
+    codes.unlink(missing_ok=True)
     sweep.write_text("".join(f"{r} {q!r}\n" for r, q in lines))
     command = [str(binary)] if isinstance(binary, Path) else list(binary)
-    args = command + [f"+sweep={sweep}", f"+codes={codes}"]
-    if params is not None:
-        args.append(f"+model_params={params}")
-    result = subprocess.run(args, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command + [f"+sweep={sweep}", f"+codes={codes}"], capture_output=True,
+                            text=True, timeout=120)
     found = codes.read_text().split("\n") if codes.exists() else []
     return result, [line.split() for line in found if line]
 
@@ -37,12 +55,19 @@ def ideal_code(range_bit, charge):
     return min(255, max(0, math.floor(charge / (FULL_SCALE[range_bit] / 256))))
 
 
+def edited(tmp_path, edit, name="params"):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / INCLUDE).write_text(edit((IDEAL / INCLUDE).read_text()))
+    return folder
+
+
 def test_ideal_channel_gives_ideal_codes(sweep_binary, tmp_path):
     # charges at the middle of a code's interval, beyond both ends, and past the curve's end
     fractions = [-0.05, 0.5 / 256, 1.5 / 256, 37.5 / 256, 128.5 / 256, 254.5 / 256, 255.5 / 256,
                  1.05, 1.2]
     lines = [(r, f * FULL_SCALE[r]) for r in (0, 1) for f in fractions]
-    result, found = run_sweep(sweep_binary, IDEAL, lines, tmp_path)
+    result, found = run_sweep(sweep_binary, lines, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(found) == len(lines)
     for (r, q), (r_seen, q_seen, code) in zip(lines, found):
@@ -50,74 +75,110 @@ def test_ideal_channel_gives_ideal_codes(sweep_binary, tmp_path):
         assert int(code) == ideal_code(r, q), (r, q)
 
 
-def garble(tmp_path, edit):
-    lines = IDEAL.read_text().splitlines()
-    path = tmp_path / "garbled.params"
-    path.write_text("\n".join(edit(lines)) + "\n")
-    return path
+def linear_discharge(text, tau):
+    """A DC path of time constant tau on the ideal curves (0.45 V over full scale)."""
+    for label, volts_per_pc in (("lo", 0.45 / 0.6), ("hi", 0.45 / 2.4)):
+        rate = 1 / (volts_per_pc * tau)
+        text = re.sub(rf"real discharge_{label}_pc_per_s \[DISCHARGE_N\] = '\{{[^}}]*\}};",
+                      f"real discharge_{label}_pc_per_s [DISCHARGE_N] = '{{{rate!r}, 0, {-rate!r}}};",
+                      text)
+    return text
 
 
-def replace_word(lines, name, old, new):
-    return [line.replace(old, new, 1) if line.startswith(name + " ") else line for line in lines]
+def test_dc_path_discharges_c_f(tmp_path):
+    # The charge arrives as settle opens and is sampled 61 clocks later, so a 10 ms DC path
+    # leaves (1 - tclk / 10 ms)^61 of it, 4 codes low at 200.5 LSB and 2 codes low at 100.5 LSB.
+    tau = 10e-3
+    params = edited(tmp_path, lambda text: linear_discharge(text, tau))
+    result, binary = build(params, tmp_path / "build")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [(r, lsb * FULL_SCALE[r] / 256) for r in (0, 1) for lsb in (200.5, 100.5)]
+    result, found = run_sweep(binary, lines, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for (r, q), (_, _, code) in zip(lines, found):
+        expected = ideal_code(r, q * (1 - TCLK / tau) ** 61)
+        assert int(code) == expected < ideal_code(r, q), (r, q)
 
 
-def count_over_table(lines):
-    levels = " ".join(str(k * 0.03) for k in range(17))
-    return [f"trip_level_v 17 {levels}" if line.startswith("trip_level_v")
-            else "trip_error_v 17 " + " ".join(["0"] * 17) if line.startswith("trip_error_v")
-            else line for line in lines]
+def drop_line(pattern):
+    return lambda text: "\n".join(line for line in text.split("\n") if not re.match(pattern, line))
 
 
-# each edit of the ideal file with the words the model's message must hold
-GARBLES = {
-    "lines swapped": (lambda lines: lines[:3] + [lines[4], lines[3]] + lines[5:],
-                      "expected noise_lo_v"),
-    "misnamed": (lambda lines: replace_word(lines, "curve_lo_q_pc", "curve_lo_q_pc", "curve_low_q_pc"),
-                 "expected curve_lo_q_pc"),
-    "last line missing": (lambda lines: lines[:-1], "expected ramp_rise_v"),
-    "truncated in a line": (lambda lines: lines[:-1] + [lines[-1][:len(lines[-1]) // 2]],
-                            "ramp_rise_v has 140 values"),
-    "fewer values than count": (lambda lines: lines[:8] + [lines[8].rsplit(" ", 1)[0]] + lines[9:],
-                                "curve_hi_vout_v has 12 values"),
-    "more values than count": (lambda lines: lines[:1] + [lines[1] + " 1e-6"] + lines[2:],
-                               "tclk_s has values beyond its count"),
-    "count over table size": (count_over_table, "trip_level_v count 17"),
-    "not a number": (lambda lines: replace_word(lines, "vbase_v", "0.8", "0.8V"), "is not a number"),
-    "extra line": (lambda lines: lines + ["seed 1 2"], "after the last entry"),
+def replace(old, new):
+    def edit(text):
+        assert old in text
+        return text.replace(old, new, 1)
+    return edit
+
+
+# each edit of the ideal include that must stop the build, with the words its message must hold
+BUILD_STOPS = {
+    "scalar missing": (drop_line(r"localparam real TCLK_S"), "TCLK_S"),
+    "table missing": (lambda text: re.sub(r"real curve_hi_vout_v [^;]*;", "", text), "curve_hi_vout_v"),
+    "ends early": (lambda text: text[:text.index("`define AKEPYR_PARAMS_END")],
+                   "ends before its last entry"),
+    "fewer values than its size": (replace("0.42, 0.48, 0.54, 0.6, 0.66};", "0.42, 0.48, 0.54, 0.6};"),
+                                   INCLUDE),
+    "not a number": (replace("VBASE_V = 0.8;", "VBASE_V = 0.8V;"), INCLUDE),
+    "clock period not positive": (replace("TCLK_S = 3.125e-06;", "TCLK_S = -3.125e-06;"),
+                                  "TCLK_S must be positive"),
+    "negative noise": (replace("NOISE_HI_V = 0;", "NOISE_HI_V = -0.001;"), "negative noise"),
 }
 
 
-@pytest.mark.parametrize("name", GARBLES)
-def test_bad_parameter_file_stops_the_model(sweep_binary, tmp_path, name):
-    edit, message = GARBLES[name]
-    result, found = run_sweep(sweep_binary, garble(tmp_path, edit), [(0, 0.3)], tmp_path)
+@pytest.mark.parametrize("name", BUILD_STOPS)
+def test_bad_parameter_stops_the_build(tmp_path, name):
+    edit, message = BUILD_STOPS[name]
+    result, binary = build(edited(tmp_path, edit), tmp_path / "build")
     assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert not binary.exists()
+
+
+def test_missing_include_stops_the_build(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    result, binary = build(empty, tmp_path / "build")
+    assert result.returncode != 0
+    assert INCLUDE in result.stdout + result.stderr
+    assert not binary.exists()
+
+
+# edits that compile and must stop the run at time 0, in Icarus for a quick build
+RUN_STOPS = {
+    "curve not ascending": (replace("-0.06, 0, 0.06, 0.12", "-0.06, 0.07, 0.06, 0.12"),
+                            "curve_lo_q_pc is not ascending"),
+    "ramp not from zero": (replace("real ramp_v [RAMP_N] = '{\n    0,", "real ramp_v [RAMP_N] = '{\n    0.001,"),
+                           "must start at 0 s and 0 V"),
+    "discharge not ascending": (replace("real discharge_hi_v [DISCHARGE_N] = '{\n    -1, 0, 1};",
+                                        "real discharge_hi_v [DISCHARGE_N] = '{\n    -1, 1, 0};"),
+                                "discharge_hi_v is not ascending"),
+}
+
+
+@pytest.mark.parametrize("name", RUN_STOPS)
+def test_bad_table_stops_the_run(tmp_path, name):
+    edit, message = RUN_STOPS[name]
+    result, command = build_icarus(edited(tmp_path, edit), tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result, found = run_sweep(command, [(0, 0.3)], tmp_path)
+    assert result.returncode != 0 or "FATAL" in result.stdout
     assert message in result.stdout + result.stderr
     assert found == []
 
 
-def test_missing_parameters_stop_the_model(sweep_binary, tmp_path):
-    for params in (None, tmp_path / "absent.params"):
-        result, found = run_sweep(sweep_binary, params, [(0, 0.3)], tmp_path)
-        assert result.returncode != 0
-        assert found == []
-
-
-def test_simulators_agree_with_noise(sweep_binary, tmp_path):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog is not installed")
-    params = garble(tmp_path, lambda lines: [
-        "seed 1 12345" if line.startswith("seed ")
-        else "noise_lo_v 1 0.002" if line.startswith("noise_lo_v")
-        else "noise_hi_v 1 0.003" if line.startswith("noise_hi_v") else line for line in lines])
+def test_simulators_agree_with_noise(tmp_path):
+    params = edited(tmp_path, lambda text: text.replace("SEED = 64'd1;", "SEED = 64'd12345;")
+                    .replace("NOISE_LO_V = 0;", "NOISE_LO_V = 0.002;")
+                    .replace("NOISE_HI_V = 0;", "NOISE_HI_V = 0.003;"))
     lines = [(r, (k + 0.5) / 20 * FULL_SCALE[r]) for r in (0, 1) for k in range(20)]
-    icarus = tmp_path / "model_sweep.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(icarus), str(ROOT / "model/model_sweep.sv"),
-                    str(ROOT / "model/akepyr_model.sv"), str(ROOT / "rtl/akepyr_ctrl.sv")],
-                   check=True, capture_output=True, text=True)
-    verilator_result, verilator_codes = run_sweep(sweep_binary, params, lines, tmp_path)
+    result, binary = build(params, tmp_path / "build")
+    assert result.returncode == 0, result.stdout + result.stderr
+    verilator_result, verilator_codes = run_sweep(binary, lines, tmp_path)
     assert verilator_result.returncode == 0, verilator_result.stdout
-    icarus_result, icarus_codes = run_sweep(["vvp", "-n", str(icarus)], params, lines, tmp_path)
+    result, icarus = build_icarus(params, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    icarus_result, icarus_codes = run_sweep(icarus, lines, tmp_path)
     assert icarus_result.returncode == 0, icarus_result.stdout
     assert len(verilator_codes) == len(lines)
     assert icarus_codes == verilator_codes
@@ -126,7 +187,6 @@ def test_simulators_agree_with_noise(sweep_binary, tmp_path):
 
 
 def test_ideal_parameters_match_their_generator(tmp_path):
-    copy = tmp_path / "model_ideal.py"
-    shutil.copy(ROOT / "tests/cases/model_ideal.py", copy)
-    subprocess.run(["python3", str(copy)], check=True)
-    assert (tmp_path / "model_ideal.params").read_text() == IDEAL.read_text()
+    subprocess.run(["python3", str(ROOT / "tests/cases/model_ideal.py"), str(tmp_path)], check=True)
+    assert (tmp_path / INCLUDE).read_text() == (IDEAL / INCLUDE).read_text()
+    assert (IDEAL / INCLUDE).read_text().startswith("// Generated by tests/cases/model_ideal.py")

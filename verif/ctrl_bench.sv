@@ -20,7 +20,7 @@ module ctrl_bench;
 
     initial begin
         wait (model.loaded);
-        forever #(model.tclk_s * 0.5e9) clk = ~clk;
+        forever #(model.TCLK_S * 0.5e9) clk = ~clk;
     end
 
     initial begin
@@ -45,18 +45,43 @@ module ctrl_bench;
     int frame = 0;
     int clock_count = 0;
 
-    always @(posedge clk)
-        if (running) begin
-            clock_count++;
-            t = (t == FRAME - 1) ? 0 : t + 1;
-            if (t == 0)
-                frame++;
-        end
-
     // settle is high through frame settle_last_frame, and is not checked in the clocks that
     // the range synchroniser needs after a change
     int settle_last_frame = 1;
     int settle_free_until = 0;
+
+    // zero as the logic sees it, two flops late
+    logic zero_meta = 1'b0;
+    logic zero_seen = 1'b0;
+
+    // Seen high before a clock edge, zero holds settle from that edge through the frame after
+    // the one that edge ends a clock of.
+    always @(posedge clk)
+        if (running) begin
+            if (zero_seen && settle_last_frame < frame + 1)
+                settle_last_frame = frame + 1;
+            clock_count++;
+            t = (t == FRAME - 1) ? 0 : t + 1;
+            if (t == 0)
+                frame++;
+            zero_seen = zero_meta;
+            zero_meta = zero;
+        end else begin
+            zero_meta = 1'b0;
+            zero_seen = 1'b0;
+        end
+
+    // charge since settle last opened: the bench's detector adds each conversion's charge to
+    // what had reached in when settle was last seen high
+    real opened_pc = 0.0;
+
+    always @(posedge clk)
+        if (settle !== 1'b0)
+            opened_pc = charge_pc;
+
+    task automatic apply(input real charge);
+        charge_pc = opened_pc + charge;
+    endtask
 
     // frame timing, one check for each signal and frame at the first clock that differs
     int ramp_rst_wrong = -1;
@@ -120,16 +145,21 @@ module ctrl_bench;
         #1;
     endtask
 
-    task automatic convert(input real charge, input bit expect_valid, input string what);
+    task automatic expect_code(input real charge, input bit expect_valid, input string what);
         real full_scale = range ? Q_HI : Q_LO;
         int expected = ideal_code(charge, full_scale);
-        charge_pc = charge;
-        publication();
         check(valid === expect_valid, $sformatf("%s (%.4g pC, range %0b): valid expected %0b, seen %b",
               what, charge, range, expect_valid, valid));
         if (expect_valid)
             check(code === 8'(expected), $sformatf("%s (%.4g pC, range %0b): code expected %0d, seen %0d",
                   what, charge, range, expected, code));
+    endtask
+
+    // charge since settle opened, applied early in a frame, and the code of that frame's sample
+    task automatic convert(input real charge, input bit expect_valid, input string what);
+        apply(charge);
+        publication();
+        expect_code(charge, expect_valid, what);
     endtask
 
     task automatic change_range(input logic value);
@@ -139,15 +169,26 @@ module ctrl_bench;
         settle_last_frame = frame + 2;
     endtask
 
+    task automatic pulse_zero(input int clocks);
+        @(negedge clk);
+        zero = 1'b1;
+        repeat (clocks) @(negedge clk);
+        zero = 1'b0;
+    endtask
+
     // reset in the middle of a frame with the clock running and range at its power-up level,
-    // then the two frames sampled with settle high and the first valid code
-    task automatic power_up(input logic value);
+    // then the two frames sampled with settle high and the first valid code; zero_in_reset
+    // raises zero during reset and drops it a clock after the release
+    task automatic power_up(input logic value, input bit zero_in_reset);
         real full_scale = value ? Q_HI : Q_LO;
         @(negedge clk);
         rst_n = 1'b0;
         running = 1'b0;
         range = value;
-        repeat (10) @(posedge clk);
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        zero = zero_in_reset;
+        repeat (7) @(posedge clk);
         @(negedge clk);
         check(ramp_rst === 1'b1 && az === 1'b1 && sel === 1'b0 && settle === 1'b1 && valid === 1'b0,
               $sformatf("in reset (range %0b): ramp_rst az sel settle valid expected 11010, seen %b%b%b%b%b",
@@ -165,7 +206,9 @@ module ctrl_bench;
         comp_wrong = -1;
         rst_n = 1'b1;
         running = 1'b1;
-        repeat (3) @(posedge clk);
+        @(negedge clk);
+        zero = 1'b0;
+        repeat (2) @(posedge clk);
         #1;
 
         convert(middle(100, full_scale), 1'b0, "first frame after reset");
@@ -176,7 +219,7 @@ module ctrl_bench;
     initial begin
         wait (model.loaded);
         repeat (10) @(posedge clk);
-        power_up(1'b0);
+        power_up(1'b0, 1'b0);
 
         // codes in the 0.6 pC range
         convert(middle(0, Q_LO), 1'b1, "code 0");
@@ -189,9 +232,43 @@ module ctrl_bench;
         convert(-0.05 * Q_LO, 1'b1, "comp high from the ramp start");
         convert(middle(1, Q_LO), 1'b1, "code 1 after comp high from the start");
 
+        // zero early in a frame spoils that frame's sample and the next; what reached in
+        // meanwhile is not held
+        pulse_zero(3);
+        convert(middle(90, Q_LO), 1'b0, "frame of an early zero");
+        convert(middle(220, Q_LO), 1'b0, "frame after an early zero");
+        convert(middle(90, Q_LO), 1'b1, "first frame after an early zero");
+
+        // zero after the sample leaves that frame's conversion valid and spoils the next one
+        apply(middle(150, Q_LO));
+        @(negedge az);
+        repeat (200) @(posedge clk);
+        pulse_zero(3);
+        @(posedge ramp_rst);
+        repeat (3) @(posedge clk);
+        #1;
+        expect_code(middle(150, Q_LO), 1'b1, "frame of a late zero");
+        convert(middle(150, Q_LO), 1'b0, "frame after a late zero");
+        convert(middle(70, Q_LO), 1'b1, "first frame after a late zero");
+
+        // zero held over frames keeps settle high until the frame after it falls
+        @(negedge clk);
+        zero = 1'b1;
+        convert(middle(30, Q_LO), 1'b0, "zero held, first frame");
+        convert(middle(30, Q_LO), 1'b0, "zero held, second frame");
+        repeat (100) @(posedge clk);
+        @(negedge clk);
+        zero = 1'b0;
+        @(posedge ramp_rst);
+        repeat (3) @(posedge clk);
+        #1;
+        check(valid === 1'b0, $sformatf("zero held, third frame: valid expected 0, seen %b", valid));
+        convert(middle(30, Q_LO), 1'b0, "frame after zero held");
+        convert(middle(30, Q_LO), 1'b1, "first frame after zero held");
+
         // a change of range after the sample spoils that conversion, and the next two are
         // sampled with settle high
-        charge_pc = middle(128, Q_LO);
+        apply(middle(128, Q_LO));
         @(negedge az);
         repeat (40) @(posedge clk);
         change_range(1'b1);
@@ -218,11 +295,22 @@ module ctrl_bench;
         convert(middle(60, Q_LO), 1'b1, "third frame after a change of range");
         convert(middle(200, Q_LO), 1'b1, "code 200");
 
-        // power-up in the 2.4 pC range, reset taken in the middle of a ramp
-        charge_pc = middle(30, Q_LO);
+        // zero together with a change of range: the range's longer hold wins
+        fork
+            change_range(1'b1);
+            pulse_zero(3);
+        join
+        convert(middle(80, Q_HI), 1'b0, "frame of zero and a change of range");
+        convert(middle(80, Q_HI), 1'b0, "first frame after zero and a change of range");
+        convert(middle(80, Q_HI), 1'b0, "second frame after zero and a change of range");
+        convert(middle(80, Q_HI), 1'b1, "third frame after zero and a change of range");
+
+        // power-up in the 2.4 pC range with zero raised during reset, reset taken in the
+        // middle of a ramp
+        apply(middle(30, Q_HI));
         @(negedge ramp_rst);
         repeat (100) @(posedge clk);
-        power_up(1'b1);
+        power_up(1'b1, 1'b1);
         convert(middle(200, Q_HI), 1'b1, "code 200 after power-up");
 
         // let the frame timing checks see one more whole frame
