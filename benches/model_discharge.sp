@@ -33,6 +33,12 @@ idet 0 in pulse(0 {iamp} 20u 1u 1u 9u 1)
 * trapezoidal, as in the droop deck: gear stalls on the POhm nodes once the loop has settled
 .options method=trap
 
+* abstol 5e-16: at full swing the round-off of out (about 1e-16 of 0.45 V) across the 55 mOhm in
+* series with each bank unit is already 8e-16 A, so at 1e-16 Newton runs to its limit at every
+* point (50 ms took 571 s at fast_hot, 2 s at 5e-16). The bound 5e-16 A x 0.25 s / 1.2 pF is 0.1 mV
+* over a heating half; the figures at 1e-16 are in the tolerance record.
+.options abstol=5e-16
+
 .control
 save out in
 tran 1u 0.53 0 1m

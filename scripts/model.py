@@ -150,8 +150,8 @@ def transfer_gain(curve):
 def discharge_table(time, vout, gain):
     """Discharge rate in pC/s against vout's distance from rest, and tau in s.
     A cubic fit of vout after the step gives the rate at DISCHARGE_POINTS times. Between the
-    smallest distance measured and rest the table runs straight to zero, which overstates the
-    current of the stack's convex I-V there, and negative distances mirror positive ones."""
+    smallest distance measured and rest the table runs straight to zero, as a resistor would,
+    and negative distances mirror positive ones."""
     rest = np.interp(DISCHARGE_REST_S, time, vout)
     late = time >= DISCHARGE_FROM_S
     t, v = time[late], vout[late] - rest
