@@ -34,9 +34,10 @@ idet 0 in pulse(0 {iamp} 20u 1u 1u 9u 1)
 .options method=trap
 
 * abstol 5e-16: at full swing the round-off of out (about 1e-16 of 0.45 V) across the 55 mOhm in
-* series with each bank unit is already 8e-16 A, so at 1e-16 Newton runs to its limit at every
-* point (50 ms took 571 s at fast_hot, 2 s at 5e-16). The bound 5e-16 A x 0.25 s / 1.2 pF is 0.1 mV
-* over a heating half; the figures at 1e-16 are in the tolerance record.
+* series with each bank unit is already about 8e-16 A. At 1e-16, 50 ms took 571 s at fast_hot
+* (2e-16 ran past 300 s, 5e-16 took 2 s). The bound 5e-16 A x 0.25 s / 1.2 pF is 0.1 mV
+* over a lamp's heating half. At 1e-16 the drop over the run was the same at typ (1.2667 mV) and
+* slow_cold, and over 50 ms at fast_hot within 4 uV of 18.79 mV.
 .options abstol=5e-16
 
 .control
