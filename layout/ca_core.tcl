@@ -10,9 +10,9 @@
 # device sizes
 set unit_side      14.8
 set stack_w        0.3
-set stack_l        2
-set ladder_w       0.5
-set ladder_l       1
+set stack_l        24
+set ladder_w       1
+set ladder_l       0.35
 set settle_in_w    0.3
 set settle_in_l    8
 set settle_out_w   1
@@ -445,12 +445,14 @@ for {set k 1} {$k <= 6} {incr k} {
     if {$k % 2 == 0} { flip sr$k; flip lr$k }
     set bs [bbox sr$k]
 
-    # gates to the middle node
+    # gates to the middle node: a strip along the gate contacts and one drop to the middle, which
+    # keeps Metal2 clear of the drain pads beside the short ladder's gates
     foreach e [list sr$k lr$k] {
         lassign [pin $e G0] xg0 yg
         lassign [pin $e G1] xg1 yg
         lassign [pin $e S1] xm ym
-        rect m2 [expr {min($xg0, $xg1) - 0.1}] [expr {$ym - 0.1}] [expr {max($xg0, $xg1) + 0.1}] [expr {$yg + 0.1}]
+        rect m2 [expr {min($xg0, $xg1) - 0.1}] [expr {$yg - 0.145}] [expr {max($xg0, $xg1) + 0.1}] [expr {$yg + 0.145}]
+        rect m2 [expr {$xm - 0.1}] $ym [expr {$xm + 0.1}] $yg
     }
 
     # ends: D0 is where the element begins, the mirror of D0 about the middle is where it ends
@@ -489,6 +491,17 @@ for {set k 1} {$k <= 6} {incr k} {
     rect nwell [lindex $bl 0] $y0 [expr {$x_tap_left + $tap_w + 0.24}] $y_split
     rect nwell $x_row $y_split $x2 $y_top
     set well($k) [list $x_row $y0 $x2 $y_top]
+
+    # The long stack would leave P+ up to 45 um from the tap above (LU.a allows 20), so two
+    # more taps sit in small bays of the ladder's row, under its middle and its far end.
+    lassign [pin sr$k S1] x_mid ym
+    set x_far [expr {max([lindex $begin(sr$k) 0], [lindex $end(sr$k) 0]) - 1.0}]
+    foreach x [list $x_mid $x_far] {
+        rect nwell [expr {$x - 0.45}] $y0 [expr {$x + 0.45}] $y_split
+        rect nsd [expr {$x - $tap_w / 2.0}] [expr {$y0 + 0.31}] [expr {$x + $tap_w / 2.0}] $y_ladder_top
+        rect nsc [expr {$x - 0.08}] [expr {$y_tap - 0.08}] [expr {$x + 0.08}] [expr {$y_tap + 0.08}]
+        square m1 $x $y_tap 0.4
+    }
 
     set tops($k) $y_top
     set y_well [expr {$y_top + $well_gap}]

@@ -39,18 +39,18 @@ xmzb_p z range vbase vdda sg13_lv_pmos w=2u l=0.13u
 * a thin-oxide stack long enough for the droop limit (0.15u/40u) tunnels through its gate overlap
 * and carries 6 um2 of gate per device, whose modelled gate current steps in units of about
 * 0.5 fA, so ngspice found no operating point of the stack at typ.
-xmr1a out m1 m1 w1 sg13_hv_pmos w=0.3u l=2u       ; 0.6 pA at full swing, fast_hot
-xmr1b s1 m1 m1 w1 sg13_hv_pmos w=0.3u l=2u
-xmr2a s1 m2 m2 w2 sg13_hv_pmos w=0.3u l=2u
-xmr2b s2 m2 m2 w2 sg13_hv_pmos w=0.3u l=2u
-xmr3a s2 m3 m3 w3 sg13_hv_pmos w=0.3u l=2u
-xmr3b s3 m3 m3 w3 sg13_hv_pmos w=0.3u l=2u
-xmr4a s3 m4 m4 w4 sg13_hv_pmos w=0.3u l=2u
-xmr4b s4 m4 m4 w4 sg13_hv_pmos w=0.3u l=2u
-xmr5a s4 m5 m5 w5 sg13_hv_pmos w=0.3u l=2u
-xmr5b s5 m5 m5 w5 sg13_hv_pmos w=0.3u l=2u
-xmr6a s5 m6 m6 w6 sg13_hv_pmos w=0.3u l=2u
-xmr6b in m6 m6 w6 sg13_hv_pmos w=0.3u l=2u
+xmr1a out m1 m1 w1 sg13_hv_pmos w=0.3u l=24u       ; 0.6 pA at full swing, fast_hot
+xmr1b s1 m1 m1 w1 sg13_hv_pmos w=0.3u l=24u
+xmr2a s1 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u
+xmr2b s2 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u
+xmr3a s2 m3 m3 w3 sg13_hv_pmos w=0.3u l=24u
+xmr3b s3 m3 m3 w3 sg13_hv_pmos w=0.3u l=24u
+xmr4a s3 m4 m4 w4 sg13_hv_pmos w=0.3u l=24u
+xmr4b s4 m4 m4 w4 sg13_hv_pmos w=0.3u l=24u
+xmr5a s4 m5 m5 w5 sg13_hv_pmos w=0.3u l=24u
+xmr5b s5 m5 m5 w5 sg13_hv_pmos w=0.3u l=24u
+xmr6a s5 m6 m6 w6 sg13_hv_pmos w=0.3u l=24u
+xmr6b in m6 m6 w6 sg13_hv_pmos w=0.3u l=24u
 
 * well ladder, out to vbase
 * Each element's middle node wk is its own gate, source and well, and the well of stack element k.
@@ -58,18 +58,18 @@ xmr6b in m6 m6 w6 sg13_hv_pmos w=0.3u l=2u
 * current feeds every well's leakage to substrate from out and vbase. Short devices keep the gate
 * area on each floating node small, because the kit's gate-current model steps in units that grow
 * with gate area and a wide long ladder left no operating point that Newton could settle.
-xml1a out w1 w1 w1 sg13_lv_pmos w=0.5u l=1u      ; thin oxide, short: small gate area on each node
-xml1b l1 w1 w1 w1 sg13_lv_pmos w=0.5u l=1u
-xml2a l1 w2 w2 w2 sg13_lv_pmos w=0.5u l=1u
-xml2b l2 w2 w2 w2 sg13_lv_pmos w=0.5u l=1u
-xml3a l2 w3 w3 w3 sg13_lv_pmos w=0.5u l=1u
-xml3b l3 w3 w3 w3 sg13_lv_pmos w=0.5u l=1u
-xml4a l3 w4 w4 w4 sg13_lv_pmos w=0.5u l=1u
-xml4b l4 w4 w4 w4 sg13_lv_pmos w=0.5u l=1u
-xml5a l4 w5 w5 w5 sg13_lv_pmos w=0.5u l=1u
-xml5b l5 w5 w5 w5 sg13_lv_pmos w=0.5u l=1u
-xml6a l5 w6 w6 w6 sg13_lv_pmos w=0.5u l=1u
-xml6b vbase w6 w6 w6 sg13_lv_pmos w=0.5u l=1u
+xml1a out w1 w1 w1 sg13_lv_pmos w=1u l=0.35u      ; thin oxide, short: small gate area on each node
+xml1b l1 w1 w1 w1 sg13_lv_pmos w=1u l=0.35u
+xml2a l1 w2 w2 w2 sg13_lv_pmos w=1u l=0.35u
+xml2b l2 w2 w2 w2 sg13_lv_pmos w=1u l=0.35u
+xml3a l2 w3 w3 w3 sg13_lv_pmos w=1u l=0.35u
+xml3b l3 w3 w3 w3 sg13_lv_pmos w=1u l=0.35u
+xml4a l3 w4 w4 w4 sg13_lv_pmos w=1u l=0.35u
+xml4b l4 w4 w4 w4 sg13_lv_pmos w=1u l=0.35u
+xml5a l4 w5 w5 w5 sg13_lv_pmos w=1u l=0.35u
+xml5b l5 w5 w5 w5 sg13_lv_pmos w=1u l=0.35u
+xml6a l5 w6 w6 w6 sg13_lv_pmos w=1u l=0.35u
+xml6b vbase w6 w6 w6 sg13_lv_pmos w=1u l=0.35u
 
 * settle T: in to t to out, t held at vbase while open
 * Open, both series gates sit at vdda, so the thick-oxide device on in is beyond cutoff with no
