@@ -11,7 +11,7 @@
 set unit_side      14.8
 set stack_w        0.3
 set stack_l        24
-set ladder_w       1
+set ladder_w       2
 set ladder_l       0.35
 set settle_in_w    0.3
 set settle_in_l    8

@@ -58,18 +58,18 @@ xmr6b in m6 m6 w6 sg13_hv_pmos w=0.3u l=24u
 * current feeds every well's leakage to substrate from out and vbase. Short devices keep the gate
 * area on each floating node small, because the kit's gate-current model steps in units that grow
 * with gate area and a wide long ladder left no operating point that Newton could settle.
-xml1a out w1 w1 w1 sg13_lv_pmos w=1u l=0.35u      ; thin oxide, short: small gate area on each node
-xml1b l1 w1 w1 w1 sg13_lv_pmos w=1u l=0.35u
-xml2a l1 w2 w2 w2 sg13_lv_pmos w=1u l=0.35u
-xml2b l2 w2 w2 w2 sg13_lv_pmos w=1u l=0.35u
-xml3a l2 w3 w3 w3 sg13_lv_pmos w=1u l=0.35u
-xml3b l3 w3 w3 w3 sg13_lv_pmos w=1u l=0.35u
-xml4a l3 w4 w4 w4 sg13_lv_pmos w=1u l=0.35u
-xml4b l4 w4 w4 w4 sg13_lv_pmos w=1u l=0.35u
-xml5a l4 w5 w5 w5 sg13_lv_pmos w=1u l=0.35u
-xml5b l5 w5 w5 w5 sg13_lv_pmos w=1u l=0.35u
-xml6a l5 w6 w6 w6 sg13_lv_pmos w=1u l=0.35u
-xml6b vbase w6 w6 w6 sg13_lv_pmos w=1u l=0.35u
+xml1a out w1 w1 w1 sg13_lv_pmos w=2u l=0.35u      ; thin oxide, short: small gate area on each node
+xml1b l1 w1 w1 w1 sg13_lv_pmos w=2u l=0.35u
+xml2a l1 w2 w2 w2 sg13_lv_pmos w=2u l=0.35u
+xml2b l2 w2 w2 w2 sg13_lv_pmos w=2u l=0.35u
+xml3a l2 w3 w3 w3 sg13_lv_pmos w=2u l=0.35u
+xml3b l3 w3 w3 w3 sg13_lv_pmos w=2u l=0.35u
+xml4a l3 w4 w4 w4 sg13_lv_pmos w=2u l=0.35u
+xml4b l4 w4 w4 w4 sg13_lv_pmos w=2u l=0.35u
+xml5a l4 w5 w5 w5 sg13_lv_pmos w=2u l=0.35u
+xml5b l5 w5 w5 w5 sg13_lv_pmos w=2u l=0.35u
+xml6a l5 w6 w6 w6 sg13_lv_pmos w=2u l=0.35u
+xml6b vbase w6 w6 w6 sg13_lv_pmos w=2u l=0.35u
 
 * settle T: in to t to out, t held at vbase while open
 * Open, both series gates sit at vdda, so the thick-oxide device on in is beyond cutoff with no
