@@ -61,8 +61,8 @@ rladder_middle middle ladder_middle 1g
 xrange_n 0 vss near vss sg13_lv_nmos w=2u l=0.13u
 xrange_p 0 vdda near vdda sg13_lv_pmos w=2u l=0.13u
 xsettle 0 vdda near 0 sg13_lv_pmos w=1u l=0.13u
-xstack near stack_middle stack_middle stack_middle sg13_hv_pmos w=0.3u l=2u
-xladder near ladder_middle ladder_middle ladder_middle sg13_lv_pmos w=0.5u l=1u
+xstack near stack_middle stack_middle stack_middle sg13_hv_pmos w=0.3u l=24u
+xladder near ladder_middle ladder_middle ladder_middle sg13_lv_pmos w=2u l=0.35u
 .endif
 .ends core_elements
 

@@ -9,8 +9,9 @@ xwells vssa vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 * They are parasitics of the drawn wells, so they hang here and not in ca_core's own netlist.
 .subckt ca_core_wells vssa vbase w1 w2 w3 w4 w5 w6
 * Each stack well is drawn at 88.69 um2 with 117.5 um of edge (stack row, ladder row and its two
-* tap bays). The diode takes exactly these through ab and pb, because no rectangle of that area
-* and edge is wide enough for isolbox's inner-well formula.
+* tap bays), measured on the GDS. The outer diode takes these through ab and pb, and w and l feed
+* only the inner diode, which is shorted here. A rectangle of this area and edge would be 1.6 um
+* wide, below the 2.1 um that the inner diode's area formula assumes.
 xdw1 w1 w1 vssa isolbox w=3u l=3u ab=88.69p pb=117.5u
 xdw2 w2 w2 vssa isolbox w=3u l=3u ab=88.69p pb=117.5u
 xdw3 w3 w3 vssa isolbox w=3u l=3u ab=88.69p pb=117.5u
