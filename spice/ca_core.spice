@@ -41,7 +41,7 @@ xmzb_p z range vbase vdda sg13_lv_pmos w=2u l=0.13u
 * 0.5 fA, so ngspice found no operating point of the stack at typ.
 * At full swing each element's current is the subthreshold current of its Vgs = 0 device, which
 * falls with W/L, so the stack is made longer and not deeper.
-xmr1a out m1 m1 w1 sg13_hv_pmos w=0.3u l=24u      ; 33 fA at full swing at fast_hot, tau 18 s
+xmr1a out m1 m1 w1 sg13_hv_pmos w=0.3u l=24u      ; 32 fA at full swing at fast_hot, tau 19 s
 xmr1b s1 m1 m1 w1 sg13_hv_pmos w=0.3u l=24u
 xmr2a s1 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u
 xmr2b s2 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u
@@ -60,9 +60,9 @@ xmr6b in m6 m6 w6 sg13_hv_pmos w=0.3u l=24u
 * current feeds every well's leakage to substrate from out and vbase. Short devices keep the gate
 * area on each floating node small, because the kit's gate-current model steps in units that grow
 * with gate area and a wide long ladder left no operating point that Newton could settle.
-* The long stack's wells leak about 10 pA each at fast_hot. With the earlier 0.5u/1u ladder that
-* current skewed the split to 138 mV on the element next to vbase, and at rest it pulled the
-* wells low enough that out sat 6 mV above vbase at DC.
+* The long stack's wells leak about 10 pA each at fast_hot. With a 0.5u/1u ladder that current
+* skewed the split to 138 mV on the element next to vbase, and with 1u/0.35u the sagging wells
+* still left out 6 mV above vbase at the DC rest point.
 xml1a out w1 w1 w1 sg13_lv_pmos w=2u l=0.35u      ; thin oxide, 0.7 um2 of gate a device
 xml1b l1 w1 w1 w1 sg13_lv_pmos w=2u l=0.35u
 xml2a l1 w2 w2 w2 sg13_lv_pmos w=2u l=0.35u
