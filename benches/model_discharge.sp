@@ -27,22 +27,24 @@ xcs1 out cs cap_cmim w=14.8u l=14.8u
 xcs2 out cs cap_cmim w=14.8u l=14.8u
 xcs3 out cs cap_cmim w=14.8u l=14.8u
 
-* full scale in 10 us from 20 us, then held for 0.5 s
+* full scale in 10 us from 20 us, held for 0.5 s, then three steps back of a quarter each, every
+* one 10 us long like the first and held for 0.1 s
+.param first=0.53 hold=0.1
 idet 0 in pulse(0 {iamp} 20u 1u 1u 9u 1)
+iback1 in 0 pulse(0 {iamp/4} {first} 1u 1u 9u 1)
+iback2 in 0 pulse(0 {iamp/4} {first+hold} 1u 1u 9u 1)
+iback3 in 0 pulse(0 {iamp/4} {first+2*hold} 1u 1u 9u 1)
 
 * trapezoidal, as in the droop deck: gear stalls on the POhm nodes once the loop has settled
 .options method=trap
 
-* abstol 5e-16: at full swing the round-off of out (about 1e-16 of 0.45 V) across the 55 mOhm in
-* series with each bank unit is already about 8e-16 A. At 1e-16, 50 ms took 571 s at fast_hot
-* (2e-16 ran past 300 s, 5e-16 took 2 s). The bound 5e-16 A x 0.25 s / 1.2 pF is 0.1 mV
-* over a lamp's heating half. At 1e-16 the drop over the run was the same at typ (1.2667 mV) and
-* slow_cold, and over 50 ms at fast_hot within 4 uV of 18.79 mV.
-.options abstol=5e-16
+* The configuration's abstol of 1e-16 stays, which is also the finest stack current a hold can
+* resolve, so scripts/model.py reads a weaker rate as 0. The run takes about 60 CPU s at fast_hot,
+* 10 s at slow_cold and 3 s at typ.
 
 .control
 save out in
-tran 1u 0.53 0 1m
+tran 1u 0.83 0 1m
 option
 wrdata discharge.dat v(out) v(in)
 let pre = 1

@@ -36,11 +36,15 @@ SWEEP_FROM, SWEEP_TO = -0.02, 1.05
 MID_SCALE = {0: ("lo_50", 0.3), 1: ("hi_50", 1.2)}
 # top of the band a sample on C_S sees, far above the loop's crossover
 SAMPLE_NOISE_TOP_HZ = 100e6
-DISCHARGE_POINTS = 6
-# the discharge deck's rest before its step at 20 us, and the start of the curve read, past the
+# the discharge deck: its full-scale step at 20 us (rest read before it) and a step back of a
+# quarter of it at each later start; every hold is read from 2 ms after its step, past the
 # loop's settling
 DISCHARGE_REST_S = 10e-6
-DISCHARGE_FROM_S = 2e-3
+DISCHARGE_STARTS_S = (20e-6, 0.53, 0.63, 0.73)
+DISCHARGE_END_S = 0.83
+DISCHARGE_STEP_BACK = -0.25
+DISCHARGE_STEP_TOLERANCE = 0.02
+DISCHARGE_SETTLE_S = 2e-3
 BUILD_LIMIT_S = 600
 SWEEP_LIMIT_S = 600
 
@@ -147,30 +151,66 @@ def transfer_gain(curve):
     return -np.polyfit(charge[:-1], vout[:-1], 1)[0]
 
 
-def discharge_table(time, vout, gain):
-    """Discharge rate in pC/s against vout's distance from rest, and tau in s.
-    A cubic fit of vout after the step gives the rate at DISCHARGE_POINTS times. Between the
-    smallest distance measured and rest the table runs straight to zero, as a resistor would,
-    and negative distances mirror positive ones."""
+def discharge_table(time, vout, gain, abstol):
+    """Discharge rate in pC/s against vout's distance from rest, tau in s and the number of holds
+    whose rate the solver resolves.
+
+    A straight fit over each hold gives its rate, placed at the hold's mean distance. A rate
+    within the resolution (abstol, the solver's current resolution, or three standard errors of
+    the fit, whichever is larger) or one pulling away from rest is read as 0, and with an
+    unresolved full-scale hold tau is infinite. Rest has rate 0, negative distances mirror
+    positive ones, and the model interpolates linearly in between."""
+    time, vout = np.asarray(time, float), np.asarray(vout, float)
+    if time.size < 2 or time.shape != vout.shape or not np.all(np.isfinite(vout)) \
+            or np.any(np.diff(time) <= 0):
+        raise WaveformError("discharge deck: no waveform to read")
+    if time[-1] < DISCHARGE_END_S * 0.999:
+        raise WaveformError(f"discharge deck: ends at {time[-1]:.4g} s, before its last hold")
     rest = np.interp(DISCHARGE_REST_S, time, vout)
-    late = time >= DISCHARGE_FROM_S
-    t, v = time[late], vout[late] - rest
-    if t.size < 20 or abs(v[0]) < 0.1:
+    ends = DISCHARGE_STARTS_S[1:] + (DISCHARGE_END_S,)
+    points, slopes, errors, steps = [], [], [], []
+    last = 0.0
+    for start, end in zip(DISCHARGE_STARTS_S, ends):
+        hold = (time >= start + DISCHARGE_SETTLE_S) & (time < end)
+        if np.count_nonzero(hold) < 20:
+            raise WaveformError(f"discharge deck: too few points in the hold from {start:g} s")
+        t, v = time[hold] - time[hold].mean(), vout[hold] - rest
+        slope, offset = np.polyfit(t, v, 1)
+        residual = v - slope * t - offset
+        errors.append(np.sqrt(np.sum(residual ** 2) / (t.size - 2) / np.sum(t ** 2)))
+        slopes.append(slope)
+        points.append(np.mean(v))
+        steps.append(v[0] - last)
+        last = v[-1]
+
+    points, slopes, errors = np.array(points), np.array(slopes), np.array(errors)
+    if abs(steps[0]) < 0.1:
         raise WaveformError("discharge deck: no full-scale step to read")
-    fit = np.polynomial.Polynomial.fit(t, v, 3)
-    slope = fit.deriv()
-    at = np.linspace(t[0], t[-1], DISCHARGE_POINTS)
-    points, rates = fit(at), slope(at) / gain
-    # a curve flatter than the solver's resolution is read as one mean slope at full swing
-    if np.any(np.diff(points) <= 0) or np.any(rates * np.sign(-points) < 0):
-        points = np.array([np.mean(v)])
-        rates = np.array([(v[-1] - v[0]) / (t[-1] - t[0]) / gain])
-    order = np.argsort(points)
-    points, rates = points[order], rates[order]
-    table_v = np.concatenate([points, [0.0], -points[::-1]])
-    table_rate = np.concatenate([rates, [0.0], -rates[::-1]])
-    tau = abs(v[0]) / max(abs(slope(t[0])), 1e-30)
-    return (table_v, table_rate), tau
+    backs = np.array(steps[1:]) / steps[0]
+    if np.any(np.abs(backs - DISCHARGE_STEP_BACK) > DISCHARGE_STEP_TOLERANCE):
+        raise WaveformError(f"discharge deck: steps back of {np.round(backs, 3)} of the first "
+                            f"step, expected {DISCHARGE_STEP_BACK} each")
+
+    # rates toward rest, positive below it as the model's table has them
+    distances, rates = np.abs(points), slopes * np.sign(-points) / gain
+    resolved = rates > np.maximum(abstol * 1e12, 3 * errors / gain)
+    rates = np.where(resolved, rates, 0.0)
+    tau = distances[0] / (rates[0] * gain) if resolved[0] else np.inf
+    order = np.argsort(distances)[::-1]
+    table_v = np.concatenate([-distances[order], [0.0], distances[order][::-1]])
+    table_rate = np.concatenate([rates[order], [0.0], -rates[order][::-1]])
+    return (table_v, table_rate), tau, int(np.count_nonzero(resolved))
+
+
+ABSTOL = re.compile(r"(?m)^\s*abstol\s*\(current\)\s*=\s*(\S+)\s*$")
+
+
+def run_abstol(log):
+    """The abstol of a run, from the option listing the deck prints after its analysis."""
+    found = ABSTOL.findall(log)
+    if len(found) != 1:
+        raise WaveformError("discharge deck: no single abstol in its option listing")
+    return float(found[0])
 
 
 # The stack carries the same current at the same output in both ranges, since only in's side of
@@ -178,15 +218,18 @@ def discharge_table(time, vout, gain):
 # distance from rest the table is the same, and tau scales by the bank ratio. A run of each range
 # at typ gave rates within 0.3 % of each other (the 2.4 pC run costs nine times the CPU).
 def discharge(folder, header, netlist, curves):
-    """Discharge tables and tau in each range from one run of the discharge deck."""
+    """Discharge tables and tau in each range from one run of the discharge deck. The number of
+    resolved holds is printed here, so that every bench of block runs reports it."""
     name = "discharge"
     run_deck(folder, name, deck_text("model_discharge.sp", header, netlist), [])
-    figures = dict(confirmed_figures((folder / f"{name}.log").read_text()))
+    log = (folder / f"{name}.log").read_text()
+    figures = dict(confirmed_figures(log))
     if "discharge_swing_mv" not in figures:
         raise WaveformError(f"{name}: no confirmed discharge_swing_mv")
     waves = read_wrdata(folder / f"{name}.dat", ["out", "in"])
     gains = [transfer_gain(curves[range_]) for range_ in (0, 1)]
-    table, tau = discharge_table(waves["time"], waves["out"], gains[0])
+    table, tau, resolved = discharge_table(waves["time"], waves["out"], gains[0], run_abstol(log))
+    print(f"discharge_resolved_points = {resolved}")
     return {0: table, 1: table}, {0: tau, 1: tau * gains[0] / gains[1]}
 
 
@@ -280,7 +323,9 @@ def main():
         print(f"gain_{label}_mv_per_pc = {transfer_gain(curves[range_]) * 1e3:.2f}")
         print(f"noise_estimate_{label}_mv = {runs['noise_band'][range_] * 1e3:.4f}")
         print(f"noise_sample_{label}_mv = {runs['noise_sample'][range_] * 1e3:.4f}")
-        print(f"tau_{label}_s = {runs['tau'][range_]:.4g}")
+        # no tau where the full-scale hold is below the solver's resolution
+        if np.isfinite(runs["tau"][range_]):
+            print(f"tau_{label}_s = {runs['tau'][range_]:.4g}")
         print(f"inl_{label}_lsb = {np.max(np.abs(inl[range_])):.3f}")
     print(f"ramp_slope_v_per_s = {ramp[1][-1] / ramp[0][-1]:.2f}")
     print(f"trip_err_span_mv = {(trip[1].max() - trip[1].min()) * 1e3:.3f}")
