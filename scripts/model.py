@@ -198,7 +198,7 @@ def discharge_table(time, vout, gain, abstol):
     tau = distances[0] / (rates[0] * gain) if resolved[0] else np.inf
     order = np.argsort(distances)[::-1]
     table_v = np.concatenate([-distances[order], [0.0], distances[order][::-1]])
-    table_rate = np.concatenate([rates[order], [0.0], -rates[order][::-1]])
+    table_rate = np.concatenate([rates[order], [0.0], 0.0 - rates[order][::-1]])
     return (table_v, table_rate), tau, int(np.count_nonzero(resolved))
 
 

@@ -82,7 +82,7 @@ def test_flat_curve_gives_zero_rates(drift):
     table, tau, resolved = model.discharge_table(*deck_wave(lambda d: 0.0, drift, 4e-6), GAIN,
                                                  ABSTOL)
     assert resolved == 0
-    assert np.all(table[1] == 0)
+    assert np.all(table[1] == 0) and not np.any(np.signbit(table[1]))
     assert tau == math.inf
 
 
