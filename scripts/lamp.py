@@ -66,9 +66,11 @@ def main():
     values = run_bench(binary, folder)
 
     for range_, label in ((0, "lo"), (1, "hi")):
+        # no tau where the discharge deck resolved no rate at full swing
         tau = runs["tau"][range_]
-        print(f"tau_{label}_s = {tau:.4g}")
-        print(f"loss_from_tau_{label}_pct = {loss_from_tau(tau):.4g}")
+        if np.isfinite(tau):
+            print(f"tau_{label}_s = {tau:.4g}")
+            print(f"loss_from_tau_{label}_pct = {loss_from_tau(tau):.4g}")
         print(f"loss_{label}_pct = {values[f'loss_{label}_pct']:.4f}")
         print(f"zero_loss_{label}_pct = {values[f'zero_loss_{label}_pct']:.4f}")
         print(f"dc_capacity_{label}_fa = {values[f'dc_capacity_{label}_fa']:.4g}")
