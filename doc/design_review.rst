@@ -184,17 +184,20 @@ the extracted core.
        pulls the mean output to vbase, so with a 2 Hz lamp the codes run 0 to 170, 0 to 85 or
        all 0, depending on the lamp phase at which settle opened and on the temperature.
      - Breaks the function in an NDIR sensor
-     - A ``zero`` input that holds settle for a frame, raised by the host at each lamp-on edge.
-       It comes with the next step of the plan of work (the NDIR application).
-     - Not yet covered; the logic bench, the settle bench and a lamp bench on the model will
+     - A ``zero`` input of ``akepyr_ctrl``, synchronised like range, holds settle for the rest of
+       its frame and the next one, with valid low for the spoilt conversions. The host raises it
+       at each lamp-on edge.
+     - ``ctrl_bench`` (row ``logic_bench``), ``ctrl_reset`` (row ``logic_reset``), the directed
+       test in ``tests/rtl``, the ``flow`` rows, ``settle`` (row ``settle_zero``) and ``lamp``
+       (row ``lamp_loss``)
    * - A2
      - The DC path's time constant spans 1.2 s at fast_hot to hours at slow_cold, so a 250 ms
        half-period loses about 10 % of its charge at fast_hot, while the 1 ms droop row is met.
      - Costs the application's gain accuracy
-     - A stack current of at most 48 fA at full swing (tau at least 12.5 s) at every corner. It
-       comes with the next step of the plan of work. The datasheet gives tau and the stack
-       current per corner today.
-     - Datasheet table of the DC path (from ``element_static`` and the model bench); not yet a row
+     - Stack devices 0.3u/24u instead of 0.3u/2u, with a stronger well ladder (2u/0.35u): the
+       stack carries at most 48 fA at full swing (tau at least 12.5 s) at every corner. The
+       datasheet gives tau and the DC input capacity per corner.
+     - ``element_static`` (row ``stack_current``), ``lamp`` (row ``lamp_loss``)
    * - A3
      - With the detector returned to vssa, vbase reaches vout with the noise gain (16.2 in the
        0.6 pC range), so 0.11 mV on vbase is 1 LSB. The benches drive vbase from an ideal source.

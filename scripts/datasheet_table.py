@@ -26,6 +26,8 @@ MODEL_FIGURES = [
     ("gain_hi_mv_per_pc", "charge gain, 2.4 pC range", "mV/pC"),
     ("noise_estimate_lo_mv", "output noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate)", "mV"),
     ("noise_estimate_hi_mv", "output noise 1 Hz to 10 kHz, 2.4 pC range (.noise estimate)", "mV"),
+    ("noise_sample_lo_mv", "noise on each sample, 1 Hz to 100 MHz, 0.6 pC range (.noise estimate)", "mV"),
+    ("noise_sample_hi_mv", "noise on each sample, 1 Hz to 100 MHz, 2.4 pC range (.noise estimate)", "mV"),
     ("ramp_slope_v_per_s", "ramp slope", "V/s"),
     ("trip_err_span_mv", "comparator trip-error spread over the sample levels", "mV"),
     ("inl_lo_lsb", "largest INL, 0.6 pC range", "LSB"),
@@ -34,6 +36,16 @@ MODEL_FIGURES = [
     ("code_lo_50_transistors", "code of 0.3 pC, transistors", ""),
     ("code_hi_50_model", "code of 1.2 pC, model", ""),
     ("code_hi_50_transistors", "code of 1.2 pC, transistors", ""),
+]
+
+LAMP_FIGURES = [
+    ("loss_lo_pct", "largest code error in the heating halves, 0.6 pC range", "% of full scale"),
+    ("loss_hi_pct", "largest code error in the heating halves, 2.4 pC range", "% of full scale"),
+    ("zero_loss_lo_pct", "charge that reaches in while zero holds settle", "% of the heating swing"),
+    ("dc_capacity_lo_fa", "DC input current that moves the rest code by 1 LSB in 500 ms, 0.6 pC range",
+     "fA"),
+    ("dc_capacity_hi_fa", "DC input current that moves the rest code by 1 LSB in 500 ms, 2.4 pC range",
+     "fA"),
 ]
 
 EXTRACTED = "extracted ca_core, other blocks schematic"
@@ -46,6 +58,7 @@ SOURCES = {
     "power": "transistors (" + EXTRACTED + "), logic in d_cosim",
     "settle": "transistors (" + EXTRACTED + "), logic in d_cosim",
     "model": "model, from block runs at the corner",
+    "lamp": "model, from block runs at the corner",
     "ctrl_bench": "logic in Verilator around the model", "ctrl_reset": "logic in Icarus",
     "flow": "routed logic, OpenSTA at the flow's slow and fast corners",
     "ota_open_loop": "schematic OTA, the core's capacitors and a bound on its DC conductance",
@@ -133,18 +146,19 @@ def rows_table(spec, run):
     return "\n".join(lines)
 
 
-def model_table(spec, run):
+def command_table(spec, run, bench, figures):
+    """The figures that a command bench printed at each corner, one row each."""
     printed = {}
     for corner in CORNERS:
-        log = spec / "model" / corner / "command.log"
+        log = spec / bench / corner / "command.log"
         if not log.exists():
             raise SystemExit(f"datasheet_table: no {log}")
         printed[corner] = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
-    lines = [MARK.format("model"), "", f"Printed by the model bench in {run}.", "",
+    lines = [MARK.format(bench), "", f"Printed by the {bench} bench in {run}.", "",
              "| quantity | unit | slow_cold | typ | fast_hot |", "|---|---|---|---|---|"]
-    for name, words, unit in MODEL_FIGURES:
+    for name, words, unit in figures:
         if any(name not in printed[corner] for corner in CORNERS):
-            raise SystemExit(f"datasheet_table: the model bench did not print {name} at every corner")
+            raise SystemExit(f"datasheet_table: the {bench} bench did not print {name} at every corner")
         lines.append(f"| {words} | {unit} | "
                      + " | ".join(number(printed[corner][name]) for corner in CORNERS) + " |")
     lines += ["", END]
@@ -197,6 +211,7 @@ def dc_table(spec, run):
     return "\n".join(lines)
 
 
+
 def replace(text, kind, table):
     pattern = re.compile(re.escape(MARK.format(kind)) + ".*?" + re.escape(END), re.S)
     if len(pattern.findall(text)) > 1:
@@ -209,8 +224,10 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     spec, run = Path(argv[0]), argv[1]
-    tables = {"rows": rows_table(spec, run), "model": model_table(spec, run),
-              "dc": dc_table(spec, run)}
+    tables = {"rows": rows_table(spec, run),
+              "model": command_table(spec, run, "model", MODEL_FIGURES),
+              "dc": dc_table(spec, run),
+              "lamp": command_table(spec, run, "lamp", LAMP_FIGURES)}
     for name in argv[2:]:
         path = Path(name)
         text = path.read_text()

@@ -83,7 +83,8 @@ Figures from the run of `.ci/run` on a clean clone of 1bde88b (2026-12-23, ca_co
 `ca_core.toml` judges the drawn core alone: DRC and LVS clean, and the bank's capacitance ratio
 on the extracted netlist 3.983 / 3.958 / 3.968 at typ / slow_cold / fast_hot in the same run.
 The element row's bench also prints the worst element 10 us after the step, before the well
-ladder has followed, and the stack current at full swing. The phase margin comes from an AC loop
+ladder has followed, at typ and fast_hot (at slow_cold its rest has not settled in the 500 s the
+deck allows, so that figure is left out). The phase margin comes from an AC loop
 gain at the rest point, which agreed with injected tones within 0.1 degree (`doc/tolerances.md`).
 The corner crossings are in `doc/crossings.md`.
 
@@ -102,7 +103,8 @@ Magic (`make layout`), and then runs `signoff run` on every configuration in `si
 `akepyr.toml` for the channel's rows and `ca_core.toml` for the drawn core (DRC, LVS, extraction
 and the bank's ratio on the extracted netlist). The channel's ca_core rows are judged on the
 extracted core. `akepyr.toml` also runs the real-number model with its block runs at each corner
-(`scripts/model.py`), the logic bench around the model (`scripts/ctrl_bench.sh`), the reset test
+(`scripts/model.py`), a 2 Hz lamp on the model with `zero` at each lamp-on edge
+(`scripts/lamp.py`), the logic bench around the model (`scripts/ctrl_bench.sh`), the reset test
 (`scripts/ctrl_reset.sh`) and the kit's OpenROAD flow on the logic (`scripts/flow.sh`), and plants
 four faults. The design and the simulation settings are described in the datasheet's design
 section. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator (the
@@ -131,7 +133,7 @@ signoff's release bars, under which nothing may be open.
 |---|---|
 | `spice/` | one leaf block a file (`ca_ota`, `ca_core`, `bias_gen`, `ramp_gen`, `comparator`) and the plain parents `charge_amp` and `akepyr` |
 | `rtl/akepyr_ctrl.sv` | conversion logic |
-| `model/` | real-number model of the channel around the real logic, and its sweep top for the model bench |
+| `model/` | real-number model of the channel around the real logic, its sweep top for the model bench and the lamp top for the lamp bench |
 | `verif/` | logic bench around the model (Verilator) and reset test (Icarus) |
 | `flow/` | OpenROAD flow settings, SDC and corner timing for the logic |
 | `cosim/` | bench-side wrapper for d_cosim |
@@ -139,7 +141,8 @@ signoff's release bars, under which nothing may be open.
 | `layout/` | Magic script that draws ca_core, the bank-ratio deck of its own configuration, and the PNG renderer |
 | `crossings/` | configuration of the design runs outside CI (corner crossings, leakage, vbase ripple, loop gain from tones) |
 | `scripts/baseline.py` | rest-output bench at the run's corner against typical 27 C |
-| `scripts/model.py` | model bench: block runs, parameters, INL sweep and agreement |
+| `scripts/model.py` | model bench: block runs, the generated parameter include, INL sweep and agreement |
+| `scripts/lamp.py` | lamp bench: a 2 Hz lamp with zero at each lamp-on edge on the model, and the DC input capacity |
 | `scripts/flow.sh`, `ctrl_bench.sh`, `ctrl_reset.sh` | the logic's command benches |
 | `scripts/plots.py`, `datasheet_table.py` | the datasheet's plots and tables |
 | `plots/` | configuration of the plot runs outside CI |

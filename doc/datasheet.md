@@ -17,7 +17,7 @@ the baseline limit. The channel still runs from the 1.2 V supply.
 |---|---|---|
 | `vdda` | supply | analog supply, 1.08 to 1.32 V |
 | `vssa` | supply | analog ground |
-| `vddd` | supply | logic supply, the level of `clk`, `range`, `rst_n` and the outputs |
+| `vddd` | supply | logic supply, the level of `clk`, `range`, `zero`, `rst_n` and the outputs |
 | `in` | in | detector input, the amplifier's summing node |
 | `vbase` | in | baseline level, 0.8 V |
 | `vrst` | in | ramp and comparator reset level, 0.25 V |
@@ -25,6 +25,7 @@ the baseline limit. The channel still runs from the 1.2 V supply.
 | `clk` | in | 320 kHz conversion clock |
 | `rst_n` | in | asynchronous reset, active low |
 | `range` | in | 0 selects 0.6 pC full scale, 1 selects 2.4 pC |
+| `zero` | in | clears C_F: while it is seen high and through the next frame, settle is closed |
 | `code[7:0]` | out | code of the last conversion |
 | `valid` | out | the code belongs to a clean conversion |
 | `vout` | out | amplifier output, for test |
@@ -54,8 +55,9 @@ charge that reached `in` since the previous sample.
 
 A charge at or below zero reads 0, and a charge beyond full scale reads 255. `valid` is low for a
 conversion sampled while the settle switch was closed (during reset and the two frames after it,
-and from a change of `range` to the end of the frame after next) or whose range changed before it
-was published. The untrimmed offset is the rest output against vbase and the comparator's trip
+from a change of `range` to the end of the frame after next, and from `zero` to the end of the
+next frame), for one whose range changed before it was published, and for one whose sample
+`zero` reached at clock 60 or 61, just before the plate leaves `vout`. The untrimmed offset is the rest output against vbase and the comparator's trip
 error (its delay at the ramp's slope, a few mV), both in the model table below.
 
 ## Specification
@@ -136,7 +138,9 @@ the ramp, and the comparison is made by an NMOS pair behind them.
 
 The amplifier input `in` is a fA node. Its only DC path is a stack of six pseudo-resistor
 elements from out to in, each two PMOS back to back with the gate on the middle node, so that a
-rest offset stays small while a full-scale output step droops by less than 0.4 % in 1 ms. Any
+rest offset stays small while a charge on C_F is held for seconds: the stack carries at most
+48 fA at full swing at every corner, a time constant of at least 12.5 s, so a 250 ms half-period
+of a lamp loses at most 1 % of its charge. Any
 current into in moves the rest output by that current times the stack's resistance, which is
 POhm-scale in the cold, so every source of leakage into in is removed where it starts:
 
@@ -144,12 +148,15 @@ POhm-scale in the cold, so every source of leakage into in is removed where it s
   current. A thin-oxide pair tunnels 0.2 to 1.8 pA over the corners.
 - The settle switch across C_F is a T. Its device on in is thick oxide (sg13_hv_pmos 0.3u/8u)
   with its gate at vdda while open, and the inner node of the T is held at vbase.
-- The stack's n-wells are fed from a well ladder (six short thin-oxide elements from out to
-  vbase), so each stack well sits at its element's middle node and the wells' leakage to
+- The stack's n-wells are fed from a well ladder (six short thin-oxide elements, 2u/0.35u, from
+  out to vbase), so each stack well sits at its element's middle node and the wells' leakage to
   substrate comes from out and vbase rather than through the stack.
-- The stack devices themselves are thick oxide (sg13_hv_pmos 0.3u/2u). A thin-oxide stack long
+- The stack devices themselves are thick oxide (sg13_hv_pmos 0.3u/24u). A thin-oxide stack long
   enough for the droop limit left no operating point that ngspice could find
-  (`doc/failures.md`).
+  (`doc/failures.md`). At full swing each element's current is set by its device with zero gate
+  drive, which runs in weak inversion and scales with W/L, so the stack was made longer rather
+  than given more elements. At fast_hot 0.3u/2u devices carried 0.52 pA (tau 1.2 s) and
+  0.3u/24u devices carry 32 fA.
 
 These thick-oxide devices are a departure from the specification's sg13_lv devices, made for the
 reasons above. Every other device is sg13_lv, and the channel runs from the 1.2 V supply. The
@@ -167,6 +174,7 @@ select (`sel`) and `settle`, and counts ramp clocks until the synchronised `comp
 | `clk` | in | 320 kHz conversion clock |
 | `rst_n` | in | asynchronous reset, active low |
 | `range` | in | 0 selects 0.6 pC full scale, 1 selects 2.4 pC |
+| `zero` | in | closes settle for the rest of the frame and the next one |
 | `comp` | in | comparator output, high once the ramp has passed the sample |
 | `ramp_rst`, `az`, `sel` | out | ramp reset, comparator reset and plate select |
 | `settle` | out | closes the switch across C_F |
@@ -175,7 +183,10 @@ select (`sel`) and `settle`, and counts ramp clocks until the synchronised `comp
 
 `settle` is high while `rst_n` is low and for the two frames after reset, in either range: the
 range synchroniser takes the pin's level after reset without counting it as a change. After a
-change of `range` it stays high for the rest of that frame and two more.
+change of `range` it stays high for the rest of that frame and two more. `zero` passes through a
+two-flop synchroniser like `range`. While it is seen high, settle is high, and it stays high for
+the rest of the frame in which `zero` was last seen and the whole next frame. When a change of
+range and `zero` overlap, the longer hold wins.
 
 ### Simulation
 
@@ -193,15 +204,34 @@ error bound is under 1 % of its limit and a run at 1e-16 at every corner gave th
 ## The model
 
 The real-number SystemVerilog model (`model/akepyr_model.sv`) runs the real conversion logic
-against the channel's equations. At the sampling instant vout is the range's transfer curve at
-the input charge plus Gaussian noise of the .noise estimate's rms. The comparator trips when the
-ramp has risen from its start by vbase - vout plus the comparator's trip error at that level.
-Every table comes from block runs at the same corner, made by the model bench in the same run:
-the charge amplifier's transfer curve in each range (eight charges from -0.1 to 1.1 of full
-scale), the ramp against time with its own bias and the comparator as load, the comparator's
-trip error at six sample levels from 20 to 450 mV at the ramp's slope, and .noise in each range.
-The INL comes from a sweep of 40 inputs an LSB over both ranges, with transition levels found by
-counting codes and an endpoint fit (`akepyr_meas/linearity.py`).
+against the channel's equations. Its input is the charge that has reached `in`. While settle is
+closed C_F holds nothing. Once settle opens, C_F holds what arrives from then on, less what the DC
+path carries off, which the model integrates clock by clock from a table of discharge rate
+against the output's distance from rest. At the sampling instant vout is the range's transfer
+curve at the held charge plus Gaussian noise. The comparator trips when the ramp has risen from
+its start by vbase - vout plus the comparator's trip error at that level.
+
+Every table comes from block runs at the same corner, made by the bench that uses the model in
+the same run:
+
+| table | block run |
+|---|---|
+| transfer curve in each range | charge amplifier, eight charges from -0.1 to 1.1 of full scale |
+| ramp against time | ramp source with its own bias and the comparator as load |
+| trip error | comparator at six sample levels from 20 to 450 mV at the ramp's slope |
+| noise on each sample | .noise of the charge amplifier at its rest point, 1 Hz to 100 MHz, in each range |
+| discharge rate | charge amplifier after a full-scale step in the 0.6 pC range, held for 0.5 s, then stepped back to 3/4, 1/2 and 1/4 of the swing for 0.1 s each |
+
+A sample on C_S sees the OTA's white noise times the noise gain out to the loop's bandwidth, so
+the model's noise is the .noise integral to 100 MHz (it has converged by 3 MHz), not the 1 Hz to
+10 kHz figure of the noise row. The discharge table serves both ranges, because the stack
+carries the same current at the same output in either. A rate smaller than the solver's
+resolution (every hold at slow_cold, the quarter-swing hold at typ) is read as 0, and the bench
+then prints no tau. The bench writes the tables as a
+SystemVerilog include (`akepyr_params.svh`) that the build compiles in, so a missing entry stops
+the build and a table out of order stops the run at time 0. The INL comes from a sweep of 40
+inputs an LSB over both ranges, each converted from rest after a zero, with transition levels
+found by counting codes and an endpoint fit (`akepyr_meas/linearity.py`).
 
 <!-- model table, generated by scripts/datasheet_table.py; do not edit by hand -->
 
@@ -234,11 +264,43 @@ The host reads `code` and `valid` once a frame, early in the next frame (table u
 Conversion). A negative charge (vout above vbase) reads 0 with `valid` high, because the
 comparator is already high when the ramp starts, and a charge beyond full scale reads 255, so 0
 and 255 mean "at or beyond the end of the range". The charge stays on C_F until the stack carries
-it away, which takes seconds to hours (the time constants below), so a persistent over-range or
-negative charge keeps the code at 255 or 0. The host recovers by pulling `rst_n` low for at least
-one clock: settle closes C_F's switch while `rst_n` is low and for the two frames after it, and
-the third frame after reset converts from rest (row `settle_power_up`, in either range). A change
-of `range` clears C_F the same way for the rest of its frame and two more.
+it away, which takes at least 12.5 s (the time constants below), so a persistent over-range or
+negative charge keeps the code at 255 or 0. The host clears C_F with `zero`: settle closes for the
+rest of that frame and the next one, and the frame after that converts from rest (row
+`settle_zero`). Pulling `rst_n` low clears it too, for the two frames after reset (row
+`settle_power_up`), and so does a change of `range`, for the rest of its frame and two more.
+
+### Lamp and zero
+
+In an NDIR sensor the lamp is pulsed at 1 to 4 Hz, so the detector current is positive while
+the element heats and negative while it cools. The channel holds all charge since settle last
+opened and reads only charge of one sign, so the host raises `zero` at each lamp-on edge, for at
+least two clocks. The frame in which `zero` is seen and the next one are published with `valid`
+low. From the frame after, the channel converts the heating half from rest at 1 kS/s, so the host
+reads the whole heating curve, about 247 valid codes of a 250 ms half. In the cooling half the
+held charge falls back towards zero and the codes follow it down to 0. The amplitude is the code
+at the end of the heating half, or a fit to the heating curve.
+
+The lamp bench (`scripts/lamp.py`, `model/lamp_bench.sv`) runs this on the model at each corner,
+with the DC path and the tables from block runs at that corner. A 2 Hz lamp heats the element
+with a thermal time constant of 150 ms in each half, scaled so that the heating half peaks at 80 %
+of full scale, for five periods in each range. The figure is the largest error of a valid code in
+the heating halves after the first period, against the ideal code of the charge that reached `in`
+since settle opened (row `lamp_loss`). The charge that reaches `in` between the lamp-on edge and
+the opening of settle is not held.
+
+<!-- lamp table, generated by scripts/datasheet_table.py; do not edit by hand -->
+<!-- end of generated table -->
+
+At fast_hot the figure is 1.17 % (3 LSB), over the row's 1 %, and the row is open in
+`signoff/pending`. The DC path is not the cause: with the DC path taken out of the model the
+figure is the same. The error is the converter's untrimmed offset, which is largest at low codes
+(the rest output 2.4 mV below vbase plus the comparator's trip delay of 2.7 mV, +2.4 LSB on
+average at fast_hot) and falls with a gain error of about -1 % towards high codes, plus the noise
+on each sample. The lamp bench compares raw codes. A host that takes the first valid code after
+`zero` as its zero would take out the offset part, which no run here has measured. The DC path's
+own share at the peak, estimated from tau as for a linear path, is 0.66 % of full scale at
+fast_hot and below 0.01 % at typ.
 
 ### DC path and baseline
 
@@ -248,8 +310,13 @@ the stack has settled the output rests at vbase + Vos (1 + G_T / G_stack) + I_in
 Vos the OTA's offset, G_T the open settle T's conductance, G_stack the stack's and I_in the net
 current into in from every other source. The table gives that long-term rest for the nominal
 circuit as the DC operating point of the noise bench, and the DC path's time constant at full
-swing, tau = swing / (I_stack x charge gain), with the stack current at full swing, which is
-also the largest DC input current that the channel carries at full scale.
+swing, tau = swing / (I_stack x charge gain), with the stack current at full swing (row
+`stack_current`). That current is also the largest DC input current that the channel can carry
+at full scale. With a lamp and `zero` at every period the channel carries far less: a DC input
+current charges C_F from rest in every period, and the lamp table gives the current that moves
+the rest code by 1 LSB over one 500 ms period (about 2.3 fC in the 0.6 pC range). With less DC
+capacity than the first cut had, the rest output also takes longer to follow a change of
+leakage, over tau.
 
 <!-- dc table, generated by scripts/datasheet_table.py; do not edit by hand -->
 
@@ -332,7 +399,7 @@ stack and its well ladder in one row, the range switches and the settle T.
 The kit's PSP cards put 1e-15 S across every MOS channel, so no stack element looks larger than
 1 POhm in simulation; the physical stack at -40 C is larger still. Leakage that the kit does not
 model (the MIM dielectric, surfaces) bounds every claim below 1 fA at `in`. The stack's n-well
-diodes are in the simulation at a larger area than drawn. The OTA's gain rows come from the OTA
+diodes are in the simulation at the area and edge of the drawn wells. The OTA's gain rows come from the OTA
 with the core's capacitors as load and a bound on the core's DC conductance folded in (at most
 0.1 of the OTA's output conductance, at fast_hot), not from the OTA with the stack in its loop,
 for which ngspice found no operating point at slow_cold. In the whole-channel benches the clock

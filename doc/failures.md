@@ -75,6 +75,12 @@ Figures come from schematic simulations at the corner named.
 
 **No operating point for the OTA's gain bench at slow_cold.** With the stack in the loop no DC method converged away from the rest level, and the core alone had none once out left vbase, with in at vbase or in = out and with node sets on the even split. The gain bench now loads the OTA with the inner C_F units and C_S, and bounds the core's DC conductance at out in a second pass from the first stack and ladder devices, the open range switch and the open settle device (middle nodes held through 1 GOhm, which converged at the 0.30 V level at slow_cold). The loop pass runs at abstol 1e-12: it has no fA node, since the servo holds inn, and at 1e-16 it fell back to a transient operating point at random levels. Every level that converged at 1e-16 gave the same figures to every printed digit.
 
+**Stack split skewed by the long stack's wells.** With the stack at 0.3u/24u and the 0.5u/1u ladder, the element next to vbase reached 138 mV at full swing at fast_hot (its ladder element 147 mV). Each long well leaks about 10 pA to substrate at fast_hot, more than the short ladder could carry without shifting its nodes. A 1u/0.35u ladder gave 90.9 mV and the 2u/0.35u ladder gives 86.75 mV; 1u/1u, 2u/1u, 0.5u/0.5u, 1.5u/0.5u and 2u/0.5u were tried on the schematic.
+
+**No noise or loop-gain figure at fast_hot with the long stack.** The small-signal benches refused their rest point: out sat 6.2 mV above vbase at the DC operating point, over the benches' 5 mV check. The sagging wells drew about 0.2 fA per junction through a stack twelve times more resistive. The 2u/0.35u ladder brings out to +1.21 mV; a 4u ladder overshoots to -2.6 mV.
+
+**Stack rest windows no longer agreeing at slow_cold.** With the long stack the element bench's two rest windows (100 to 200 s and 400 to 500 s) differ by up to 12 mV at slow_cold, so the deck no longer prints the rest figures and the element voltage 10 us after the step there. The full-swing windows agree and both row figures print. A rest of 2000 s settles to within 1.7 mV but costs 682 CPU s, so the deck keeps its 500 s rest and the two figures are left out at slow_cold.
+
 ## Ramp generator
 
 **1:1 NMOS mirror 7 to 30 % high over a 0.3 to 0.8 V drain.** Long NMOS devices have a very low threshold here (Vgs 0.09 V at fast_hot) and lose about 5 % of current per 100 mV of drain in weak inversion. The units became 0.3u/30u in moderate inversion with a stacked-diode cascode on every leg (error now within 0.2 %).
@@ -151,6 +157,10 @@ Figures come from schematic simulations at the corner named.
 
 **Extracted core too slow to simulate.** With the drawn core every amplifier transient ran far longer than with the schematic (gain at slow_cold over 26 CPU minutes against 10 s), and the channel rows had to stay on the schematic. The cause was the dummy ring: twenty cap_cmim units with both plates on vbase, each a 55 mOhm loop on a node fed through 1 kOhm. Once the loop had settled, Newton needed about 28 iterations a time point there and the time step fell to 1e-12 s (15 us of the 2.4 pC gain deck took 2.5 minutes). Dropping the wiring capacitance or the layout flag pre_layout=0 did not help, and a tighter vntol (1e-9) only mended the 0.6 pC range. With the dummies on vssa the extracted gain deck runs in 10 s at slow_cold. The dummy ring is now tied to a substrate tap beside the bank; DRC, LVS and the bank ratio are unchanged.
 
+**Latch-up spacing on the long stack wells (LU.a).** With 0.3u/24u stack devices the wells grew to about 50 um and P+ lay up to 45 um from the tap. Each well has two more taps, in bays of the ladder row under the stack's middle and far end.
+
+**Metal2 spacing beside the short ladder (M2.b).** The 0.35 um ladder gates brought the gate via's Metal2 too close to the source and drain pads. The gates reach the middle node through a strip along the gate contacts and one drop.
+
 ## Model and logic
 
 **Model unable to read code 0.** The first transfer-curve deck started at the rest point, and the model holds a table at its end values, so a negative charge still gave vout at rest. With the comparator's trip error of about 2.6 mV at typ, the lowest code the model could give was 1 or 2, and the INL sweep never found code 0. The curve deck now takes 0.1 of full scale out of `in` first, so the table runs from -0.1 to 1.1 of full scale.
@@ -172,3 +182,18 @@ Figures come from schematic simulations at the corner named.
 **The option listing read as an error.** After the decks began to print the options in force, the model bench rejected its convert_mid run: the listing's heading "Truncation error correction:" names an error. The bench's log scan passes over that heading line.
 
 **The vbase bench's AC run without an operating point at slow_cold.** A separate AC source in series with vbase's 1 kOhm added a node, and the operating point no longer converged. The AC drive now sits on vbase's own source, so the DC netlist is the noise bench's.
+
+**A change of range on a frame's last clock held settle a third frame.** The range branch of the settle counter loaded three frames on that clock without the end-of-frame count, so one valid conversion was lost. It now loads two frames on the last clock, as the zero branch does, and the directed test checks that clock.
+
+**Verilator refusing the generated parameters.** A table named `ramp_rise_v` clashed with the model's output port of that name. The table is `ramp_v`.
+
+**Icarus and array parameters.** Icarus has no unpacked array parameters and stopped on an assertion when a fixed table was passed to a task's open-array argument. The tables in the generated include are variables set at declaration, and the ascending check is a macro.
+
+**Discharge deck stopping on the supply ramp.** Built on the amplifier harness with its ramped supply, the 0.5 s deck stopped with "timestep too small" at a well diode whenever its largest step was over 1 us, because ngspice ties the smallest step to the largest and the ramp needed about 1e-17 s there. The deck has steady sources and starts from the rest operating point, confirmed as a DC one.
+
+**Lamp figure over 1 % at fast_hot, three attempts.** The lamp bench's largest code error in the heating halves is 1.17 % of full scale at fast_hot (3 LSB), against 0.78 % at typ and slow_cold.
+1. With the stack at 0.3u/2u (tau 1.17 s at fast_hot) it was 12.1 %, the DC path's loss over a 250 ms heating half.
+2. With the stack at 0.3u/24u (tau 19.5 s, 32 fA at full swing) it is 1.17 %, and the same with the discharge table measured over the whole swing.
+3. With the DC path taken out of the model (the discharge table of attempt 2 set to zero, fast_hot tables otherwise unchanged; a scratch run on 4c90e33) it is still 1.17 %, so no longer stack can meet the row.
+
+The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 in the 0.6 pC range (+1.5 and -0.2 LSB at typ). The offset is the rest output, 2.4 mV below vbase after settle opens, plus the comparator's trip delay, 2.7 mV at the ramp's slope at low levels. The fall is the gain error of about -1 %, the ramp's swing in 256 clocks against the amplifier's full-scale swing. With 0.29 LSB rms of noise on each sample and the floor of the ideal code, the worst of about 1000 codes reaches 3 LSB. The row stays open (signoff/pending); it needs that offset corrected in the conversion.
