@@ -5,7 +5,6 @@ signoff runs this as a command bench. The model bench's block runs give the para
 lamp testbench (model/lamp_bench.sv, built with Verilator in this folder) prints the code error in
 the heating halves, the charge lost to the zero frames and the DC capacity of each range."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model  # noqa: E402
-from akepyr_meas.spice import named_values, spiceinit  # noqa: E402
+from akepyr_meas.spice import named_values  # noqa: E402
 from akepyr_meas.waveforms import WaveformError  # noqa: E402
 
 BENCH_LIMIT_S = 600
@@ -52,13 +51,7 @@ def run_bench(binary, folder):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    high = float(os.environ["SIGNOFF_VDDD"])
-    seed = int(os.environ.get("SIGNOFF_SEED") or 0) + 1
-    spiceinit(folder)
-    os.environ["ROOT"] = str(ROOT)
+    folder, header, netlist, high, seed = model.bench_setting()
 
     runs = model.block_runs(folder, header, netlist, high)
     parameters = model.write_parameters(folder / "params", seed, runs, "scripts/lamp.py")

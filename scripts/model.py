@@ -295,7 +295,9 @@ def sweep_points():
     return points
 
 
-def main():
+def bench_setting():
+    """Run folder, corner header, netlist, logic level and the model's noise seed of a command
+    bench that signoff runs."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -305,6 +307,11 @@ def main():
     spiceinit(folder)
     # the harness and the channel decks include the project's netlists by $ROOT
     os.environ["ROOT"] = str(ROOT)
+    return folder, header, netlist, high, seed
+
+
+def main():
+    folder, header, netlist, high, seed = bench_setting()
 
     runs = block_runs(folder, header, netlist, high)
     parameters = write_parameters(folder / "params", seed, runs, "scripts/model.py")
