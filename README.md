@@ -97,8 +97,8 @@ second runs the tests.
     make demo
     make check
 
-`make check` runs pytest (code extraction, the INL fit, the ripple figures, the model against
-its ideal parameters and a directed bench of the conversion logic in Icarus), draws ca_core with
+`make check` runs pytest (code extraction, the INL fit, the ripple figures, the discharge table,
+the model against its ideal parameters and a directed bench of the conversion logic in Icarus), draws ca_core with
 Magic (`make layout`), and then runs `signoff run` on every configuration in `signoff/`:
 `akepyr.toml` for the channel's rows and `ca_core.toml` for the drawn core (DRC, LVS, extraction
 and the bank's ratio on the extracted netlist). The channel's ca_core rows are judged on the

@@ -17,7 +17,7 @@ The whole-channel decks (the channel with its logic in d_cosim through Verilator
 | convert | convert_typ | 11.07 ms | 8.3 uV | 0.23 mV |
 | ripple | supply_ripple | 12.07 ms | 9.1 uV | 18 uV (1 LSB) |
 | power | power | 3.03 ms | 2.3 uV, and 1.2 fW of supply power | 0.4 uW |
-| settle | settle_power_up, settle_range | 9.19 ms (and 4.19 ms) | 6.9 uV | 18 uV (the 1 LSB settling band) |
+| settle | settle_power_up, settle_range, settle_zero | 9.19 ms (two runs) | 6.9 uV | 18 uV (the 1 LSB settling band) |
 
 ### The decks as committed, at 1e-15 and at 1e-16
 
@@ -36,6 +36,18 @@ Run on the tree of this record (the commit after 6d21d65), blocks schematic exce
 | ripple | fast_hot | 101 / 101 | code 129 in all ten frames; shift 0, drift 0 |
 | convert | typ | 105 / 108 | codes 27, 128, 229, 26, 128, 230; err_pct 0.5469 |
 | power | typ | 31 / 29 | 12.223 uW |
+
+### The settle deck with its zero event
+
+The settle deck's second run now lasts nine frames and clears a held mid-scale charge with `zero`
+in frame 5. It was compared again on the circuits of 4c90e33 (the long stack), with the same
+scratch copy method, four or five runs at a time on eight cores.
+
+| corner | CPU s at 1e-15 / 1e-16 | figures, the same at both |
+|---|---|---|
+| typ | 146 / 149 | frames 2 (power-up, 2.4 pC), 3 (range), 2 (power-up, 0.6 pC), 2 (zero); held code 128, final codes 128, 128, 128, 0 |
+| slow_cold | 288 / 350 | frames 2, 3, 2, 2; held code 128, final codes 128, 128, 128, 0 |
+| fast_hot | 153 / 144 | frames 2, 3, 2, 2; held code 129, final codes 129, 129, 129, 2 |
 
 ### The event clock against the analog clock
 
