@@ -196,4 +196,4 @@ Figures come from schematic simulations at the corner named.
 2. With the stack at 0.3u/24u (tau 19.5 s, 32 fA at full swing) it is 1.17 %, and the same with the discharge table measured over the whole swing.
 3. With the DC path taken out of the model (the discharge table of attempt 2 set to zero, fast_hot tables otherwise unchanged; a scratch run on 4c90e33) it is still 1.17 %, so no longer stack can meet the row.
 
-The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 in the 0.6 pC range (+1.5 and -0.2 LSB at typ). The offset is the rest output, 2.4 mV below vbase after settle opens, plus the comparator's trip delay, 2.7 mV at the ramp's slope at low levels. The fall is the gain error of about -1 %, the ramp's swing in 256 clocks against the amplifier's full-scale swing. With 0.29 LSB rms of noise on each sample and the floor of the ideal code, the worst of about 1000 codes reaches 3 LSB. The row stays open (signoff/pending); it needs that offset corrected in the conversion.
+The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 in the 0.6 pC range (+1.5 and -0.2 LSB at typ). The offset is the rest output, 2.4 mV below vbase after settle opens, plus the comparator's trip delay, 2.7 mV at the ramp's slope at low levels. The fall is the gain error of about -1 %, the ramp's swing in 256 clocks against the amplifier's full-scale swing. With 0.29 LSB rms of noise on each sample and the floor of the ideal code, the worst of about 1000 codes reaches 3 LSB. With the DC path of attempt 2 the errors at fast_hot run from -2 to +3 LSB, so taking one clock off every code for the comparator's delay (worked out from the codes of that run, not simulated) would give -3 to +2 and still miss. The row stays open (signoff/pending); it needs the offset and the gain error corrected in the conversion.
