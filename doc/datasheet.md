@@ -352,11 +352,13 @@ From the run of `.ci/run` on a clean clone of e6d5960 (2026-12-23, ca_core extra
 
 The terms of the long-term rest come from `make leak` (schematic, outside CI), which rests the
 core for 500 s with in, out and vbase at 0.8 V and reads each device's currents over the last
-100 s. On 2a9687e it gave, at slow_cold / typ / fast_hot: net current into in 1.9e-22 / -1.7e-20
-/ -1.5e-16 A (the stack's drain junction on in dominates), G_T / G_stack 0.017 / 0.021 / 0.057,
-and a stack resistance at rest of 328 / 0.084 / 0.00063 POhm from the devices' own conductances,
+100 s. On 826ab25 it gave, at slow_cold / typ / fast_hot: net current into in 1.8e-22 / -2.2e-21
+/ -3.7e-17 A (the stack's drain junction on in dominates), G_T / G_stack 0.23 / 0.32 / 0.93,
+and a stack resistance at rest of 4404 / 1.28 / 0.0103 POhm from the devices' own conductances,
 which leave out the 1e-15 S that the PSP cards add across every channel. I_in R_stack is then
-below 0.1 mV at every corner, and the open T adds at most 6 % to the OTA's offset.
+below 1 mV at every corner. The long stack is twelve times weaker while the open T is unchanged,
+so the T now adds up to 93 % (fast_hot) to the OTA's offset in the long-term rest, against 6 %
+with the 0.3u/2u stack.
 
 ### Detector return and vbase
 
@@ -417,9 +419,9 @@ stack and its well ladder in one row, the range switches and the settle T.
 The kit's PSP cards put 1e-15 S across every MOS channel, so no stack element looks larger than
 1 POhm in simulation; the physical stack at -40 C is larger still. Leakage that the kit does not
 model (the MIM dielectric, surfaces) bounds every claim below 1 fA at `in`. The stack's n-well
-diodes are in the simulation at the area and edge of the drawn wells. The OTA's gain rows come from the OTA
-with the core's capacitors as load and a bound on the core's DC conductance folded in (at most
-0.1 of the OTA's output conductance, at fast_hot), not from the OTA with the stack in its loop,
-for which ngspice found no operating point at slow_cold. In the whole-channel benches the clock
+diodes are in the simulation at the area and edge of the drawn wells. The OTA's gain rows come
+from the OTA with the core's capacitors as load and a bound on the core's DC conductance folded
+in (at most 0.12 of the OTA's output conductance, at fast_hot at the 0.80 V level), not from the
+OTA with the stack in its loop, for which ngspice found no operating point at slow_cold. In the whole-channel benches the clock
 reaches the logic as an event source rather than as a 2 ns pulse through 1 kOhm, because it
 drives no analog node (`doc/tolerances.md`).
