@@ -394,7 +394,7 @@ phase, and the code error is at most (1 + |vout / vbase|) times the ripple's pea
 
 `make plots` runs the model, noise and one whole-channel conversion at typ
 (`plots/akepyr.toml`) and draws these with `scripts/plots.py`. The plots below came from one such
-run on 2026-12-23 with the circuits of d567723.
+run on 2026-12-23 with the circuits of 3925dc8.
 
 ![Transfer curve and INL](plot_transfer_inl.png)
 
