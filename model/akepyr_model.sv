@@ -46,6 +46,7 @@ module akepyr_model (
     real discharge_v [2][DISCHARGE_N];
     real discharge_pc_per_s [2][DISCHARGE_N];
     real noise_v [2];
+    real rest_v [2];
     bit  loaded = 1'b0;
     logic [63:0] state;
 
@@ -79,6 +80,8 @@ module akepyr_model (
         end
         noise_v[0] = NOISE_LO_V;
         noise_v[1] = NOISE_HI_V;
+        rest_v[0] = curve_at(0, 0.0);
+        rest_v[1] = curve_at(1, 0.0);
         state = SEED ^ 64'h9e37_79b9_7f4a_7c15;
         loaded = 1'b1;
     end
@@ -187,7 +190,7 @@ module akepyr_model (
             lost_pc = 0.0;
         end else begin
             r = int'(range);
-            lost_pc += discharge_at(r, curve_at(r, held_pc()) - curve_at(r, 0.0)) * TCLK_S;
+            lost_pc += discharge_at(r, curve_at(r, held_pc()) - rest_v[r]) * TCLK_S;
         end
     end
 
@@ -208,7 +211,7 @@ module akepyr_model (
             $fatal(1, "akepyr_model: range or settle unknown at the sample (%0t)", $time);
         bank = int'(range);
         if (settle)
-            vout_v = curve_at(bank, 0.0);
+            vout_v = rest_v[bank];
         else
             vout_v = curve_at(bank, held_pc()) + noise_v[bank] * gauss();
         level = VBASE_V - vout_v;
