@@ -28,8 +28,7 @@ Figures from one run of `.ci/run` on a clean clone of 0f21013, which differs fro
 in this README and the datasheet's tables: 17 minutes 36 s on 8 cores and 84.5 CPU minutes
 (5012 s user, 57 s sys, for the whole of `.ci/run`, within the 100 CPU minutes that `make check`
 must stay under; an earlier run of e6d5960, with the same figures, took 93.7 CPU minutes while
-more load), pytest 165 passed. `akepyr.toml` ended
-SIGNOFF OPEN: 37 of 38 rows met and 3 of 3 faults caught, with one row on `signoff/pending`,
+other runs shared the machine), pytest 165 passed. `akepyr.toml` ended SIGNOFF OPEN: 37 of 38 rows met and 3 of 3 faults caught, with one row on `signoff/pending`,
 `lamp_loss` at fast_hot (1.17 % against 1 %; the datasheet's application section says why).
 `ca_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the bank ratio and the layout fault).
 Rows of ca_core's benches use its extracted layout (capacitance only); every other block is a
