@@ -10,6 +10,9 @@ idet 0 in pulse(0 {iamp} 420u 1u 1u 9u 1)
 * Trapezoidal integration: with gear the time step collapses on the POhm nodes once the loop
 * has settled (430 us took 1.7 minutes against 1 s).
 .options method=trap
+* abstol 1e-15 bounds the charge error on in at 1e-15 A x 445 us / 1.33 pF = 0.33 uV a run,
+* against 1 % of the ratio's +/-3 % limit, 0.03 % of either 45 mV step (13 uV)
+.options abstol=1e-15
 
 .control
 save out in
@@ -25,6 +28,9 @@ foreach range 0 1
   let post = -1
   let gain = -1
   tran 0.1u 445u 0 0.5u
+  if $range = 0
+    option
+  end
   meas tran pre avg v(out) from=410u to=419u
   meas tran post avg v(out) from=435u to=445u
   if pre > 0 & post > 0

@@ -23,9 +23,13 @@ DECK = """Akepyr rest output, {label}
 .param dcop=0
 {harness}
 .options method=trap
+* abstol 1e-15 bounds the charge error on in at 1e-15 A x 430 us / 1.33 pF = 0.32 uV a run,
+* against 1 % of the +/-50 mV limit (0.5 mV)
+.options abstol=1e-15
 .control
 save out
 tran 0.1u 430u 0 0.5u
+option
 meas tran rest avg v(out) from=410u to=430u
 let rest_mv = 1000 * rest
 echo "rest_mv = $&rest_mv"

@@ -34,8 +34,8 @@ xrsty y az vrst vssa sg13_lv_nmos w=0.15u l=0.13u $ twin of the X switch
 
 * bias diode on ibc and its mirrors
 xbias ibc ibc vdda vdda sg13_lv_pmos w=10u l=4u ng=2 $ 0.5 uA, low overdrive
-xsrcx sx ibc vdda vdda sg13_lv_pmos w=6u l=15u $ about 80 nA, so sx slews onto the larger pair in a few us
-xsrcy sy ibc vdda vdda sg13_lv_pmos w=6u l=15u $ twin of xsrcx
+xsrcx sx ibc vdda vdda sg13_lv_pmos w=6.5u l=15u $ about 80 nA, so sx slews onto the larger pair in a few us
+xsrcy sy ibc vdda vdda sg13_lv_pmos w=6.5u l=15u $ twin of xsrcx
 xnfeed nbias ibc vdda vdda sg13_lv_pmos w=2u l=4u $ about 0.1 uA into the NMOS diode
 xndio nbias nbias vssa vssa sg13_lv_nmos w=2u l=10u $ NMOS bias diode
 xtail tail nbias vssa vssa sg13_lv_nmos w=4u l=10u $ twice the diode, about 0.28 uA
@@ -48,9 +48,14 @@ xload out2 nbias vssa vssa sg13_lv_nmos w=2u l=10u $ same as the diode, about 0.
 * gates leak alike and the difference cancels at the trip.
 * Offset bought with area, not stored while az is high (that needs a compensated loop over three stages); 20 um2 is what the fast_hot span allows.
 * The drains sit on a diode rather than vssa, which cut that span by about 0.25 mV at fast_hot.
-xfx fd x sx sx sg13_lv_pmos w=5u l=4u $ 20 um2 for matching, the old 1u/3u current density
-xfy fd y sy sy sg13_lv_pmos w=5u l=4u $ twin of xfx
-xfd fd fd vssa vssa sg13_lv_nmos w=1u l=10u $ both followers' drains, 0.2 to 0.35 V
+xfx dx x sx sx sg13_lv_pmos w=5u l=4u $ 20 um2 for matching, the old 1u/3u current density
+xfy dy y sy sy sg13_lv_pmos w=5u l=4u $ twin of xfx
+xqx gx gx sx sx sg13_lv_pmos w=0.15u l=8u $ SHIFT
+xqy gy gy sy sy sg13_lv_pmos w=0.15u l=8u $ twin of xqx
+xkx gx nbias vssa vssa sg13_lv_nmos w=0.3u l=40u $ SINK
+xky gy nbias vssa vssa sg13_lv_nmos w=0.3u l=40u $ twin of xkx
+xcx vssa gx dx dx sg13_lv_pmos w=12u l=2u $ CASC
+xcy vssa gy dy dy sg13_lv_pmos w=12u l=2u $ twin of xcx
 
 * stage 2, NMOS pair on the follower outputs with a PMOS mirror
 xpx out1 sx tail vssa sg13_lv_nmos w=6u l=24u $ 144 um2 for matching, long for a large Vgs
