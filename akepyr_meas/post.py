@@ -9,6 +9,9 @@
     python3 -m akepyr_meas.post settle     frames until the code settles after each event, the
                                            worse of the two power-ups, and the code that a zero
                                            cleared
+    python3 -m akepyr_meas.post slow       worst code error of the mid-scale charge in the 8-bit
+                                           (err_pct) and the slow range (slow_err_pct), and the
+                                           frames after the change to the slow range
     python3 -m akepyr_meas.post stability  phase margin and crossover of each loop-gain run
     python3 -m akepyr_meas.post confirm    the small-signal figures, once the log shows that every
                                            operating point came from ngspice's DC analysis
@@ -103,6 +106,53 @@ def ripple_figures(waves, steps, high):
     figures = {f"code_{tag}": code for tag, code in codes.items()}
     figures["code_shift_lsb"] = abs(worst(code - codes["ref"] for code in rippled.values()))
     figures["drift_lsb"] = codes["ref_end"] - codes["ref"]
+    return figures
+
+
+# The slow deck: steps tagged slow_* are read in the slow range's 1024 codes, the others in the
+# 8-bit range's 256, and the step tagged mode is the change to the slow range.
+SLOW_CODES = 1024
+SLOW_PREFIX = "slow_"
+MODE_EVENT = "mode"
+SLOW_GROUPS = {"err_pct": ("lo_50", "hi_50"), "slow_err_pct": ("slow_lo_50", "slow_hi_50")}
+
+
+def slow_step_error(found, step, figures):
+    """Code and valid of the slow conversion after step into figures, and its error in % of full
+    scale (100 when the code is not valid)."""
+    conversion = conversion_after(found, step.time)
+    lsb = FULL_SCALE_PC[step.range] / SLOW_CODES
+    ideal = min(max(step.charge_pc / lsb, 0.0), SLOW_CODES - 1)
+    figures[f"code_{step.tag}"] = conversion.code
+    figures[f"valid_{step.tag}"] = int(conversion.valid)
+    return abs(conversion.code - ideal) / SLOW_CODES * 100 if conversion.valid else 100.0
+
+
+def slow_figures(runs, high):
+    """Worst code error of the mid-scale charge in each mode over both runs, and the frames from
+    the change to the slow range until the code holds, counted from the frame that saw it."""
+    figures = {}
+    errors = {}
+    for waves, steps in runs:
+        found = conversions(waves, high)
+        for step in steps:
+            if step.tag in errors or f"frames_{step.tag}" in figures:
+                raise WaveformError(f"step '{step.tag}' appears twice")
+            if step.tag == MODE_EVENT:
+                frames, final = event_frames(found, step, float("inf"))
+                figures[f"frames_{step.tag}"] = frames
+                figures[f"final_code_{step.tag}"] = final
+            elif step.tag.startswith(SLOW_PREFIX):
+                errors[step.tag] = slow_step_error(found, step, figures)
+            else:
+                errors[step.tag] = step_figures(found, step, figures)
+    if f"frames_{MODE_EVENT}" not in figures:
+        raise WaveformError(f"no step '{MODE_EVENT}' for the change to the slow range")
+    for name, tags in SLOW_GROUPS.items():
+        missing = [tag for tag in tags if tag not in errors]
+        if missing:
+            raise WaveformError(f"no step '{missing[0]}' for {name}")
+        figures[name] = worst(errors[tag] for tag in tags)
     return figures
 
 
@@ -223,7 +273,7 @@ def confirmed_figures(log):
 
 
 KINDS = {"convert": convert_figures, "ripple": ripple_figures}
-RUN_KINDS = {"settle": settle_figures, "convert_mid": convert_mid_figures}
+RUN_KINDS = {"settle": settle_figures, "convert_mid": convert_mid_figures, "slow": slow_figures}
 LOOP_KINDS = {"stability"}
 LOG_KINDS = {"confirm"}
 

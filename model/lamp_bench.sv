@@ -1,13 +1,16 @@
-// 2 Hz lamp on the real-number model in each range, with zero at each lamp-on edge, and the
-// largest DC input current that keeps the rest code within 1 LSB over one lamp period
+// Lamps of 1, 2 and 4 Hz on the real-number model in each range, with zero at each lamp-on edge,
+// a 2 Hz lamp in the slow range, and the largest DC input current that keeps the rest code within
+// 1 LSB over one 2 Hz lamp period
 `timescale 1ns/1ps
 
 module lamp_bench;
 
     localparam int  FRAME = 320;
-    localparam int  PERIOD_CLOCKS = 160_000;   // 500 ms at 3.125 us
-    localparam int  HEATING_CLOCKS = PERIOD_CLOCKS / 2;
+    localparam int  SLOW_FRAME = 1088;
+    localparam int  PERIOD_CLOCKS = 160_000;   // 2 Hz, 500 ms at 3.125 us
     localparam int  PERIODS = 5;
+    // the other lamps need fewer periods: the first is never judged and the rest repeat
+    localparam int  SHORT_PERIODS = 3;
     localparam int  ZERO_CLOCKS = 3;
     localparam real THERMAL_S = 0.15;
     localparam real PEAK_FS = 0.8;
@@ -20,8 +23,9 @@ module lamp_bench;
     logic       range = 1'b0;
     logic       zero = 1'b0;
     real        charge_pc = 0.0;
-    logic       ramp_rst, az, sel, settle, comp, valid;
-    logic [7:0] code;
+    logic       slow = 1'b0;
+    logic       ramp_rst, az, sel, settle, ramp_slow, comp, valid;
+    logic [9:0] code;
     real        vout_v, ramp_rise_v, threshold_v;
 
     akepyr_model model (.*);
@@ -39,6 +43,8 @@ module lamp_bench;
     source_t source = IDLE;
     int  clocks = 0;
     int  start_clock = 0;
+    int  period_clocks = PERIOD_CLOCKS;
+    int  heating_clocks = PERIOD_CLOCKS / 2;
     real lamp_scale_pc = 0.0;
     real dc_pc_per_s = 0.0;
     real fall = 0.0;
@@ -53,16 +59,16 @@ module lamp_bench;
 
     function automatic real temperature(input int in_period);
         real x;
-        if (in_period < HEATING_CLOCKS)
+        if (in_period < heating_clocks)
             return 1.0 + (coolest - 1.0) * $exp(-in_period * model.TCLK_S / THERMAL_S);
-        x = (in_period - HEATING_CLOCKS) * model.TCLK_S;
+        x = (in_period - heating_clocks) * model.TCLK_S;
         return (1.0 - (1.0 - coolest) * fall) * $exp(-x / THERMAL_S);
     endfunction
 
     // charge and zero change on the falling edge, so every reader on the rising edge sees them settled
     always @(negedge clk) begin
         int in_period;
-        in_period = since_start() % PERIOD_CLOCKS;
+        in_period = since_start() % period_clocks;
         case (source)
             LAMP: charge_pc = lamp_scale_pc * temperature(in_period);
             DC: charge_pc = dc_pc_per_s * since_start() * model.TCLK_S;
@@ -78,14 +84,17 @@ module lamp_bench;
         if (settle !== 1'b0)
             opened_pc = charge_pc;
 
-    // each published conversion against the charge since settle opened at its sample
+    // each published conversion against the charge since settle opened at its sample, and the
+    // charge that the model's DC path had carried off by then
     real sample_pc = 0.0;
+    real sample_lost_pc = 0.0;
     int  sample_clock = 0;
     bit  published = 1'b0;
 
     initial forever begin
         @(negedge az);
         sample_pc = charge_pc - opened_pc;
+        sample_lost_pc = model.lost_pc;
         sample_clock = since_start();
         @(posedge ramp_rst);
         repeat (3) @(posedge clk);
@@ -95,12 +104,12 @@ module lamp_bench;
         published = 1'b0;
     end
 
-    function automatic int ideal_code(input real charge, input real full_scale);
-        real lsb = full_scale / 256.0;
+    function automatic int ideal_code(input real charge, input real full_scale, input int codes);
+        real lsb = full_scale / real'(codes);
         if (charge < 0.0)
             return 0;
-        if (charge >= 255.0 * lsb)
-            return 255;
+        if (charge >= real'(codes - 1) * lsb)
+            return codes - 1;
         return int'($floor(charge / lsb));
     endfunction
 
@@ -112,47 +121,65 @@ module lamp_bench;
         source = kind;
     endtask
 
+    function automatic int frame_clocks();
+        return slow ? SLOW_FRAME : FRAME;
+    endfunction
+
     task automatic stop_source();
         source = IDLE;
-        repeat (4 * FRAME) @(posedge clk);
+        repeat (4 * frame_clocks()) @(posedge clk);
     endtask
 
-    task automatic select_range(input int r);
+    task automatic select(input int r, input bit slow_range);
         range = r[0];
-        repeat (5 * FRAME) @(posedge clk);
+        slow = slow_range;
+        repeat (5 * frame_clocks()) @(posedge clk);
     endtask
 
     // lamp
-    real loss_pct [2];
-    real zero_loss_pct [2];
-    int  heating_codes [2];
+    // One lamp in one range: the largest code error and the largest DC-path loss of a sample in
+    // the heating halves, both in % of full scale, the largest charge lost while zero holds
+    // settle in % of the heating swing, and the count of valid codes judged.
+    typedef struct {
+        real loss_pct;
+        real dc_loss_pct;
+        real zero_loss_pct;
+        int  heating_codes;
+    } lamp_t;
 
-    task automatic run_lamp(input int r);
+    task automatic run_lamp(input int r, input bit slow_range, input int period, input int periods,
+                            output lamp_t result);
         real full_scale = FULL_SCALE[r];
+        int  codes = slow_range ? 1024 : 256;
         real error_pct;
-        int  period, in_period, expected;
-        fall = $exp(-HEATING_CLOCKS * model.TCLK_S / THERMAL_S);
+        int  number, in_period, expected;
+        period_clocks = period;
+        heating_clocks = period / 2;
+        fall = $exp(-heating_clocks * model.TCLK_S / THERMAL_S);
         coolest = fall / (1.0 + fall);
         lamp_scale_pc = PEAK_FS * full_scale / ((1.0 - fall) / (1.0 + fall));
-        loss_pct[r] = 0.0;
-        zero_loss_pct[r] = 0.0;
-        heating_codes[r] = 0;
-        select_range(r);
+        result = '{0.0, 0.0, 0.0, 0};
+        select(r, slow_range);
         start_source(LAMP);
         fork
             begin
-                while (since_start() < PERIODS * PERIOD_CLOCKS) begin
+                while (since_start() < periods * period_clocks) begin
                     @(posedge published);
-                    period = sample_clock / PERIOD_CLOCKS;
-                    in_period = sample_clock % PERIOD_CLOCKS;
-                    if (valid === 1'b1 && period >= 1 && in_period < HEATING_CLOCKS) begin
-                        expected = ideal_code(sample_pc, full_scale);
-                        error_pct = 100.0 * real'(int'(code) - expected) / 256.0;
+                    number = sample_clock / period_clocks;
+                    in_period = sample_clock % period_clocks;
+                    if (valid === 1'b1 && number >= 1 && in_period < heating_clocks) begin
+                        expected = ideal_code(sample_pc, full_scale, codes);
+                        error_pct = 100.0 * real'(int'(code) - expected) / real'(codes);
                         if (error_pct < 0.0)
                             error_pct = -error_pct;
-                        if (error_pct > loss_pct[r])
-                            loss_pct[r] = error_pct;
-                        heating_codes[r]++;
+                        if (error_pct > result.loss_pct)
+                            result.loss_pct = error_pct;
+                        error_pct = 100.0 * sample_lost_pc / full_scale;
+                        if (error_pct < 0.0)
+                            error_pct = -error_pct;
+                        if (error_pct > result.dc_loss_pct)
+                            result.dc_loss_pct = error_pct;
+                        result.heating_codes++;
                     end
                 end
             end
@@ -160,16 +187,31 @@ module lamp_bench;
             forever begin
                 @(negedge settle);
                 #1;
-                if (since_start() >= PERIOD_CLOCKS && since_start() % PERIOD_CLOCKS < HEATING_CLOCKS) begin
+                if (since_start() >= period_clocks && since_start() % period_clocks < heating_clocks) begin
                     error_pct = 100.0 * (opened_pc - lamp_scale_pc * coolest)
                                 / (PEAK_FS * full_scale);
-                    if (error_pct > zero_loss_pct[r])
-                        zero_loss_pct[r] = error_pct;
+                    if (error_pct > result.zero_loss_pct)
+                        result.zero_loss_pct = error_pct;
                 end
             end
         join_any
         disable fork;
         stop_source();
+        period_clocks = PERIOD_CLOCKS;
+        heating_clocks = PERIOD_CLOCKS / 2;
+    endtask
+
+    function automatic string label(input int r);
+        return r == 0 ? "lo" : "hi";
+    endfunction
+
+    task automatic report(input string name, input int r, input lamp_t result, input bit codes);
+        if (codes) begin
+            $display("%sloss_%s_pct = %.4f", name, label(r), result.loss_pct);
+            $display("%sheating_codes_%s = %0d", name, label(r), result.heating_codes);
+        end
+        $display("%sdc_loss_%s_pct = %.4f", name, label(r), result.dc_loss_pct);
+        $display("%szero_loss_%s_pct = %.4f", name, label(r), result.zero_loss_pct);
     endtask
 
     // DC capacity
@@ -200,7 +242,7 @@ module lamp_bench;
         real low = 0.0;
         real high = 20.0 * lsb_pc / 0.5;
         real middle, moved;
-        select_range(r);
+        select(r, 1'b0);
         dc_period(0.0, rest_code);
         dc_period(high, moved);
         if (moved - rest_code <= 1.0)
@@ -217,23 +259,28 @@ module lamp_bench;
         capacity_fa = low * 1.0e3;
     endtask
 
+    // The 2 Hz lamp in the 8-bit range gives the code loss and the DC-path loss that rows judge;
+    // 1 and 4 Hz and the slow range give the application's other figures.
     initial begin
+        lamp_t result;
         real capacity_fa [2];
         wait (model.loaded);
         repeat (4) @(posedge clk);
         @(negedge clk) rst_n = 1'b1;
 
-        for (int r = 0; r < 2; r++)
-            run_lamp(r);
+        for (int r = 0; r < 2; r++) begin
+            run_lamp(r, 1'b0, PERIOD_CLOCKS, PERIODS, result);
+            report("", r, result, 1'b1);
+            run_lamp(r, 1'b0, 2 * PERIOD_CLOCKS, SHORT_PERIODS, result);
+            report("hz1_", r, result, 1'b0);
+            run_lamp(r, 1'b0, PERIOD_CLOCKS / 2, SHORT_PERIODS, result);
+            report("hz4_", r, result, 1'b0);
+            run_lamp(r, 1'b1, PERIOD_CLOCKS, SHORT_PERIODS, result);
+            report("slow_", r, result, 1'b1);
+        end
         for (int r = 0; r < 2; r++)
             dc_capacity(r, capacity_fa[r]);
 
-        $display("loss_lo_pct = %.4f", loss_pct[0]);
-        $display("loss_hi_pct = %.4f", loss_pct[1]);
-        $display("heating_codes_lo = %0d", heating_codes[0]);
-        $display("heating_codes_hi = %0d", heating_codes[1]);
-        $display("zero_loss_lo_pct = %.4f", zero_loss_pct[0]);
-        $display("zero_loss_hi_pct = %.4f", zero_loss_pct[1]);
         $display("dc_capacity_lo_fa = %.4g", capacity_fa[0]);
         $display("dc_capacity_hi_fa = %.4g", capacity_fa[1]);
         $finish;

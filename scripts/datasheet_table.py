@@ -28,20 +28,52 @@ MODEL_FIGURES = [
     ("noise_estimate_hi_mv", "output noise 1 Hz to 10 kHz, 2.4 pC range (.noise estimate)", "mV"),
     ("noise_sample_lo_mv", "noise on each sample, 1 Hz to 100 MHz, 0.6 pC range (.noise estimate)", "mV"),
     ("noise_sample_hi_mv", "noise on each sample, 1 Hz to 100 MHz, 2.4 pC range (.noise estimate)", "mV"),
+    ("noise_sample_lo_slow_lsb", "noise on each sample in slow-range LSB, 0.6 pC range", "LSB rms"),
+    ("noise_sample_hi_slow_lsb", "noise on each sample in slow-range LSB, 2.4 pC range", "LSB rms"),
     ("ramp_slope_v_per_s", "ramp slope", "V/s"),
+    ("ramp_slow_slope_v_per_s", "ramp slope, slow range", "V/s"),
     ("trip_err_span_mv", "comparator trip-error spread over the sample levels", "mV"),
+    ("trip_err_span_slow_mv", "comparator trip-error spread over the sample levels, slow range",
+     "mV"),
     ("inl_lo_lsb", "largest INL, 0.6 pC range", "LSB"),
     ("inl_hi_lsb", "largest INL, 2.4 pC range", "LSB"),
+    ("slow_inl_lo_lsb", "largest INL, slow range, 0.6 pC range (noise off)", "LSB"),
+    ("slow_inl_hi_lsb", "largest INL, slow range, 2.4 pC range (noise off)", "LSB"),
     ("code_lo_50_model", "code of 0.3 pC, model", ""),
     ("code_lo_50_transistors", "code of 0.3 pC, transistors", ""),
     ("code_hi_50_model", "code of 1.2 pC, model", ""),
     ("code_hi_50_transistors", "code of 1.2 pC, transistors", ""),
+    ("code_slow_lo_50_model", "slow-range code of 0.3 pC, model (noise off)", ""),
+    ("code_slow_lo_50_transistors", "slow-range code of 0.3 pC, transistors", ""),
+    ("code_slow_hi_50_model", "slow-range code of 1.2 pC, model (noise off)", ""),
+    ("code_slow_hi_50_transistors", "slow-range code of 1.2 pC, transistors", ""),
 ]
 
 LAMP_FIGURES = [
-    ("loss_lo_pct", "largest code error in the heating halves, 0.6 pC range", "% of full scale"),
-    ("loss_hi_pct", "largest code error in the heating halves, 2.4 pC range", "% of full scale"),
-    ("zero_loss_lo_pct", "charge that reaches in while zero holds settle", "% of the heating swing"),
+    ("loss_lo_pct", "largest code error in the heating halves, 2 Hz, 0.6 pC range", "% of full scale"),
+    ("loss_hi_pct", "largest code error in the heating halves, 2 Hz, 2.4 pC range", "% of full scale"),
+    ("hz1_dc_loss_lo_pct", "charge carried off by the DC path by a sample, 1 Hz, 0.6 pC range",
+     "% of full scale"),
+    ("dc_loss_lo_pct", "charge carried off by the DC path by a sample, 2 Hz, 0.6 pC range",
+     "% of full scale"),
+    ("hz4_dc_loss_lo_pct", "charge carried off by the DC path by a sample, 4 Hz, 0.6 pC range",
+     "% of full scale"),
+    ("slow_dc_loss_lo_pct", "charge carried off by the DC path by a sample, 2 Hz, slow range, "
+     "0.6 pC range", "% of full scale"),
+    ("dc_loss_hi_pct", "charge carried off by the DC path by a sample, 2 Hz, 2.4 pC range",
+     "% of full scale"),
+    ("hz1_zero_loss_lo_pct", "charge that reaches in while zero holds settle, 1 Hz",
+     "% of the heating swing"),
+    ("zero_loss_lo_pct", "charge that reaches in while zero holds settle, 2 Hz",
+     "% of the heating swing"),
+    ("hz4_zero_loss_lo_pct", "charge that reaches in while zero holds settle, 4 Hz",
+     "% of the heating swing"),
+    ("slow_zero_loss_lo_pct", "charge that reaches in while zero holds settle, 2 Hz, slow range",
+     "% of the heating swing"),
+    ("slow_loss_lo_pct", "largest code error in the heating halves, 2 Hz, slow range, 0.6 pC range",
+     "% of full scale"),
+    ("slow_loss_hi_pct", "largest code error in the heating halves, 2 Hz, slow range, 2.4 pC range",
+     "% of full scale"),
     ("dc_capacity_lo_fa", "DC input current that moves the rest code by 1 LSB in 500 ms, 0.6 pC range",
      "fA"),
     ("dc_capacity_hi_fa", "DC input current that moves the rest code by 1 LSB in 500 ms, 2.4 pC range",
@@ -58,12 +90,18 @@ SOURCES = {
     "power": "transistors (" + EXTRACTED + "), logic in d_cosim",
     "settle": "transistors (" + EXTRACTED + "), logic in d_cosim",
     "model": "model, from block runs at the corner",
-    "lamp": "model, from block runs at the corner",
     "ctrl_bench": "logic in Verilator around the model", "ctrl_reset": "logic in Icarus",
     "flow": "routed logic, OpenSTA at the flow's slow and fast corners",
     "ota_open_loop": "schematic OTA, the core's capacitors and a bound on its DC conductance",
     "ramp": "schematic", "comp_trip": "schematic", "bias": "schematic",
     "comp_offset": "schematic, mismatch at typ", "ramp_match": "schematic, mismatch at typ",
+}
+
+# rows of the model bench whose figure comes from its transistor deck (benches/slow.sp)
+ROW_SOURCES = {
+    "slow_convert_mid": "transistors (" + EXTRACTED + "), logic in d_cosim, run by the model bench",
+    "slow_mode_change": "transistors (" + EXTRACTED + "), logic in d_cosim, run by the model bench",
+    "slow_model_agreement": "model, noise off, against transistors",
 }
 
 
@@ -140,21 +178,23 @@ def rows_table(spec, run):
         about = row.get("about", row["name"])
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
+        source = ROW_SOURCES.get(row["name"], SOURCES[bench])
         lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells(row, values, spec))
-                     + f" | {SOURCES[bench]} |")
+                     + f" | {source} |")
     lines += ["", END]
     return "\n".join(lines)
 
 
-def command_table(spec, run, bench, figures):
-    """The figures that a command bench printed at each corner, one row each."""
+def command_table(spec, run, bench, figures, kind=None):
+    """The figures that a command bench printed at each corner, one row each, between the
+    markers of kind (the bench's name unless given)."""
     printed = {}
     for corner in CORNERS:
         log = spec / bench / corner / "command.log"
         if not log.exists():
             raise SystemExit(f"datasheet_table: no {log}")
         printed[corner] = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
-    lines = [MARK.format(bench), "", f"Printed by the {bench} bench in {run}.", "",
+    lines = [MARK.format(kind or bench), "", f"Printed by the {bench} bench in {run}.", "",
              "| quantity | unit | slow_cold | typ | fast_hot |", "|---|---|---|---|---|"]
     for name, words, unit in figures:
         if any(name not in printed[corner] for corner in CORNERS):
@@ -227,7 +267,7 @@ def main(argv):
     tables = {"rows": rows_table(spec, run),
               "model": command_table(spec, run, "model", MODEL_FIGURES),
               "dc": dc_table(spec, run),
-              "lamp": command_table(spec, run, "lamp", LAMP_FIGURES)}
+              "lamp": command_table(spec, run, "model", LAMP_FIGURES, "lamp")}
     for name in argv[2:]:
         path = Path(name)
         text = path.read_text()

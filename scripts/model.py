@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""The real-number model at this corner: block runs, the model over every code, and agreement.
+"""The real-number model at this corner: block runs, the model over every code, agreement, lamps.
 
 signoff runs this as a command bench. The block decks run here with the corner's header and
 netlist, their figures become the model's parameter include, and the model (built with Verilator
-in this folder) is swept over both ranges for the INL and run at the mid-scale inputs that the
-transistor conversion deck also converts. The lamp bench imports the block runs from here."""
+in this folder) is swept over both ranges in both modes for the INL and run at the mid-scale
+inputs that the transistor deck (benches/slow.sp) also converts. The same parameters drive the
+lamps of scripts/lamp.py."""
 
 import os
 import re
@@ -16,11 +17,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
-from akepyr_meas.linearity import read_codes, sweep_inl  # noqa: E402
+import lamp  # noqa: E402
+from akepyr_meas.linearity import sweep_inl  # noqa: E402
 from akepyr_meas.model_params import write_include  # noqa: E402
-from akepyr_meas.post import (FULL_SCALE_PC, confirmed_figures, convert_mid_figures,  # noqa: E402
-                              load_runs)
+from akepyr_meas.post import FULL_SCALE_PC, confirmed_figures, load_runs, slow_figures  # noqa: E402
 from akepyr_meas.spice import run_deck, spiceinit  # noqa: E402
 from akepyr_meas.waveforms import WaveformError, crossings, read_wrdata  # noqa: E402
 
@@ -31,9 +33,15 @@ CURVE_CHARGE_FS = (0, -0.1, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
 TRIP_LEVELS_MV = (20, 100, 200, 300, 400, 450)
 RAMP_POINTS_PER_CLOCK = 4
 RAMP_CLOCKS = 280
+# the slow ramp's table, over its 1024 clocks and the capture window's latency
+SLOW_RAMP_POINTS_PER_CLOCK = 2
+SLOW_RAMP_CLOCKS = 1040
 SWEEP_STEPS_PER_LSB = 40
+# Noise-free transitions need no averaging, so the slow sweep steps an eighth of its LSB.
+SLOW_SWEEP_STEPS_PER_LSB = 8
 SWEEP_FROM, SWEEP_TO = -0.02, 1.05
 MID_SCALE = {0: ("lo_50", 0.3), 1: ("hi_50", 1.2)}
+SLOW_MID_SCALE = {0: ("slow_lo_50", 0.3), 1: ("slow_hi_50", 1.2)}
 # top of the band a sample on C_S sees, far above the loop's crossover
 SAMPLE_NOISE_TOP_HZ = 100e6
 # the discharge deck: its full-scale step at 20 us (rest read before it) and a step back of a
@@ -88,15 +96,24 @@ def transfer_curves(folder, header, netlist):
     return curves
 
 
-def ramp_table(folder, header, netlist, high):
-    run_deck(folder, "ramp", deck_text("model_ramp.sp", header, netlist), [])
-    waves = read_wrdata(folder / "ramp.dat", ["ramp", "ramp_rst"])
+def ramp_table(folder, header, netlist, high, slow=0):
+    """The ramp's rise against time from its release, in the 8-bit range or (slow=1) the slow
+    range."""
+    name = "ramp_slow" if slow else "ramp"
+    deck = deck_text("model_ramp.sp", header, netlist)
+    if deck.count(".param slow=0") != 1:
+        raise WaveformError("benches/model_ramp.sp: no single '.param slow=0'")
+    deck = deck.replace(".param slow=0", f".param slow={slow}").replace("ramp.dat", f"{name}.dat")
+    run_deck(folder, name, deck, [])
+    waves = read_wrdata(folder / f"{name}.dat", ["ramp", "ramp_rst"])
     falls = crossings(waves["time"], waves["ramp_rst"], high / 2, rising=False)
     if falls.size != 1:
-        raise WaveformError(f"ramp deck: expected one release of ramp_rst, found {falls.size}")
-    times = np.arange(RAMP_CLOCKS * RAMP_POINTS_PER_CLOCK + 1) * TCLK / RAMP_POINTS_PER_CLOCK
+        raise WaveformError(f"{name} deck: expected one release of ramp_rst, found {falls.size}")
+    clocks, points = ((SLOW_RAMP_CLOCKS, SLOW_RAMP_POINTS_PER_CLOCK) if slow
+                      else (RAMP_CLOCKS, RAMP_POINTS_PER_CLOCK))
+    times = np.arange(clocks * points + 1) * TCLK / points
     if falls[0] + times[-1] > waves["time"][-1]:
-        raise WaveformError("ramp deck ends before the table does")
+        raise WaveformError(f"{name} deck ends before the table does")
     start = np.interp(falls[0], waves["time"], waves["ramp"])
     rise = np.interp(falls[0] + times, waves["time"], waves["ramp"]) - start
     # The comparator trips at the first time the rise reaches its threshold, which is the
@@ -105,11 +122,14 @@ def ramp_table(folder, header, netlist, high):
 
 
 def trip_errors(folder, header, netlist):
-    names = [f"trip_err_mv_{level}" for level in TRIP_LEVELS_MV]
-    values = run_deck(folder, "comp_trip", deck_text("comp_trip.sp", header, netlist), names)
+    """The comparator's trip error against the sample level at the 8-bit and the slow slope."""
+    names = {slope: [f"trip_err{slope}_mv_{level}" for level in TRIP_LEVELS_MV]
+             for slope in ("", "_slow")}
+    values = run_deck(folder, "comp_trip", deck_text("comp_trip.sp", header, netlist),
+                      names[""] + names["_slow"])
     levels = np.array(TRIP_LEVELS_MV) * 1e-3
-    errors = np.array([values[name] for name in names]) * 1e-3
-    return levels, errors
+    return {slope: (levels, np.array([values[name] for name in wanted]) * 1e-3)
+            for slope, wanted in names.items()}
 
 
 # The noise deck with a second analysis out to SAMPLE_NOISE_TOP_HZ after its own. Its 1 Hz to
@@ -235,9 +255,11 @@ def discharge(folder, header, netlist, curves):
 
 def block_runs(folder, header, netlist, high):
     """Every block run the model needs at this corner."""
+    trip = trip_errors(folder, header, netlist)
     runs = {"curves": transfer_curves(folder, header, netlist),
             "ramp": ramp_table(folder, header, netlist, high),
-            "trip": trip_errors(folder, header, netlist)}
+            "ramp_slow": ramp_table(folder, header, netlist, high, slow=1),
+            "trip": trip[""], "trip_slow": trip["_slow"]}
     runs["noise_band"], runs["noise_sample"] = output_noise(folder, header, netlist)
     runs["discharge"], runs["tau"] = discharge(folder, header, netlist, runs["curves"])
     return runs
@@ -246,25 +268,26 @@ def block_runs(folder, header, netlist, high):
 def write_parameters(folder, seed, runs, origin):
     write_include(folder, origin, vbase_v=VBASE, tclk_s=TCLK, seed=seed,
                   noise_v=runs["noise_sample"], curves=runs["curves"], trip=runs["trip"],
-                  ramp=runs["ramp"], discharge=runs["discharge"])
+                  ramp=runs["ramp"], discharge=runs["discharge"], trip_slow=runs["trip_slow"],
+                  ramp_slow=runs["ramp_slow"])
     return folder
 
 
-def transistor_codes(folder, header, netlist, high):
-    run_deck(folder, "convert_mid", deck_text("convert_mid.sp", header, netlist), [])
-    figures = convert_mid_figures(load_runs(folder), high)
-    codes = {}
-    for range_, (tag, _) in MID_SCALE.items():
+def transistor_run(folder, header, netlist, high):
+    """The slow deck's figures: a mid-scale charge in each range converted in the 8-bit range and
+    then in the slow range, and the frames after the change to the slow range."""
+    run_deck(folder, "slow", deck_text("slow.sp", header, netlist), [])
+    figures = slow_figures(load_runs(folder), high)
+    for tag, _ in list(MID_SCALE.values()) + list(SLOW_MID_SCALE.values()):
         if not figures[f"valid_{tag}"]:
             raise WaveformError(f"transistor conversion {tag} is not valid")
-        codes[range_] = figures[f"code_{tag}"]
-    return codes
+    return figures
 
 
 # the model
 
 def build_model(folder, parameters, target="model-sweep", binary="model_sweep"):
-    build = folder / "model_build"
+    build = folder / f"{binary}_build"
     command = ["make", "-s", "-C", str(ROOT), target, f"MODEL_DIR={build}",
                f"MODEL_PARAMS={parameters}"]
     result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_LIMIT_S)
@@ -274,24 +297,30 @@ def build_model(folder, parameters, target="model-sweep", binary="model_sweep"):
     return build / binary
 
 
-def run_model(binary, folder, name, sweep):
+def run_model(binary, folder, name, sweep, noise=True):
+    """Codes of the model for sweep, a list of (range, slow, charge_pc)."""
     sweep_path, codes_path = folder / f"{name}.sweep", folder / f"{name}.codes"
-    sweep_path.write_text("".join(f"{range_} {charge:.9g}\n" for range_, charge in sweep))
-    result = subprocess.run([str(binary), f"+sweep={sweep_path}", f"+codes={codes_path}"],
-                            cwd=folder, capture_output=True, text=True, timeout=SWEEP_LIMIT_S)
+    sweep_path.write_text("".join(f"{range_} {slow} {charge:.9g}\n"
+                                  for range_, slow, charge in sweep))
+    command = [str(binary), f"+sweep={sweep_path}", f"+codes={codes_path}"]
+    if not noise:
+        command.append("+noise_off")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                            timeout=SWEEP_LIMIT_S)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise WaveformError(f"model run {name} failed, see {name}.log")
     return codes_path
 
 
-def sweep_points():
+def sweep_points(slow=0):
+    codes, steps = (1024, SLOW_SWEEP_STEPS_PER_LSB) if slow else (256, SWEEP_STEPS_PER_LSB)
     points = []
     for range_ in (0, 1):
         full = FULL_SCALE_PC[range_]
-        count = int(round((SWEEP_TO - SWEEP_FROM) * 256 * SWEEP_STEPS_PER_LSB)) + 1
-        points += [(range_, charge) for charge in np.linspace(SWEEP_FROM * full, SWEEP_TO * full,
-                                                              count)]
+        count = int(round((SWEEP_TO - SWEEP_FROM) * codes * steps)) + 1
+        points += [(range_, slow, charge)
+                   for charge in np.linspace(SWEEP_FROM * full, SWEEP_TO * full, count)]
     return points
 
 
@@ -310,6 +339,20 @@ def bench_setting():
     return folder, header, netlist, high, seed
 
 
+def model_codes(binary, folder, name, sweep, noise=True):
+    """The model's code for each point of sweep, in order."""
+    path = run_model(binary, folder, name, sweep, noise)
+    codes = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 4:
+            raise WaveformError(f"{path}:{number}: expected 'range slow charge_pc code'")
+        codes.append(int(fields[3]))
+    if len(codes) != len(sweep):
+        raise WaveformError(f"{path}: {len(codes)} codes for {len(sweep)} points")
+    return codes
+
+
 def main():
     folder, header, netlist, high, seed = bench_setting()
 
@@ -317,33 +360,59 @@ def main():
     parameters = write_parameters(folder / "params", seed, runs, "scripts/model.py")
 
     binary = build_model(folder, parameters)
-    inl, worst = sweep_inl(run_model(binary, folder, "sweep", sweep_points()))
-    mid = read_codes(run_model(binary, folder, "mid",
-                               [(range_, charge) for range_, (_, charge) in MID_SCALE.items()]))
-    transistors = transistor_codes(folder, header, netlist, high)
+    inl, worst = sweep_inl(run_model(binary, folder, "sweep", sweep_points()), slow=0)
+    slow_inl, slow_worst = sweep_inl(run_model(binary, folder, "sweep_slow", sweep_points(slow=1),
+                                               noise=False), slow=1)
+    mid = model_codes(binary, folder, "mid",
+                      [(range_, 0, charge) for range_, (_, charge) in MID_SCALE.items()])
+    slow_mid = model_codes(binary, folder, "mid_slow",
+                           [(range_, 1, charge) for range_, (_, charge) in SLOW_MID_SCALE.items()],
+                           noise=False)
+    transistors = transistor_run(folder, header, netlist, high)
 
     curves, ramp, trip = runs["curves"], runs["ramp"], runs["trip"]
     for range_, label in ((0, "lo"), (1, "hi")):
         charge, vout = curves[range_]
         rest = np.interp(0.0, charge, vout)
+        gain = transfer_gain(curves[range_])
+        slow_lsb_v = gain * FULL_SCALE_PC[range_] / 1024
         print(f"offset_{label}_mv = {(rest - VBASE) * 1e3:.3f}")
-        print(f"gain_{label}_mv_per_pc = {transfer_gain(curves[range_]) * 1e3:.2f}")
+        print(f"gain_{label}_mv_per_pc = {gain * 1e3:.2f}")
         print(f"noise_estimate_{label}_mv = {runs['noise_band'][range_] * 1e3:.4f}")
         print(f"noise_sample_{label}_mv = {runs['noise_sample'][range_] * 1e3:.4f}")
+        print(f"noise_sample_{label}_slow_lsb = {runs['noise_sample'][range_] / slow_lsb_v:.3f}")
         # no tau where the full-scale hold is below the solver's resolution
         if np.isfinite(runs["tau"][range_]):
             print(f"tau_{label}_s = {runs['tau'][range_]:.4g}")
         print(f"inl_{label}_lsb = {np.max(np.abs(inl[range_])):.3f}")
+        print(f"slow_inl_{label}_lsb = {np.max(np.abs(slow_inl[range_])):.3f}")
     print(f"ramp_slope_v_per_s = {ramp[1][-1] / ramp[0][-1]:.2f}")
+    slow_ramp = runs["ramp_slow"]
+    print(f"ramp_slow_slope_v_per_s = {slow_ramp[1][-1] / slow_ramp[0][-1]:.2f}")
     print(f"trip_err_span_mv = {(trip[1].max() - trip[1].min()) * 1e3:.3f}")
-    differences = []
+    slow_trip = runs["trip_slow"][1]
+    print(f"trip_err_span_slow_mv = {(slow_trip.max() - slow_trip.min()) * 1e3:.3f}")
+
+    differences, slow_differences = [], []
     for range_, (tag, _) in MID_SCALE.items():
-        model_code = int(mid[range_][1][0])
-        print(f"code_{tag}_model = {model_code}")
-        print(f"code_{tag}_transistors = {transistors[range_]}")
-        differences.append(abs(model_code - transistors[range_]))
+        print(f"code_{tag}_model = {mid[range_]}")
+        print(f"code_{tag}_transistors = {transistors[f'code_{tag}']}")
+        differences.append(abs(mid[range_] - transistors[f"code_{tag}"]))
+    for range_, (tag, _) in SLOW_MID_SCALE.items():
+        print(f"code_{tag}_model = {slow_mid[range_]}")
+        print(f"code_{tag}_transistors = {transistors[f'code_{tag}']}")
+        slow_differences.append(abs(slow_mid[range_] - transistors[f"code_{tag}"]))
     print(f"inl_lsb = {worst.inl_lsb:.3f}")
+    print(f"slow_inl_lsb = {slow_worst.inl_lsb:.3f}")
     print(f"agree_lsb = {max(differences)}")
+    print(f"slow_agree_lsb = {max(slow_differences)}")
+    print(f"mid_err_pct = {transistors['err_pct']:.4g}")
+    print(f"slow_err_pct = {transistors['slow_err_pct']:.4g}")
+    print(f"frames_mode = {transistors['frames_mode']}")
+    print(f"final_code_mode = {transistors['final_code_mode']}")
+
+    lamp.run(build_model(folder, parameters, target="lamp-bench", binary="lamp_bench"), folder,
+             runs["tau"])
     return 0
 
 
