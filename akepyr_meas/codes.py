@@ -14,7 +14,7 @@ from .waveforms import WaveformError, crossings, logic_level
 CLOCK_PERIOD = 1 / 320e3
 READ_DELAY = 10 * CLOCK_PERIOD
 FULL_CODE = 256
-CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
+CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 
 
 @dataclass
@@ -58,15 +58,15 @@ def conversion_after(found, time):
     raise WaveformError(f"no published conversion samples after {time:g} s")
 
 
-def ideal_code(charge, full_scale):
-    """Q / (Q_FS / 256), clipped to the code range."""
+def ideal_code(charge, full_scale, full_code=FULL_CODE):
+    """Q / (Q_FS / full_code), clipped to the code range (1024 codes in the slow range)."""
     if full_scale <= 0:
         raise ValueError("full scale must be positive")
-    return float(np.clip(charge / (full_scale / FULL_CODE), 0, FULL_CODE - 1))
+    return float(np.clip(charge / (full_scale / full_code), 0, full_code - 1))
 
 
-def error_pct(code, ideal):
-    return abs(code - ideal) / FULL_CODE * 100
+def error_pct(code, ideal, full_code=FULL_CODE):
+    return abs(code - ideal) / full_code * 100
 
 
 def worst(values):

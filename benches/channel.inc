@@ -1,5 +1,5 @@
 * Whole-channel harness: Akepyr with its conversion logic in d_cosim and the bench levels.
-* The deck supplies vdda, vddd, range_src, zero_src, rstn_src and the detector current into in.
+* The deck supplies vdda, vddd, range_src, zero_src, slow_src, rstn_src and the detector current into in.
 .include $ROOT/spice/charge_amp.spice
 .include $ROOT/spice/akepyr.spice
 
@@ -23,6 +23,7 @@ rvrst vrst_src vrst 1k
 iiref vdda iref pwl(0 0 20u 0.5u)
 rrange range_src range 1k
 rzero zero_src zero 1k
+rslow slow_src slow 1k
 rrstn rstn_src rstn 1k
 cdet in 0 20p
 
@@ -34,7 +35,7 @@ xchip vdda 0 in vbase vrst iref range ramp_rst az sel settle comp vout akepyr
 .options rshunt=1e16
 
 * logic inputs: input buffers switching at 30 and 70 % of vddd, 200 ps after the edge
-abr_in [comp range zero rstn] [d_comp d_range d_zero d_rstn] bridge_in
+abr_in [comp range zero slow rstn] [d_comp d_range d_zero d_slow d_rstn] bridge_in
 .model bridge_in adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=200p fall_delay=200p
 cw_comp comp 0 5f
 
@@ -52,17 +53,20 @@ aclk clk_control d_clk clock
 + rise_delay=1n fall_delay=1n
 
 * the logic; vlnggen takes vector bits in the order listed, most significant first
-actrl [d_zero d_comp d_range d_rstn d_clk]
-+ [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_settle d_sel d_az d_ramp_rst]
+actrl [d_slow d_zero d_comp d_range d_rstn d_clk]
++ [d_valid d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_ramp_slow d_settle d_sel d_az d_ramp_rst]
 + ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/akepyr_ctrl.so"
 
 * logic outputs: 2 ns edges, 1 kOhm drivers into the analog controls
-abr_out [d_ramp_rst d_az d_sel d_settle] [ramp_rst_drv az_drv sel_drv settle_drv] bridge_out
-abr_code [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [valid code7 code6 code5 code4 code3 code2 code1 code0] bridge_out
+abr_out [d_ramp_rst d_az d_sel d_settle d_ramp_slow]
++ [ramp_rst_drv az_drv sel_drv settle_drv ramp_slow_drv] bridge_out
+abr_code [d_valid d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ [valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
 rramp_rst ramp_rst_drv ramp_rst 1k
 raz az_drv az 1k
 rsel sel_drv sel 1k
 rsettle settle_drv settle 1k
+rramp_slow ramp_slow_drv ramp_slow 1k

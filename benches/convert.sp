@@ -26,6 +26,7 @@ vvdda vdda 0 pwl(0 0 20u {vdd})
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 pwl(0 0 {t_range} 0 {t_range+2n} {vddd})
 vzero zero_src 0 0
+vslow slow_src 0 0
 
 xlo1 in charge_step at={at_lo1} q=0.06p
 xlo2 in charge_step at={at_lo2} q=0.3p
@@ -38,12 +39,12 @@ xhi3 in charge_step at={at_hi3} q=2.16p
 * abstol 1e-15 bounds the charge error on in at 1e-15 A x 11 ms / 1.33 pF = 8.3 uV, against
 * 1 % of the limit (5 % of full scale, 0.23 mV)
 .options abstol=1e-15
-.save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 tran 50n $&t_stop 0 250n
 option
-wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_lo1 0 0.06 lo_10" > plan.txt
 echo "step $&at_lo2 0 0.3 lo_50" >> plan.txt
 echo "step $&at_lo3 0 0.54 lo_90" >> plan.txt

@@ -20,6 +20,7 @@ vvdda vdda 0 pwl(0 0 20u {vdd})
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 pwl(0 0 20u {range_up*vddd})
 vzero zero_src 0 0
+vslow slow_src 0 0
 
 xmid in charge_step at={at_mid} q={q_mid}
 xhigh in charge_step at={at_high} q={q_high}
@@ -28,13 +29,13 @@ xhigh in charge_step at={at_high} q={q_high}
 * abstol 1e-15 bounds the charge error on in at 1e-15 A x 4.1 ms / 1.33 pF = 3 uV a run,
 * against 1 % of the limit (5 % of full scale, 0.23 mV)
 .options abstol=1e-15
-.save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 * power-up in the 0.6 pC range
 tran 50n $&t_stop 0 250n
 option
-wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_mid 0 0.3 lo_50" > plan.txt
 echo "step $&at_high 0 0.54 lo_90" >> plan.txt
 
@@ -43,7 +44,7 @@ echo "step $&at_high 0 0.54 lo_90" >> plan.txt
 alterparam range_up = 1
 reset
 tran 50n $&t_stop 0 250n
-wrdata channel_2.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel_2.dat v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_mid 1 1.2 hi_50" > plan_2.txt
 echo "step $&at_high 1 2.16 hi_90" >> plan_2.txt
 .endc

@@ -16,6 +16,7 @@ vvdda vdda 0 pwl(0 0 20u {vdd})
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
 vzero zero_src 0 0
+vslow slow_src 0 0
 xmid in charge_step at={at_mid} q=0.3p
 
 .options method=trap

@@ -47,6 +47,7 @@ bvdda vdda 0 v = vdd * min(time / 20u, 1) + ripple * (0
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
 vzero zero_src 0 0
+vslow slow_src 0 0
 
 x2 in charge_step at={at2} q=0.3p
 x3 in charge_step at={at3} q=0.3p
@@ -63,12 +64,12 @@ x11 in charge_step at={at11} q=0.3p
 * abstol 1e-15 bounds the charge error on in at 1e-15 A x 12 ms / 1.33 pF = 9.1 uV, against
 * 1 % of the limit (1 LSB, 18 uV)
 .options abstol=1e-15
-.save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 tran 50n $&t_stop 0 250n
 option
-wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at2 0 0.3 ref" > plan.txt
 echo "step $&at3 0 0.3 phase0" >> plan.txt
 echo "step $&at4 0 0.3 phase45" >> plan.txt

@@ -29,6 +29,7 @@ vrstn rstn_src 0 pwl(0 0 151u 0 151.002u {vddd})
 vrange range_src 0 pwl(0 0 100u {range_up*vddd} {t_range} {range_up*vddd} {t_range+2n} {(1-range_up)*vddd})
 * zero high for four clocks
 vzero zero_src 0 pwl(0 0 {t_zero} 0 {t_zero+2n} {vddd} {t_zero+4*tclk} {vddd} {t_zero+4*tclk+2n} 0)
+vslow slow_src 0 0
 
 * charge in 10 us pulses of 1 us edges, frame_range of them in the power-up range but none from
 * the frame before the zero on, then one a frame in the other range. The last pulse before the
@@ -42,13 +43,13 @@ idown_range in 0 pulse(0 {q_range/10u} {t0 + frame_range*frame + 10*tclk + 200u}
 * abstol 1e-15 bounds the charge error on in at 1e-15 A x 9.2 ms / 1.33 pF = 6.9 uV in the
 * longer run, against 1 % of an LSB (18 uV), the settling band
 .options abstol=1e-15
-.save v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 * power-up in the 2.4 pC range and the change to the 0.6 pC range
 tran 50n $&t_stop 0 250n
 option
-wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step 0 1 1.2 power_up_hi" > plan.txt
 echo "step $&t_range 0 0.3 range" >> plan.txt
 
@@ -60,7 +61,7 @@ alterparam frame_zero = 5
 alterparam frames = 9
 reset
 tran 50n $&t_stop 0 250n
-wrdata channel_2.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel_2.dat v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step 0 0 0.3 power_up_lo" > plan_2.txt
 echo "step $&t_zero 0 0 zero" >> plan_2.txt
 .endc

@@ -12,17 +12,18 @@ vvdda vdda 0 pwl(0 0 20u {vdd})
 vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})
 vrange range_src 0 0
 vzero zero_src 0 0
+vslow slow_src 0 0
 
 xlo in charge_step at={at_lo} q=0.3p
 
 .options method=trap
 .save v(vout) v(xchip.xcomp.x) v(xchip.xcomp.y) v(xchip.ramp) v(comp) v(az) v(sel) v(ramp_rst)
-+ v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 tran 50n $&t_stop 0 250n
 wrdata waves.dat v(vout) v(xchip.xcomp.x) v(xchip.xcomp.y) v(xchip.ramp) v(comp) v(az) v(sel) v(ramp_rst)
-wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel.dat v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "step $&at_lo 0 0.3 lo_50" > plan.txt
 .endc
 .end

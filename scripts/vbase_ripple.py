@@ -78,9 +78,9 @@ def channel_deck(header, netlist, detector_return, phases=PHASES_DEG):
         lines += [f".param at{frame}={{t0 + {frame}*frame + 10*tclk}}", f".csparam at{frame}={{at{frame}}}"]
     lines += ["vvdda vdda 0 pwl(0 0 20u {vdd})",
               "vrstn rstn_src 0 pwl(0 0 29u 0 29.002u {vddd})",
-              "vrange range_src 0 0", "vzero zero_src 0 0"]
+              "vrange range_src 0 0", "vzero zero_src 0 0", "vslow slow_src 0 0"]
     lines += [f"x{frame} in charge_step at={{at{frame}}} q={MID_SCALE_PC}p" for frame in frames]
-    signals = "v(ramp_rst) v(az) v(valid) " + " ".join(f"v(code{bit})" for bit in range(7, -1, -1))
+    signals = "v(ramp_rst) v(az) v(valid) " + " ".join(f"v(code{bit})" for bit in range(9, -1, -1))
     # The largest step is 250 ns, so the ripple gets 12 points a period. At typ with the detector
     # to vssa, 1 us read one phase 1 LSB low.
     lines += ["", ".options method=trap abstol=1e-15", f".save {signals}", "", ".control",

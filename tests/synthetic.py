@@ -48,7 +48,7 @@ def logic_waves(codes, valids=None, frames_before=2, tail=True):
     if tail:
         published.append((frame_start(frames_before + len(codes) + 1) + 3 * CLOCK_PERIOD, 0, 0))
     for bit, name in enumerate(CODE_BITS):
-        weight = 7 - bit
+        weight = len(CODE_BITS) - 1 - bit
         waves[name] = level([(at, (code >> weight) & 1) for at, code, _ in published])
     waves["valid"] = level([(at, valid) for at, _, valid in published])
     if not tail:

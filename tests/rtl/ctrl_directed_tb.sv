@@ -1,14 +1,15 @@
 // Directed checks of akepyr_ctrl: the level capture at both ends of the code range, the
-// publication latency, and settle and valid around reset, a change of range and zero.
+// publication latency, settle and valid around reset, a change of range and zero, and the slow
+// range with its changes.
 `timescale 1ns/1ps
 
 module ctrl_directed_tb;
 
     localparam real CLOCK_NS = 3125.0;
 
-    logic clk = 1'b0, rst_n = 1'b0, range = 1'b0, zero = 1'b0, comp = 1'b0;
-    logic ramp_rst, az, sel, settle, valid;
-    logic [7:0] code;
+    logic clk = 1'b0, rst_n = 1'b0, range = 1'b0, zero = 1'b0, slow = 1'b0, comp = 1'b0;
+    logic ramp_rst, az, sel, settle, ramp_slow, valid;
+    logic [9:0] code;
     int failures = 0;
     int checks = 0;
 
@@ -17,7 +18,7 @@ module ctrl_directed_tb;
     always #(CLOCK_NS / 2) clk = ~clk;
 
     // comp model: high once the ramp has run trip_at clocks plus a little comparator delay,
-    // or from the start (trip_at < 0); never when trip_at > 255
+    // or from the start (trip_at < 0); never when trip_at is beyond the ramp (255 or 1023)
     int trip_at = 300;
     real ramp_start;
     always @(negedge ramp_rst) ramp_start = $realtime;
@@ -25,7 +26,7 @@ module ctrl_directed_tb;
     always begin
         @(negedge ramp_rst);
         if (trip_at < 0) comp <= 1'b1;
-        else if (trip_at <= 255) begin
+        else if (trip_at <= (ramp_slow ? 1023 : 255)) begin
             #(trip_at * CLOCK_NS + 700.0);
             if (!ramp_rst) comp <= 1'b1;
         end
@@ -46,7 +47,7 @@ module ctrl_directed_tb;
         @(posedge ramp_rst);
         repeat (4) @(posedge clk);
         #1;
-        check(code == 8'(expected), $sformatf("trip %0d: code %0d, expected %0d", trip, code, expected));
+        check(code === 10'(expected), $sformatf("trip %0d: code %0d, expected %0d", trip, code, expected));
         check(valid == expect_valid, $sformatf("trip %0d: valid %0b, expected %0b", trip, valid, expect_valid));
     endtask
 
@@ -132,7 +133,7 @@ module ctrl_directed_tb;
                 check(valid === expect_valid, $sformatf("valid %b of the conversion of frame %0d, expected %0b",
                       valid, frame - 1, expect_valid));
                 if (expect_valid)
-                    check(code == 8'(trip_at), $sformatf("code %0d of frame %0d, expected %0d",
+                    check(code === 10'(trip_at), $sformatf("code %0d of frame %0d, expected %0d",
                           code, frame - 1, trip_at));
                 if (frame >= 1 && frame <= FRAMES_TRACED)
                     valid_trace[frame - 1] = valid;
@@ -190,6 +191,59 @@ module ctrl_directed_tb;
                   what, valid_trace[first_frame + k], first_frame + k, levels[count - 1 - k]));
     endtask
 
+
+    // slow range: ramp length and ramp_slow of each frame, measured at the rise of ramp_rst that
+    // ends it; ramp_slow may move only one clock after ramp_rst rises
+    real ramp_fall = 0.0, ramp_rise = 0.0;
+    int  ramp_clocks = 0;
+    bit  ramp_mode = 1'b0;
+
+    always @(negedge ramp_rst) begin
+        ramp_fall = $realtime;
+        ramp_mode = ramp_slow;
+    end
+
+    always @(posedge ramp_rst) begin
+        ramp_rise = $realtime;
+        ramp_clocks = $rtoi(($realtime - ramp_fall) / CLOCK_NS + 0.5);
+    end
+
+    always @(ramp_slow)
+        if (rst_n === 1'b1)
+            check(ramp_rst === 1'b1 && $realtime - ramp_rise > 0.5 * CLOCK_NS && $realtime - ramp_rise < 1.5 * CLOCK_NS,
+                  $sformatf("ramp_slow moved to %b %.1f clocks after ramp_rst rose", ramp_slow,
+                            ($realtime - ramp_rise) / CLOCK_NS));
+
+    // one frame from before its ramp: the code and valid published early in the next frame, its
+    // ramp length and its mode
+    task automatic convert_mode(input int trip, input int expected, input bit expect_valid, input bit mode,
+                                input string what);
+        trip_at = trip;
+        @(negedge ramp_rst);
+        @(posedge ramp_rst);
+        repeat (4) @(posedge clk);
+        #1;
+        check(ramp_mode === mode && ramp_clocks == (mode ? 1024 : 256),
+              $sformatf("%s: ramp of %0d clocks with ramp_slow %b, expected %0d clocks with %b", what,
+                        ramp_clocks, ramp_mode, mode ? 1024 : 256, mode));
+        check(valid === expect_valid, $sformatf("%s: valid %b, expected %0b", what, valid, expect_valid));
+        if (expect_valid)
+            check(code === 10'(expected), $sformatf("%s: code %0d, expected %0d", what, code, expected));
+    endtask
+
+    // the falling clock edge in clock t = position of a frame, the first one from now; a pin
+    // changed there is seen by the logic two clocks later
+    task automatic at_position(input int position);
+        do @(negedge clk); while (dut.t != 11'(position));
+    endtask
+
+    task automatic zero_pulse_at(input int position);
+        at_position(position);
+        zero = 1'b1;
+        @(negedge clk);
+        zero = 1'b0;
+    endtask
+
     initial begin
         // reset state
         #(10 * CLOCK_NS);
@@ -240,7 +294,7 @@ module ctrl_directed_tb;
         rst_n = 1'b0;
         #(10 * CLOCK_NS);
         check(ramp_rst && az && !sel && settle && !valid, "outputs in the second reset");
-        check(code == 8'd0, "code cleared in the second reset");
+        check(code === 10'd0, "code cleared in the second reset");
         #(10 * CLOCK_NS);
         rst_n = 1'b1;
         @(negedge az);
@@ -361,6 +415,88 @@ module ctrl_directed_tb;
         valids(0, 5'b00001, 5, "zero held from reset into frame 2");
         settle_span(0, 0, 3, FRAME - 1, 1'b1, "zero held from reset into frame 2");
         settle_span(4, 0, 4, FRAME - 1, 1'b0, "zero held from reset into frame 2");
+
+
+        // slow range: power-up with slow high, the first frame 8-bit and settle as after reset
+        zero = 1'b0;
+        range = 1'b0;
+        slow = 1'b1;
+        reset_at_negedge();
+        modelling = 1'b0;
+        convert_mode(100, 100, 1'b0, 1'b0, "slow at power-up, frame 0");
+        convert_mode(100, 100, 1'b0, 1'b1, "slow at power-up, frame 1");
+        convert_mode(100, 100, 1'b1, 1'b1, "slow at power-up, frame 2");
+
+        // codes at both ends of the slow range and between
+        convert_mode(-1, 0, 1'b1, 1'b1, "slow, comp high from the start");
+        convert_mode(0, 0, 1'b1, 1'b1, "slow, trip 0");
+        convert_mode(1, 1, 1'b1, 1'b1, "slow, trip 1");
+        convert_mode(255, 255, 1'b1, 1'b1, "slow, trip 255");
+        convert_mode(256, 256, 1'b1, 1'b1, "slow, trip 256");
+        convert_mode(512, 512, 1'b1, 1'b1, "slow, trip 512");
+        convert_mode(1022, 1022, 1'b1, 1'b1, "slow, trip 1022");
+        convert_mode(1023, 1023, 1'b1, 1'b1, "slow, trip 1023");
+        convert_mode(3000, 1023, 1'b1, 1'b1, "slow, no trip");
+
+        // to the 8-bit range after the sample: that conversion is not valid, the next frame is 8-bit
+        fork begin at_position(600); slow = 1'b0; end join_none
+        convert_mode(400, 400, 1'b0, 1'b1, "slow to 8-bit after the sample");
+        convert_mode(200, 200, 1'b1, 1'b0, "first frame after slow to 8-bit");
+        convert_mode(3000, 255, 1'b1, 1'b0, "8-bit, no trip");
+
+        // to the slow range early in a frame
+        fork begin at_position(10); slow = 1'b1; end join_none
+        convert_mode(100, 100, 1'b0, 1'b0, "8-bit to slow early in the frame");
+        convert_mode(700, 700, 1'b1, 1'b1, "first frame after 8-bit to slow");
+
+        // seen in the last clock of a frame: that frame's conversion is spoilt
+        fork begin at_position(1085); slow = 1'b0; end join_none
+        convert_mode(800, 800, 1'b0, 1'b1, "slow to 8-bit seen in the last clock");
+        convert_mode(30, 30, 1'b1, 1'b0, "first frame after a change in the last clock");
+        fork begin at_position(317); slow = 1'b1; end join_none
+        convert_mode(30, 30, 1'b0, 1'b0, "8-bit to slow seen in the last clock");
+        convert_mode(1000, 1000, 1'b1, 1'b1, "first frame after a change in the last clock");
+
+        // seen in the capture window's tail in the next frame: the converting frame keeps its mode
+        // and its count limit, and the frame in which the change is seen is spoilt
+        fork begin at_position(1086); slow = 1'b0; end join_none
+        convert_mode(3000, 1023, 1'b1, 1'b1, "slow, no trip, before a change seen at t = 0");
+        convert_mode(3000, 1023, 1'b0, 1'b1, "frame of slow to 8-bit seen at t = 0");
+        convert_mode(3000, 255, 1'b1, 1'b0, "first 8-bit frame after a change seen at t = 0");
+        fork begin at_position(319); slow = 1'b1; end join_none
+        convert_mode(3000, 255, 1'b1, 1'b0, "8-bit, no trip, before a change seen at t = 1");
+        check(code[9:8] === 2'b00, "8-bit code with code[9:8] low");
+        convert_mode(3000, 255, 1'b0, 1'b0, "frame of 8-bit to slow seen at t = 1");
+        convert_mode(900, 900, 1'b1, 1'b1, "first slow frame after a change seen at t = 1");
+
+        // a pulse on slow keeps the mode and spoils its frame
+        fork
+            begin
+                at_position(200);
+                slow = 1'b0;
+                at_position(210);
+                slow = 1'b1;
+            end
+        join_none
+        convert_mode(300, 300, 1'b0, 1'b1, "slow pulsed low");
+        convert_mode(300, 300, 1'b1, 1'b1, "frame after slow pulsed low");
+
+        // zero and a change of range hold settle for as many frames as in the 8-bit range
+        fork zero_pulse_at(20); join_none
+        convert_mode(50, 50, 1'b0, 1'b1, "slow, frame of an early zero");
+        check(settle, "slow: settle held in the frame after zero");
+        convert_mode(50, 50, 1'b0, 1'b1, "slow, frame after an early zero");
+        check(!settle, "slow: settle low in the second frame after zero");
+        convert_mode(50, 50, 1'b1, 1'b1, "slow, second frame after an early zero");
+        fork begin at_position(700); range = 1'b1; end join_none
+        convert_mode(60, 60, 1'b0, 1'b1, "slow, frame of a change of range");
+        convert_mode(60, 60, 1'b0, 1'b1, "slow, first frame after a change of range");
+        convert_mode(60, 60, 1'b0, 1'b1, "slow, second frame after a change of range");
+        convert_mode(60, 60, 1'b1, 1'b1, "slow, third frame after a change of range");
+
+        // the count limit with slow held and the range high
+        convert_mode(3000, 1023, 1'b1, 1'b1, "slow, range high, no trip");
+        range = 1'b0;
 
         $display("ctrl_directed: %0d passed, %0d failed", checks - failures, failures);
         $finish;
