@@ -13,6 +13,7 @@ import numpy as np
 from .waveforms import WaveformError
 
 BITS = 8
+SLOW_BITS = 10
 GRID_TOLERANCE = 0.1
 
 
@@ -23,8 +24,13 @@ class WorstInl:
     code: int
 
 
-def read_codes(path, bits=BITS):
-    """Lines 'RANGE CHARGE_PC CODE' as {range: (charge, code)} arrays, in file order."""
+def mode_bits(slow):
+    return SLOW_BITS if slow else BITS
+
+
+def read_codes(path):
+    """Lines 'RANGE SLOW CHARGE_PC CODE' as {(range, slow): (charge, code)} arrays, in file order,
+    for each range and mode that the file holds."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -32,29 +38,31 @@ def read_codes(path, bits=BITS):
     if not lines:
         raise WaveformError(f"{path}: empty file")
 
-    columns = {0: ([], []), 1: ([], [])}
+    columns = {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
-        if len(fields) != 3:
-            raise WaveformError(f"{path}:{number}: expected 'range charge_pc code', found '{line}'")
+        if len(fields) != 4:
+            raise WaveformError(f"{path}:{number}: expected 'range slow charge_pc code', found '{line}'")
         try:
-            range_index, charge, code = int(fields[0]), float(fields[1]), int(fields[2])
+            range_index, slow, charge, code = (int(fields[0]), int(fields[1]), float(fields[2]),
+                                               int(fields[3]))
         except ValueError as error:
             raise WaveformError(f"{path}:{number}: cannot parse '{line}'") from error
-        if range_index not in columns:
+        if range_index not in (0, 1):
             raise WaveformError(f"{path}:{number}: range must be 0 or 1, found {range_index}")
+        if slow not in (0, 1):
+            raise WaveformError(f"{path}:{number}: slow must be 0 or 1, found {slow}")
         if not math.isfinite(charge):
             raise WaveformError(f"{path}:{number}: charge is not finite")
-        if not 0 <= code < 2**bits:
-            raise WaveformError(f"{path}:{number}: code {code} outside 0 .. {2**bits - 1}")
-        columns[range_index][0].append(charge)
-        columns[range_index][1].append(code)
+        top = 2**mode_bits(slow) - 1
+        if not 0 <= code <= top:
+            raise WaveformError(f"{path}:{number}: code {code} outside 0 .. {top}")
+        charges, codes = columns.setdefault((range_index, slow), ([], []))
+        charges.append(charge)
+        codes.append(code)
 
-    for range_index, (charges, _) in columns.items():
-        if not charges:
-            raise WaveformError(f"{path}: no lines for range {range_index}")
-    return {index: (np.array(charges), np.array(codes, dtype=int))
-            for index, (charges, codes) in columns.items()}
+    return {key: (np.array(charges), np.array(codes, dtype=int))
+            for key, (charges, codes) in columns.items()}
 
 
 def transition_levels(levels, codes, bits=BITS):
@@ -118,26 +126,31 @@ def worst_inl(*inl_arrays):
     return worst
 
 
-def sweep_inl(path, bits=BITS):
-    """Per-range INL arrays of a codes file and their worst, as ([inl_range0, inl_range1], WorstInl)."""
-    sweeps = read_codes(path, bits)
+def sweep_inl(path, slow):
+    """Per-range INL arrays over the 256 or 1024 codes of one mode (slow 0 or 1) in a codes file,
+    and their worst, as ([inl_range0, inl_range1], WorstInl)."""
+    sweeps = read_codes(path)
+    bits = mode_bits(slow)
+    for range_index in (0, 1):
+        if (range_index, slow) not in sweeps:
+            raise WaveformError(f"{path}: no lines for range {range_index} with slow {slow}")
     inls = []
     for range_index in (0, 1):
-        charges, codes = sweeps[range_index]
+        charges, codes = sweeps[(range_index, slow)]
         try:
             inl, _ = endpoint_inl(transition_levels(charges, codes, bits))
         except WaveformError as error:
-            raise WaveformError(f"{path}: range {range_index}: {error}") from error
+            raise WaveformError(f"{path}: range {range_index}, slow {slow}: {error}") from error
         inls.append(inl)
     return inls, worst_inl(*inls)
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m akepyr_meas.linearity CODES_FILE", file=sys.stderr)
+    if len(argv) not in (1, 2) or argv[1:] not in ([], ["0"], ["1"]):
+        print("usage: python3 -m akepyr_meas.linearity CODES_FILE [SLOW]", file=sys.stderr)
         return 2
     try:
-        _, worst = sweep_inl(argv[0])
+        _, worst = sweep_inl(argv[0], int(argv[1]) if len(argv) == 2 else 0)
     except WaveformError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

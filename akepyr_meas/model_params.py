@@ -21,9 +21,11 @@ def table(name, size, values):
     return f"real {name} [{size}] = '{{\n    {body}}};"
 
 
-def include_text(origin, vbase_v, tclk_s, seed, noise_v, curves, trip, ramp, discharge):
+def include_text(origin, vbase_v, tclk_s, seed, noise_v, curves, trip, ramp, discharge, ramp_slow,
+                 trip_slow):
     """noise_v, curves and discharge by range (0 and 1); curves[r] = (charge_pc, vout_v),
-    trip = (level_v, error_v), ramp = (t_s, rise_v), discharge[r] = (v_from_rest, pc_per_s)."""
+    trip = (level_v, error_v), ramp = (t_s, rise_v), discharge[r] = (v_from_rest, pc_per_s);
+    ramp_slow and trip_slow are the ramp and trip tables of the slow range."""
     curve_n = len(curves[0][0])
     if any(len(curves[r][0]) != curve_n or len(curves[r][1]) != curve_n for r in (0, 1)):
         raise ValueError("both transfer curves must have the same number of points")
@@ -31,7 +33,7 @@ def include_text(origin, vbase_v, tclk_s, seed, noise_v, curves, trip, ramp, dis
     if any(len(discharge[r][0]) != discharge_n or len(discharge[r][1]) != discharge_n
            for r in (0, 1)):
         raise ValueError("both discharge tables must have the same number of points")
-    if len(trip[0]) != len(trip[1]) or len(ramp[0]) != len(ramp[1]):
+    if any(len(table_[0]) != len(table_[1]) for table_ in (trip, ramp, trip_slow, ramp_slow)):
         raise ValueError("trip and ramp tables need as many values as levels or times")
     if int(seed) != seed or not 0 <= seed < 2 ** 63:
         raise ValueError(f"seed {seed} is not a whole number below 2^63")
@@ -49,9 +51,15 @@ def include_text(origin, vbase_v, tclk_s, seed, noise_v, curves, trip, ramp, dis
     lines += ["", f"localparam int TRIP_N = {len(trip[0])};",
               table("trip_level_v", "TRIP_N", trip[0]),
               table("trip_error_v", "TRIP_N", trip[1]),
+              "", f"localparam int TRIP_SLOW_N = {len(trip_slow[0])};",
+              table("trip_slow_level_v", "TRIP_SLOW_N", trip_slow[0]),
+              table("trip_slow_error_v", "TRIP_SLOW_N", trip_slow[1]),
               "", f"localparam int RAMP_N = {len(ramp[0])};",
               table("ramp_t_s", "RAMP_N", ramp[0]),
               table("ramp_v", "RAMP_N", ramp[1]),
+              "", f"localparam int RAMP_SLOW_N = {len(ramp_slow[0])};",
+              table("ramp_slow_t_s", "RAMP_SLOW_N", ramp_slow[0]),
+              table("ramp_slow_v", "RAMP_SLOW_N", ramp_slow[1]),
               "", f"localparam int DISCHARGE_N = {discharge_n};"]
     for r, label in ((0, "lo"), (1, "hi")):
         lines += [table(f"discharge_{label}_v", "DISCHARGE_N", discharge[r][0]),

@@ -1,9 +1,10 @@
 // Real-number model of one Akepyr channel around its conversion logic.
 // charge_pc is the charge that has reached in. C_F holds what arrived since settle last opened,
 // less what the DC path has carried off, and the output is sampled when az falls from the range's
-// transfer curve plus noise. The comparator trips when the ramp table's rise reaches the
-// sample's distance below vbase plus the trip error. The tables come from akepyr_params.svh,
-// which the build finds on its include path.
+// transfer curve plus noise (none with +noise_off). The comparator trips when the ramp table's rise
+// reaches the sample's distance below vbase plus the trip error, each from the table of the mode
+// that ramp_slow selects. The tables come from akepyr_params.svh, which the build finds on its
+// include path.
 `timescale 1ns/1ps
 
 module akepyr_model (
@@ -11,20 +12,23 @@ module akepyr_model (
     input  logic       rst_n,
     input  logic       range,
     input  logic       zero,
+    input  logic       slow,
     input  real        charge_pc,
     output logic       ramp_rst,
     output logic       az,
     output logic       sel,
     output logic       settle,
+    output logic       ramp_slow,
     output logic       comp,
-    output logic [7:0] code,
+    output logic [9:0] code,
     output logic       valid,
     output real        vout_v,
     output real        ramp_rise_v,
     output real        threshold_v
 );
 
-    akepyr_ctrl ctrl (.clk, .rst_n, .range, .zero, .comp, .ramp_rst, .az, .sel, .settle, .code, .valid);
+    akepyr_ctrl ctrl (.clk, .rst_n, .range, .zero, .slow, .comp, .ramp_rst, .az, .sel, .settle, .ramp_slow,
+                      .code, .valid);
 
     // parameters
     // The tables are variables, not localparams, because Icarus has no unpacked array parameters.
@@ -38,15 +42,42 @@ module akepyr_model (
         $fatal(1, "akepyr_params.svh: TCLK_S must be positive");
     if (NOISE_LO_V < 0.0 || NOISE_HI_V < 0.0)
         $fatal(1, "akepyr_params.svh: negative noise");
-    if (CURVE_N < 2 || TRIP_N < 1 || RAMP_N < 2 || DISCHARGE_N < 2)
+    if (CURVE_N < 2 || TRIP_N < 1 || RAMP_N < 2 || DISCHARGE_N < 2 || TRIP_SLOW_N < 1 || RAMP_SLOW_N < 2)
         $fatal(1, "akepyr_params.svh: a table is too short");
+
+    // The ramp and trip tables of both modes sit end to end, the slow range's second, because the
+    // two modes' tables differ in length. Each mode's span is a function, since Icarus has no
+    // array parameters.
+    localparam int RAMP_ALL_N = RAMP_N + RAMP_SLOW_N;
+    localparam int TRIP_ALL_N = TRIP_N + TRIP_SLOW_N;
+
+    function automatic int ramp_first(input int mode);
+        return mode != 0 ? RAMP_N : 0;
+    endfunction
+
+    function automatic int ramp_last(input int mode);
+        return mode != 0 ? RAMP_ALL_N - 1 : RAMP_N - 1;
+    endfunction
+
+    function automatic int trip_first(input int mode);
+        return mode != 0 ? TRIP_N : 0;
+    endfunction
+
+    function automatic int trip_last(input int mode);
+        return mode != 0 ? TRIP_ALL_N - 1 : TRIP_N - 1;
+    endfunction
 
     real curve_q_pc [2][CURVE_N];
     real curve_vout_v [2][CURVE_N];
     real discharge_v [2][DISCHARGE_N];
     real discharge_pc_per_s [2][DISCHARGE_N];
+    real ramp_time_s [RAMP_ALL_N];
+    real ramp_rise_table_v [RAMP_ALL_N];
+    real trip_at_level_v [TRIP_ALL_N];
+    real trip_table_error_v [TRIP_ALL_N];
     real noise_v [2];
     real rest_v [2];
+    bit  noise_on;
     bit  loaded = 1'b0;
     logic [63:0] state;
 
@@ -60,12 +91,31 @@ module akepyr_model (
         `AKEPYR_ASCENDING(curve_lo_q_pc, CURVE_N, 1'b1)
         `AKEPYR_ASCENDING(curve_hi_q_pc, CURVE_N, 1'b1)
         `AKEPYR_ASCENDING(trip_level_v, TRIP_N, 1'b1)
+        `AKEPYR_ASCENDING(trip_slow_level_v, TRIP_SLOW_N, 1'b1)
         `AKEPYR_ASCENDING(ramp_t_s, RAMP_N, 1'b1)
         `AKEPYR_ASCENDING(ramp_v, RAMP_N, 1'b0)
+        `AKEPYR_ASCENDING(ramp_slow_t_s, RAMP_SLOW_N, 1'b1)
+        `AKEPYR_ASCENDING(ramp_slow_v, RAMP_SLOW_N, 1'b0)
         `AKEPYR_ASCENDING(discharge_lo_v, DISCHARGE_N, 1'b1)
         `AKEPYR_ASCENDING(discharge_hi_v, DISCHARGE_N, 1'b1)
-        if (ramp_t_s[0] != 0.0 || ramp_v[0] != 0.0)
-            $fatal(1, "akepyr_params.svh: the ramp table must start at 0 s and 0 V");
+        if (ramp_t_s[0] != 0.0 || ramp_v[0] != 0.0 || ramp_slow_t_s[0] != 0.0 || ramp_slow_v[0] != 0.0)
+            $fatal(1, "akepyr_params.svh: the ramp tables must start at 0 s and 0 V");
+        for (int i = 0; i < RAMP_N; i++) begin
+            ramp_time_s[i] = ramp_t_s[i];
+            ramp_rise_table_v[i] = ramp_v[i];
+        end
+        for (int i = 0; i < RAMP_SLOW_N; i++) begin
+            ramp_time_s[RAMP_N + i] = ramp_slow_t_s[i];
+            ramp_rise_table_v[RAMP_N + i] = ramp_slow_v[i];
+        end
+        for (int i = 0; i < TRIP_N; i++) begin
+            trip_at_level_v[i] = trip_level_v[i];
+            trip_table_error_v[i] = trip_error_v[i];
+        end
+        for (int i = 0; i < TRIP_SLOW_N; i++) begin
+            trip_at_level_v[TRIP_N + i] = trip_slow_level_v[i];
+            trip_table_error_v[TRIP_N + i] = trip_slow_error_v[i];
+        end
         for (int i = 0; i < CURVE_N; i++) begin
             curve_q_pc[0][i] = curve_lo_q_pc[i];
             curve_q_pc[1][i] = curve_hi_q_pc[i];
@@ -82,6 +132,7 @@ module akepyr_model (
         noise_v[1] = NOISE_HI_V;
         rest_v[0] = curve_at(0, 0.0);
         rest_v[1] = curve_at(1, 0.0);
+        noise_on = !$test$plusargs("noise_off");
         state = SEED ^ 64'h9e37_79b9_7f4a_7c15;
         loaded = 1'b1;
     end
@@ -112,47 +163,49 @@ module akepyr_model (
                / (discharge_v[r][i] - discharge_v[r][i - 1]);
     endfunction
 
-    function automatic real trip_error_at(input real d);
-        int i = 1;
-        if (d <= trip_level_v[0])
-            return trip_error_v[0];
-        if (d >= trip_level_v[TRIP_N - 1])
-            return trip_error_v[TRIP_N - 1];
-        while (trip_level_v[i] < d)
+    function automatic real trip_error_at(input int mode, input real d);
+        int first = trip_first(mode);
+        int last = trip_last(mode);
+        int i = first + 1;
+        if (d <= trip_at_level_v[first])
+            return trip_table_error_v[first];
+        if (d >= trip_at_level_v[last])
+            return trip_table_error_v[last];
+        while (trip_at_level_v[i] < d)
             i++;
-        return trip_error_v[i - 1] + (d - trip_level_v[i - 1])
-               * (trip_error_v[i] - trip_error_v[i - 1]) / (trip_level_v[i] - trip_level_v[i - 1]);
+        return trip_table_error_v[i - 1] + (d - trip_at_level_v[i - 1])
+               * (trip_table_error_v[i] - trip_table_error_v[i - 1]) / (trip_at_level_v[i] - trip_at_level_v[i - 1]);
     endfunction
 
-    function automatic real rise_at(input real t);
-        int low = 0;
-        int high = RAMP_N - 1;
+    function automatic real rise_at(input int mode, input real t);
+        int low = ramp_first(mode);
+        int high = ramp_last(mode);
         if (t <= 0.0)
             return 0.0;
-        if (t >= ramp_t_s[high])
-            return ramp_v[high];
+        if (t >= ramp_time_s[high])
+            return ramp_rise_table_v[high];
         while (high - low > 1) begin
             int middle = (low + high) / 2;
-            if (ramp_t_s[middle] <= t)
+            if (ramp_time_s[middle] <= t)
                 low = middle;
             else
                 high = middle;
         end
-        return ramp_v[low] + (t - ramp_t_s[low]) * (ramp_v[high] - ramp_v[low])
-               / (ramp_t_s[high] - ramp_t_s[low]);
+        return ramp_rise_table_v[low] + (t - ramp_time_s[low]) * (ramp_rise_table_v[high] - ramp_rise_table_v[low])
+               / (ramp_time_s[high] - ramp_time_s[low]);
     endfunction
 
     // time from the ramp start at which the rise reaches level, -1 if it never does
-    function automatic real trip_time(input real level);
-        int i = 1;
+    function automatic real trip_time(input int mode, input real level);
+        int i = ramp_first(mode) + 1;
         if (level <= 0.0)
             return 0.0;
-        if (level > ramp_v[RAMP_N - 1])
+        if (level > ramp_rise_table_v[ramp_last(mode)])
             return -1.0;
-        while (ramp_v[i] < level)
+        while (ramp_rise_table_v[i] < level)
             i++;
-        return ramp_t_s[i - 1] + (level - ramp_v[i - 1]) * (ramp_t_s[i] - ramp_t_s[i - 1])
-               / (ramp_v[i] - ramp_v[i - 1]);
+        return ramp_time_s[i - 1] + (level - ramp_rise_table_v[i - 1]) * (ramp_time_s[i] - ramp_time_s[i - 1])
+               / (ramp_rise_table_v[i] - ramp_rise_table_v[i - 1]);
     endfunction
 
     // noise: xorshift64 and Box-Muller
@@ -195,9 +248,12 @@ module akepyr_model (
     end
 
     // sample
+    // ramp_slow holds from the second clock of a frame into the next one, so the mode at the
+    // sample is the mode of the ramp that follows it.
     real trip_ns = -1.0;
     real ramp_start_ns = 0.0;
     int  bank;
+    int  ramp_mode = 0;
 
     initial begin
         vout_v = 0.0;
@@ -207,18 +263,17 @@ module akepyr_model (
 
     always @(negedge az) begin
         real level;
-        if ($isunknown(range) || $isunknown(settle))
-            $fatal(1, "akepyr_model: range or settle unknown at the sample (%0t)", $time);
+        if ($isunknown(range) || $isunknown(settle) || $isunknown(ramp_slow))
+            $fatal(1, "akepyr_model: range, settle or ramp_slow unknown at the sample (%0t)", $time);
         bank = int'(range);
         if (settle)
             vout_v = rest_v[bank];
-        else
+        else if (noise_on)
             vout_v = curve_at(bank, held_pc()) + noise_v[bank] * gauss();
+        else
+            vout_v = curve_at(bank, held_pc());
         level = VBASE_V - vout_v;
-        threshold_v = level + trip_error_at(level);
-        trip_ns = trip_time(threshold_v);
-        if (trip_ns >= 0.0)
-            trip_ns = trip_ns * 1.0e9;
+        threshold_v = level + trip_error_at(int'(ramp_slow), level);
     end
 
     // comparator
@@ -233,7 +288,10 @@ module akepyr_model (
 
     always @(negedge ramp_rst) begin
         ramp_start_ns = $realtime;
+        ramp_mode = int'(ramp_slow);
+        trip_ns = trip_time(ramp_mode, threshold_v);
         if (trip_ns >= 0.0) begin
+            trip_ns = trip_ns * 1.0e9;
             fork
                 #(trip_ns) comp = 1'b1;
                 @(posedge ramp_rst);
@@ -255,6 +313,6 @@ module akepyr_model (
     end
 
     always @(posedge clk or ramp_rst)
-        ramp_rise_v = ramp_rst ? 0.0 : rise_at(($realtime - ramp_start_ns) * 1.0e-9);
+        ramp_rise_v = ramp_rst ? 0.0 : rise_at(ramp_mode, ($realtime - ramp_start_ns) * 1.0e-9);
 
 endmodule

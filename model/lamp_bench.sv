@@ -19,9 +19,10 @@ module lamp_bench;
     logic       rst_n = 1'b0;
     logic       range = 1'b0;
     logic       zero = 1'b0;
+    logic       slow = 1'b0;
     real        charge_pc = 0.0;
-    logic       ramp_rst, az, sel, settle, comp, valid;
-    logic [7:0] code;
+    logic       ramp_rst, az, sel, settle, ramp_slow, comp, valid;
+    logic [9:0] code;
     real        vout_v, ramp_rise_v, threshold_v;
 
     akepyr_model model (.*);

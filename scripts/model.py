@@ -244,9 +244,13 @@ def block_runs(folder, header, netlist, high):
 
 
 def write_parameters(folder, seed, runs, origin):
+    # No block run measures the slow range yet, so its tables are the 8-bit ramp stretched to a
+    # quarter of its slope and the 8-bit trip errors. Only the 8-bit range is swept here.
+    ramp_t, ramp_v = runs["ramp"]
     write_include(folder, origin, vbase_v=VBASE, tclk_s=TCLK, seed=seed,
                   noise_v=runs["noise_sample"], curves=runs["curves"], trip=runs["trip"],
-                  ramp=runs["ramp"], discharge=runs["discharge"])
+                  ramp=runs["ramp"], discharge=runs["discharge"],
+                  ramp_slow=(np.asarray(ramp_t) * 4, ramp_v), trip_slow=runs["trip"])
     return folder
 
 
@@ -276,7 +280,7 @@ def build_model(folder, parameters, target="model-sweep", binary="model_sweep"):
 
 def run_model(binary, folder, name, sweep):
     sweep_path, codes_path = folder / f"{name}.sweep", folder / f"{name}.codes"
-    sweep_path.write_text("".join(f"{range_} {charge:.9g}\n" for range_, charge in sweep))
+    sweep_path.write_text("".join(f"{range_} 0 {charge:.9g}\n" for range_, charge in sweep))
     result = subprocess.run([str(binary), f"+sweep={sweep_path}", f"+codes={codes_path}"],
                             cwd=folder, capture_output=True, text=True, timeout=SWEEP_LIMIT_S)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -317,7 +321,7 @@ def main():
     parameters = write_parameters(folder / "params", seed, runs, "scripts/model.py")
 
     binary = build_model(folder, parameters)
-    inl, worst = sweep_inl(run_model(binary, folder, "sweep", sweep_points()))
+    inl, worst = sweep_inl(run_model(binary, folder, "sweep", sweep_points()), 0)
     mid = read_codes(run_model(binary, folder, "mid",
                                [(range_, charge) for range_, (_, charge) in MID_SCALE.items()]))
     transistors = transistor_codes(folder, header, netlist, high)
@@ -338,7 +342,7 @@ def main():
     print(f"trip_err_span_mv = {(trip[1].max() - trip[1].min()) * 1e3:.3f}")
     differences = []
     for range_, (tag, _) in MID_SCALE.items():
-        model_code = int(mid[range_][1][0])
+        model_code = int(mid[(range_, 0)][1][0])
         print(f"code_{tag}_model = {model_code}")
         print(f"code_{tag}_transistors = {transistors[range_]}")
         differences.append(abs(model_code - transistors[range_]))

@@ -31,10 +31,10 @@ def run_folder(runs, bench):
 def transfer_and_inl(runs, out):
     codes_file = run_folder(runs, "model") / "sweep.codes"
     sweeps = read_codes(codes_file)
-    inl, worst = sweep_inl(codes_file)
+    inl, worst = sweep_inl(codes_file, 0)
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for range_, label in RANGES.items():
-        charge, code = sweeps[range_]
+        charge, code = sweeps[(range_, 0)]
         full_scale = 0.6 * (1 + 3 * range_)
         left.plot(charge / full_scale * 100, code, lw=0.8, label=label)
         right.plot(np.arange(1, 256), inl[range_], lw=0.8, label=label)

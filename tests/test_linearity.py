@@ -12,16 +12,17 @@ RESOLUTION = 1 / STEPS_PER_LSB
 LSB_PC = {0: 0.6 / 256, 1: 2.4 / 256}
 
 
-def ideal_transitions():
-    return np.arange(1, TOP + 1, dtype=float)
+def ideal_transitions(top=TOP):
+    return np.arange(1, top + 1, dtype=float)
 
 
 def sweep(transitions, steps_per_lsb=STEPS_PER_LSB, noise=0.0, seed=1, lsb=1.0):
     """Codes of a converter with these transitions (in LSB) over an ascending ramp."""
     # the start is off the sample grid so that no transition falls on a sample
-    levels = 0.5 + (np.arange(256 * steps_per_lsb) + 0.37) / steps_per_lsb
+    codes_in_range = transitions.size + 1
+    levels = 0.5 + (np.arange(codes_in_range * steps_per_lsb) + 0.37) / steps_per_lsb
     seen = levels + np.random.default_rng(seed).normal(0, noise, levels.size)
-    codes = np.clip(np.searchsorted(transitions, seen, side="right"), 0, TOP)
+    codes = np.clip(np.searchsorted(transitions, seen, side="right"), 0, transitions.size)
     return levels * lsb, codes
 
 
@@ -36,12 +37,15 @@ def inl_of(transitions, **options):
     return inl
 
 
-def write_codes(path, ranges):
+def write_codes(path, ranges, slow=0, steps_per_lsb=STEPS_PER_LSB):
+    """A codes file of the given transitions by range, in one mode, appended to what path holds."""
     lines = []
     for range_index, transitions in ranges.items():
-        charges, codes = sweep(transitions, lsb=LSB_PC[range_index])
-        lines += [f"{range_index} {q:.6g} {c}" for q, c in zip(charges, codes)]
-    path.write_text("\n".join(lines) + "\n")
+        charges, codes = sweep(transitions, steps_per_lsb=steps_per_lsb,
+                               lsb=LSB_PC[range_index] / (4 if slow else 1))
+        lines += [f"{range_index} {slow} {q:.8g} {c}" for q, c in zip(charges, codes)]
+    with open(path, "a") as stream:
+        stream.write("\n".join(lines) + "\n")
     return path
 
 
@@ -124,7 +128,7 @@ def test_worst_over_both_ranges_in_either_order(tmp_path, first, second, expecte
     ranges = {0: ideal_transitions(), 1: ideal_transitions()}
     ranges[0][59] += first
     ranges[1][199] += second
-    inls, worst = sweep_inl(write_codes(tmp_path / "codes.txt", ranges))
+    inls, worst = sweep_inl(write_codes(tmp_path / "codes.txt", ranges), 0)
     assert len(inls) == 2
     assert worst.inl_lsb == pytest.approx(0.8, abs=RESOLUTION)
     assert worst.range == expected
@@ -154,35 +158,49 @@ def test_main_prints_nothing_when_it_cannot_measure(tmp_path, capsys):
 
 # garbled codes files
 
-GOOD_LINES = ["0 0.001 0", "1 0.004 0"]
+GOOD_LINES = ["0 0 0.001 0", "1 1 0.004 0"]
 
 
 @pytest.mark.parametrize("line", [
-    "0 0.002", "0 0.002 1 extra", "", "2 0.002 1", "-1 0.002 1", "0.0 0.002 1", "x 0.002 1",
-    "0 0.002 1.5", "0 0.002 256", "0 0.002 -1", "0 nan 1", "0 inf 1", "0 abc 1",
+    "0 0 0.002", "0 0.002 1", "0 0 0.002 1 extra", "", "2 0 0.002 1", "-1 0 0.002 1",
+    "0.0 0 0.002 1", "x 0 0.002 1", "0 2 0.002 1", "0 -1 0.002 1", "0 0.0 0.002 1", "0 x 0.002 1",
+    "0 0 0.002 1.5", "0 0 0.002 256", "0 1 0.002 1024", "0 0 0.002 -1", "0 1 0.002 -1",
+    "0 0 nan 1", "0 0 inf 1", "0 0 abc 1",
 ])
 def test_garbled_line_names_file_and_line(tmp_path, line):
     path = tmp_path / "codes.txt"
-    path.write_text("\n".join(GOOD_LINES + [line, "0 0.003 2"]) + "\n")
+    path.write_text("\n".join(GOOD_LINES + [line, "0 0 0.003 2"]) + "\n")
     with pytest.raises(WaveformError, match=f"{path}:3:"):
         read_codes(path)
 
 
-def test_file_reads_back_per_range(tmp_path):
+def test_file_reads_back_per_range_and_mode(tmp_path):
     path = tmp_path / "codes.txt"
-    path.write_text("0 0.001 0\n1 0.004 3\n0 0.002 255\n")
-    ranges = read_codes(path)
-    assert ranges[0][0] == pytest.approx([0.001, 0.002]) and list(ranges[0][1]) == [0, 255]
-    assert ranges[1][0] == pytest.approx([0.004]) and list(ranges[1][1]) == [3]
+    path.write_text("0 0 0.001 0\n1 0 0.004 3\n0 1 0.001 1023\n0 0 0.002 255\n")
+    sweeps = read_codes(path)
+    assert sorted(sweeps) == [(0, 0), (0, 1), (1, 0)]
+    assert sweeps[(0, 0)][0] == pytest.approx([0.001, 0.002]) and list(sweeps[(0, 0)][1]) == [0, 255]
+    assert sweeps[(1, 0)][0] == pytest.approx([0.004]) and list(sweeps[(1, 0)][1]) == [3]
+    assert sweeps[(0, 1)][0] == pytest.approx([0.001]) and list(sweeps[(0, 1)][1]) == [1023]
 
 
-@pytest.mark.parametrize("text, message", [("", "empty"), ("0 0.001 0\n", "no lines for range 1"),
-                                           ("1 0.001 0\n", "no lines for range 0")])
-def test_empty_file_or_range(tmp_path, text, message):
+def test_empty_file(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("")
+    with pytest.raises(WaveformError, match="empty"):
+        read_codes(path)
+
+
+@pytest.mark.parametrize("text, slow, message", [
+    ("0 0 0.001 0\n", 0, "no lines for range 1 with slow 0"),
+    ("1 0 0.001 0\n", 0, "no lines for range 0 with slow 0"),
+    ("0 0 0.001 0\n1 0 0.001 0\n", 1, "no lines for range 0 with slow 1"),
+])
+def test_missing_range_or_mode(tmp_path, text, slow, message):
     path = tmp_path / "codes.txt"
     path.write_text(text)
     with pytest.raises(WaveformError, match=message):
-        read_codes(path)
+        sweep_inl(path, slow)
 
 
 def test_missing_file(tmp_path):
@@ -193,7 +211,57 @@ def test_missing_file(tmp_path):
 def test_sweep_short_of_full_scale_names_the_range(tmp_path):
     path = write_codes(tmp_path / "codes.txt", {0: ideal_transitions(), 1: ideal_transitions() + 3})
     with pytest.raises(WaveformError, match="range 1.*code 255"):
-        sweep_inl(path)
+        sweep_inl(path, 0)
+
+
+# the slow range: 1024 codes
+
+SLOW_TOP = 1023
+
+
+def test_ideal_slow_sweep_reads_zero():
+    levels, codes = sweep(ideal_transitions(SLOW_TOP), steps_per_lsb=4)
+    inl, lsb = endpoint_inl(transition_levels(levels, codes, bits=10))
+    assert inl.size == SLOW_TOP
+    assert np.max(np.abs(inl)) <= 0.25
+    assert lsb == pytest.approx(1.0, rel=1e-3)
+
+
+def test_slow_sweep_needs_ten_bits():
+    levels, codes = sweep(ideal_transitions(SLOW_TOP), steps_per_lsb=4)
+    with pytest.raises(WaveformError, match="integers in 0 .. 255"):
+        transition_levels(levels, codes)
+
+
+def test_sweep_inl_takes_the_lines_of_its_mode(tmp_path):
+    # a file with both modes: the 8-bit lines carry a moved transition, the slow lines a bow
+    moved = ideal_transitions()
+    moved[99] += 0.7
+    path = write_codes(tmp_path / "codes.txt", {0: moved, 1: ideal_transitions()})
+    k = np.arange(1, SLOW_TOP + 1)
+    bowed = ideal_transitions(SLOW_TOP) + 0.8 * 4 * (k - 1) * (SLOW_TOP - k) / (SLOW_TOP - 1) ** 2
+    write_codes(path, {0: ideal_transitions(SLOW_TOP), 1: bowed}, slow=1, steps_per_lsb=4)
+
+    inls, worst = sweep_inl(path, 1)
+    assert [inl.size for inl in inls] == [SLOW_TOP, SLOW_TOP]
+    assert np.max(np.abs(inls[0])) <= 0.25
+    assert worst.range == 1 and worst.inl_lsb == pytest.approx(0.8, abs=0.25)
+    assert inls[1][511] == pytest.approx(0.8, abs=0.25)
+
+    inls, worst = sweep_inl(path, 0)
+    assert [inl.size for inl in inls] == [TOP, TOP]
+    assert worst == WorstInl(pytest.approx(0.7, abs=RESOLUTION), 0, 100)
+
+
+def test_main_takes_the_mode(tmp_path, capsys):
+    path = write_codes(tmp_path / "codes.txt", {0: ideal_transitions(), 1: ideal_transitions()})
+    transitions = ideal_transitions(SLOW_TOP)
+    transitions[300] += 0.6
+    write_codes(path, {0: transitions, 1: ideal_transitions(SLOW_TOP)}, slow=1, steps_per_lsb=4)
+    assert main([str(path), "1"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "inl_lsb" and float(value) == pytest.approx(0.6, abs=0.25)
+    assert main([str(path), "2"]) == 2
 
 
 # sweeps the transition search refuses
