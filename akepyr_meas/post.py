@@ -121,11 +121,10 @@ def slow_step_error(found, step, figures):
     """Code and valid of the slow conversion after step into figures, and its error in % of full
     scale (100 when the code is not valid)."""
     conversion = conversion_after(found, step.time)
-    lsb = FULL_SCALE_PC[step.range] / SLOW_CODES
-    ideal = min(max(step.charge_pc / lsb, 0.0), SLOW_CODES - 1)
+    ideal = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range], SLOW_CODES)
     figures[f"code_{step.tag}"] = conversion.code
     figures[f"valid_{step.tag}"] = int(conversion.valid)
-    return abs(conversion.code - ideal) / SLOW_CODES * 100 if conversion.valid else 100.0
+    return error_pct(conversion.code, ideal, SLOW_CODES) if conversion.valid else 100.0
 
 
 def slow_figures(runs, high):

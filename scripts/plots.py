@@ -28,25 +28,29 @@ def run_folder(runs, bench):
     return folder
 
 
-def transfer_and_inl(runs, out):
-    codes_file = run_folder(runs, "model") / "sweep.codes"
+def transfer_and_inl(runs, out, slow=0):
+    name, codes, steps = ("sweep_slow", 1024, "noise off") if slow else ("sweep", 256, "noise on")
+    codes_file = run_folder(runs, "model") / f"{name}.codes"
     sweeps = read_codes(codes_file)
-    inl, worst = sweep_inl(codes_file, 0)
+    inl, worst = sweep_inl(codes_file, slow)
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for range_, label in RANGES.items():
-        charge, code = sweeps[(range_, 0)]
+        charge, code = sweeps[(range_, slow)]
         full_scale = 0.6 * (1 + 3 * range_)
         left.plot(charge / full_scale * 100, code, lw=0.8, label=label)
-        right.plot(np.arange(1, 256), inl[range_], lw=0.8, label=label)
-    left.set(xlabel="charge (% of full scale)", ylabel="code", title="Transfer curve")
+        right.plot(np.arange(1, codes), inl[range_], lw=0.8, label=label)
+    mode = "slow range, 1024 codes" if slow else "8-bit range"
+    left.set(xlabel="charge (% of full scale)", ylabel="code", title=f"Transfer curve, {mode}")
     right.set(xlabel="code", ylabel="INL (LSB)", title=f"Endpoint INL, worst {worst.inl_lsb:.2f} LSB")
+    left.title.set_fontsize(9)
     right.set_ylim(-1, 1)
     for axes in (left, right):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
-    figure.suptitle("Real-number model at typ, parameters from the block runs", fontsize=9)
+    figure.suptitle(f"Real-number model at typ ({steps}), parameters from the block runs",
+                    fontsize=9)
     figure.tight_layout()
-    figure.savefig(out / "plot_transfer_inl.png")
+    figure.savefig(out / ("plot_transfer_inl_slow.png" if slow else "plot_transfer_inl.png"))
 
 
 def noise_density(runs, out):
@@ -91,6 +95,7 @@ def main(argv):
         return 2
     runs, out = Path(argv[0]), Path(argv[1])
     transfer_and_inl(runs, out)
+    transfer_and_inl(runs, out, slow=1)
     noise_density(runs, out)
     conversion(runs, out)
     return 0

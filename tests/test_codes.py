@@ -375,3 +375,45 @@ def test_convert_mid_main_reads_both_runs(tmp_path, monkeypatch, capsys):
     write_settle_folder(tmp_path, runs)
     (tmp_path / "plan_2.txt").write_text("step 0 1 1.2\n")
     assert post.main(["convert_mid"]) == 1
+
+
+def slow_runs(lo_codes, lo_valids, hi_codes, hi_valids):
+    """The slow deck's two runs: a mid-scale charge early in frame 2 converted in the 8-bit
+    range, slow raised early in frame 3 and the slow frames from frame 4; the first run has two
+    slow frames, the second one."""
+    lo = logic_waves(lo_codes, valids=lo_valids, frames_before=0, tail=False)
+    hi = logic_waves(hi_codes, valids=hi_valids, frames_before=0, tail=False)
+    at_mid, change = frame_start(2) + 10 * CLOCK_PERIOD, frame_start(3) + 5 * CLOCK_PERIOD
+    return [(lo, [Step(at_mid, 0, 0.3, "lo_50"), Step(change, 0, 0.3, "mode"),
+                  Step(frame_start(4), 0, 0.3, "slow_lo_50")]),
+            (hi, [Step(at_mid, 1, 1.2, "hi_50"), Step(frame_start(4), 1, 1.2, "slow_hi_50")])]
+
+
+def test_slow_figures_known_answer():
+    figures = post.slow_figures(slow_runs([0, 0, 128, 128, 512, 511], [0, 0, 1, 0, 1, 1],
+                                          [0, 0, 129, 129, 520], [0, 0, 1, 0, 1]), HIGH)
+    assert figures["code_slow_lo_50"] == 512
+    assert figures["code_slow_hi_50"] == 520
+    assert figures["frames_mode"] == 1
+    assert figures["final_code_mode"] == 511
+    assert figures["err_pct"] == pytest.approx(100 / 256)
+    assert figures["slow_err_pct"] == pytest.approx(800 / 1024)
+
+
+def test_slow_mode_change_counts_a_late_code():
+    figures = post.slow_figures(slow_runs([0, 0, 128, 128, 490, 512, 512], [0, 0, 1, 0, 1, 1, 1],
+                                          [0, 0, 128, 128, 512], [0, 0, 1, 0, 1]), HIGH)
+    assert figures["frames_mode"] == 2
+    assert figures["slow_err_pct"] == pytest.approx(2200 / 1024)
+
+
+def test_slow_figures_need_every_step_and_a_valid_slow_code():
+    runs = slow_runs([0, 0, 128, 128, 512, 512], [0, 0, 1, 0, 1, 1],
+                     [0, 0, 128, 128, 512], [0, 0, 1, 0, 1])
+    with pytest.raises(WaveformError):
+        post.slow_figures([runs[0]], HIGH)
+    with pytest.raises(WaveformError):
+        post.slow_figures([(runs[0][0], runs[0][1][::2]), runs[1]], HIGH)
+    invalid = slow_runs([0, 0, 128, 128, 512, 512], [0, 0, 1, 0, 0, 1],
+                        [0, 0, 128, 128, 512], [0, 0, 1, 0, 1])
+    assert post.slow_figures(invalid, HIGH)["slow_err_pct"] == 100.0
