@@ -59,6 +59,7 @@ foreach pass 1 2
     alterparam slope = 141.5
     alterparam t_stop = 3450u
     reset
+    * 2 us largest step: against 0.5 us the slow figures moved by under 10 uV at typ and fast_hot
     tran 0.4u 3450u 0 2u
   end
   let half = v(nhalf)[0]

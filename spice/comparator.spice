@@ -34,7 +34,7 @@ xrsty y az vrst vssa sg13_lv_nmos w=0.15u l=0.13u $ twin of the X switch
 
 * bias diode on ibc and its mirrors
 xbias ibc ibc vdda vdda sg13_lv_pmos w=10u l=4u ng=2 $ 0.5 uA, low overdrive
-xsrcx sx ibc vdda vdda sg13_lv_pmos w=6.5u l=15u $ about 80 nA, so sx slews onto the larger pair in a few us
+xsrcx sx ibc vdda vdda sg13_lv_pmos w=6.5u l=15u $ about 87 nA, 7 of them for the level shift, so sx slews onto the larger pair in a few us
 xsrcy sy ibc vdda vdda sg13_lv_pmos w=6.5u l=15u $ twin of xsrcx
 xnfeed nbias ibc vdda vdda sg13_lv_pmos w=2u l=4u $ about 0.1 uA into the NMOS diode
 xndio nbias nbias vssa vssa sg13_lv_nmos w=2u l=10u $ NMOS bias diode
@@ -46,15 +46,17 @@ xload out2 nbias vssa vssa sg13_lv_nmos w=2u l=10u $ same as the diode, about 0.
 * off device during the ramp, and their unequal tunnelling spreads the trip error. Each
 * follower here runs at its own fixed current whatever the other side does, so the two
 * gates leak alike and the difference cancels at the trip.
-* Offset bought with area, not stored while az is high (that needs a compensated loop over three stages); 20 um2 is what the fast_hot span allows.
-* The drains sit on a diode rather than vssa, which cut that span by about 0.25 mV at fast_hot.
+* Offset bought with area, not stored while az is high (that needs a compensated loop over three stages).
+* Each follower's drain is held a fixed step below its own source by a cascode, so the gate sees the
+* same Vgs and Vgd at every sample level and its tunnelling no longer bends the trip error. With
+* both drains on one NMOS diode the spread at the slow slope was 3.8 mV at fast_hot.
 xfx dx x sx sx sg13_lv_pmos w=5u l=4u $ 20 um2 for matching, the old 1u/3u current density
 xfy dy y sy sy sg13_lv_pmos w=5u l=4u $ twin of xfx
-xqx gx gx sx sx sg13_lv_pmos w=0.15u l=8u $ SHIFT
+xqx gx gx sx sx sg13_lv_pmos w=0.15u l=8u $ narrow and long, so its drop at 7 nA exceeds the cascode's Vgs
 xqy gy gy sy sy sg13_lv_pmos w=0.15u l=8u $ twin of xqx
-xkx gx nbias vssa vssa sg13_lv_nmos w=0.3u l=40u $ SINK
+xkx gx nbias vssa vssa sg13_lv_nmos w=0.3u l=40u $ 6 to 9 nA, under a tenth of the follower current
 xky gy nbias vssa vssa sg13_lv_nmos w=0.3u l=40u $ twin of xkx
-xcx vssa gx dx dx sg13_lv_pmos w=12u l=2u $ CASC
+xcx vssa gx dx dx sg13_lv_pmos w=12u l=2u $ wide for a low Vgs, leaves the follower 0.11 to 0.14 V
 xcy vssa gy dy dy sg13_lv_pmos w=12u l=2u $ twin of xcx
 
 * stage 2, NMOS pair on the follower outputs with a PMOS mirror
