@@ -149,6 +149,25 @@ Error bound 1e-15 A x 1.45 ms / 1.33 pF = 1.1 uV, against 1 % of the limit (0.4 
 
 At fast_hot the two differ by 0.1 uV of droop, inside the bound.
 
+### gain and baseline
+
+Both decks run at abstol 1e-15. The gain deck runs two transients of 445 us (one a range) and the baseline bench four of 430 us (each range at the corner and at the typical 27 C condition), so the error bounds are 1e-15 A x 445 us / 1.33 pF = 0.33 uV and 1e-15 A x 430 us / 1.33 pF = 0.32 uV. For gain_ratio and gain_ratio_mismatch, 1 % of the +/-3 % limit is 0.03 % of either 45 mV step (13 uV). For baseline and baseline_mismatch it is 0.5 mV. Neither deck has an operating-point analysis of its own. Every source is at 0 V at t = 0, so the transient starts from the all-zero point and the looser abstol acts on the transient alone.
+
+The comparison was run on fd840df (ca_core extracted, the other blocks schematic) with `signoff sim` at one corner, and at typ also with the 16 mismatch samples that the two mismatch rows use. The 1e-16 runs used a scratch copy of the tree with only the abstol line (and its comment) removed from `benches/gain.sp` and `scripts/baseline.py`. CPU seconds are user plus system time of the command, up to three commands at a time on eight cores. The typ rows are the nominal run alone, and the mismatch rows are one command for the nominal run and the 16 samples, two or three samples at a time.
+
+| bench | corner | CPU s at 1e-15 / 1e-16 | figures, the same at both |
+|---|---|---|---|
+| gain | typ | 4 / 13 | lo_mv_per_pc 749.122, hi_mv_per_pc 187.8, ratio 3.98894 |
+| gain | slow_cold | 5 / 11 | lo_mv_per_pc 681.872, hi_mv_per_pc 170.948, ratio 3.98877 |
+| gain | fast_hot | 21 / 178 | lo_mv_per_pc 829.178, hi_mv_per_pc 208.228, ratio 3.98207 |
+| gain | typ, 16 samples | 75 / 526 | ratio 3.98636 to 3.99108 |
+| baseline | typ | 8 / 6 | rest_lo_mv 799.173, rest_hi_mv 799.660, shift_mv 0.000 and 0.000 |
+| baseline | slow_cold | 10 / 9 | rest_lo_mv 799.645, rest_hi_mv 800.904, shift_mv 0.472 and 1.244 |
+| baseline | fast_hot | 26 / 180 | rest_lo_mv 797.605, rest_hi_mv 798.478, shift_mv -1.568 and -1.182 |
+| baseline | typ, 16 samples | 115 / 562 | shift_mv -1.724 to 1.677 |
+
+In mismatch every sample gave the same figures at both settings to the printed digit, with three exceptions in the last digit. In the gain deck, lo_mv_per_pc of samples 10 and 15 moved by 0.002 (0.12 uV on the 45 mV step), so their ratio read 3.98649 and 3.98805 at 1e-15 against 3.9865 and 3.98806 at 1e-16. In the baseline bench, rest_lo_mv of sample 5 read 799.041 against 799.042, so its shift_mv read -0.132 against -0.131. Each difference is inside the error bound and four orders of magnitude below the row's margin. Summed over the three corners and the samples, the two benches cost 4.2 CPU minutes at 1e-15 against 24.5 at 1e-16.
+
 ### model_curve (the model's transfer curve)
 
 Error bound 1e-15 A x 700 us / 1.33 pF = 0.5 uV against 1 % of an LSB (18 uV). abstol is also the floor of the truncation-error test on every capacitor current, so at 1e-15 (and at 5e-16) with the deck's earlier largest step of 0.5 us one level of the staircase came out 0.26 to 0.28 mV off, at a different level at each corner. With the largest step at 0.2 us, every level at every corner and in both ranges lay within 50 uV (0.03 LSB) of the run at 1e-16 and 0.5 us, on 94c3df9 plus the 150 us ramp:
