@@ -2,8 +2,8 @@ comparator trip error along the ramp
 
 .param tclk=3.125u t0={64*tclk} slope=566 t_ramp=20u t_stop=1050u
 * abstol back to 1 fA for this deck, which has no amplifier input node. With 1e-16
-* the slow_cold transient ran past 30 minutes; at 1e-15 it takes seconds and the
-* typ and slow_cold figures are unchanged.
+* the slow_cold transient runs past 30 minutes; at 1e-15 it takes seconds, and the
+* typ and fast_hot figures of both passes moved by under 2 uV.
 .options method=gear reltol=1e-4 abstol=1e-15
 
 * shared stimulus, each instance gets its own 1 kOhm

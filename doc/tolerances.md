@@ -168,6 +168,18 @@ The comparison was run on fd840df (ca_core extracted, the other blocks schematic
 
 In mismatch every sample gave the same figures at both settings to the printed digit, with three exceptions in the last digit. In the gain deck, lo_mv_per_pc of samples 10 and 15 moved by 0.002 (0.12 uV on the 45 mV step), so their ratio read 3.98649 and 3.98805 at 1e-15 against 3.9865 and 3.98806 at 1e-16. In the baseline bench, rest_lo_mv of sample 5 read 799.041 against 799.042, so its shift_mv read -0.132 against -0.131. Each difference is inside the error bound and four orders of magnitude below the row's margin. Summed over the three corners and the samples, the two benches cost 4.2 CPU minutes at 1e-15 against 24.5 at 1e-16.
 
+### comp_trip
+
+The comparator bench has no amplifier input node and runs at abstol 1e-15. Its longest transient is the slow-slope pass of 3.45 ms, so the bound is 1e-15 A x 3.45 ms / 1.33 pF = 2.6 uV, against 1 % of comp_trip_span_slow (9 uV). Run on fd840df with the same scratch copy method, abstol removed from the deck's options line:
+
+| corner | CPU s at 1e-15 / 1e-16 | trip_err_span_mv | trip_err_span_slow_mv | largest change of a trip error |
+|---|---|---|---|---|
+| typ | 22 / 164 | 0.5843 / 0.5837 | 0.253 / 0.2541 | 1.4 uV (slow, 450 mV) |
+| slow_cold | 25 / over 1800 | 0.526 / none | 0.2018 / none | none |
+| fast_hot | 17 / 26 | 0.848 / 0.8475 | 0.7046 / 0.706 | 1.4 uV (slow, 450 mV) |
+
+zero_high was 1 at both settings. At slow_cold the 1e-16 run was still in its first transient when signoff stopped it after 30 minutes, as it did with the earlier comparator, so that corner has no comparison. The changes at typ and fast_hot are the size of the time-step effect (the slow pass's 2 us largest step against 0.5 us moved its figures by up to 9 uV).
+
 ### model_curve (the model's transfer curve)
 
 Error bound 1e-15 A x 700 us / 1.33 pF = 0.5 uV against 1 % of an LSB (18 uV). abstol is also the floor of the truncation-error test on every capacitor current, so at 1e-15 (and at 5e-16) with the deck's earlier largest step of 0.5 us one level of the staircase came out 0.26 to 0.28 mV off, at a different level at each corner. With the largest step at 0.2 us, every level at every corner and in both ranges lay within 50 uV (0.03 LSB) of the run at 1e-16 and 0.5 us, on 94c3df9 plus the 150 us ramp:
