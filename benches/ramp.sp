@@ -1,4 +1,4 @@
-ramp_gen: slope, source current, output resistance, start offset, linearity, reset leakage
+ramp_gen: slope, source current, output resistance, start offset, linearity, reset leakage, slow range
 
 * supplies and levels
 Vdda vdda 0 {vdd}
@@ -11,7 +11,7 @@ Rrst rst_src ramp_rst 1k
 
 * block, with a bench sink standing in for bias_gen
 Iibr ibr 0 0.5u
-Xdut vdda 0 ramp vrst ramp_rst ibr ramp_gen
+Xdut vdda 0 ramp vrst ramp_rst 0 ibr ramp_gen
 
 * comparator load on ramp: C_R, and the dummy on Y
 * Y is held at vrst by a very high resistor only, so its leak stays far below
@@ -32,10 +32,34 @@ Vvrst2 vrst2_in 0 0.25
 Vsense vrst2_in vrst2 0
 Rrst2 rst2_in 0 1k
 Vgsense rst2_in ramp_rst2 0
-Xdc vdda 0 ramp2 vrst2 ramp_rst2 ibr2 ramp_gen
+Xdc vdda 0 ramp2 vrst2 ramp_rst2 0 ibr2 ramp_gen
+
+* third copy in the slow range, its ramp forced to follow the second's
+Iibr3 ibr3 0 0.5u
+Eforce3 ramp3_src 0 ramp2 0 1
+Vforce3 ramp3 ramp3_src 0
+Vslow3 slow3 0 {vddd}
+Xdcs vdda 0 ramp3 vrst2_in 0 slow3 ibr3 ramp_gen
+
+* mode changes at the frame start, 200 us before ramp_rst falls, each beside a copy that has
+* been in the new range all along
+Vto_slow to_slow_src 0 pulse(0 {vddd} 0 2n 2n 2m 4m)
+Rto_slow to_slow_src to_slow 1k
+Vto_fast to_fast_src 0 pulse({vddd} 0 0 2n 2n 2m 4m)
+Rto_fast to_fast_src to_fast 1k
+Vslow_held slow_held 0 {vddd}
+Iibr4 ibr4 0 0.5u
+Iibr5 ibr5 0 0.5u
+Iibr6 ibr6 0 0.5u
+Iibr7 ibr7 0 0.5u
+Xup vdda 0 ramp_up vrst ramp_rst to_slow ibr4 ramp_gen
+Xup_ref vdda 0 ramp_up_ref vrst ramp_rst slow_held ibr5 ramp_gen
+Xdown vdda 0 ramp_down vrst ramp_rst to_fast ibr6 ramp_gen
+Xdown_ref vdda 0 ramp_down_ref vrst ramp_rst 0 ibr7 ramp_gen
 
 .options method=gear reltol=1e-4 abstol=1e-15 interp
-.save v(ramp) v(vrst) v(ramp_rst) i(Vforce) i(Vsense) i(Vgsense)
+.save v(ramp) v(vrst) v(ramp_rst) i(Vforce) i(Vsense) i(Vgsense) i(Vforce3)
++ v(ramp_up) v(ramp_up_ref) v(ramp_down) v(ramp_down_ref)
 
 .control
 * source current, output resistance and switch leakage
@@ -45,6 +69,9 @@ meas dc i_at_050 find i(Vforce) at=0.5
 meas dc i_at_080 find i(Vforce) at=0.8
 meas dc source_at_075 find i(Vsense) at=0.75
 meas dc gate_at_075 find i(Vgsense) at=0.75
+meas dc slow_at_025 find i(Vforce3) at=0.25
+meas dc slow_at_050 find i(Vforce3) at=0.5
+meas dc slow_at_080 find i(Vforce3) at=0.8
 let iramp_na = i_at_050 * 1e9
 let rout_gohm = 0.55 / (i_at_025 - i_at_080) / 1e9
 * The drain current is what the switch draws from the ramp; its gate-source
@@ -52,7 +79,13 @@ let rout_gohm = 0.55 / (i_at_025 - i_at_080) / 1e9
 let reset_leak_pa = -(source_at_075 + gate_at_075) * 1e12
 echo "iramp_na = $&iramp_na"
 echo "rout_gohm = $&rout_gohm"
+let iramp_slow_na = slow_at_050 * 1e9
+let slow_ratio = i_at_050 / slow_at_050
+let rout_slow_gohm = 0.55 / (slow_at_025 - slow_at_080) / 1e9
 echo "reset_leak_pa = $&reset_leak_pa"
+echo "iramp_slow_na = $&iramp_slow_na"
+echo "slow_ratio = $&slow_ratio"
+echo "rout_slow_gohm = $&rout_slow_gohm"
 set iramp_value = "$&iramp_na"
 
 * one frame; ramp_rst falls at 200 us
@@ -80,5 +113,21 @@ echo "slope_v_per_s = $&slope_v_per_s"
 echo "cramp_pf = $&cramp_pf"
 echo "start_offset_mv = $&start_offset_mv"
 echo "lin_err_mv = $&lin_err_mv"
+
+* slope over the first 16 clocks after a change of range, against the copy already there
+meas tran up_start find v(ramp_up) at=201u
+meas tran up_end find v(ramp_up) at=251u
+meas tran up_ref_start find v(ramp_up_ref) at=201u
+meas tran up_ref_end find v(ramp_up_ref) at=251u
+meas tran down_start find v(ramp_down) at=201u
+meas tran down_end find v(ramp_down) at=251u
+meas tran down_ref_start find v(ramp_down_ref) at=201u
+meas tran down_ref_end find v(ramp_down_ref) at=251u
+let settle_slow_pct = ((up_end - up_start) / (up_ref_end - up_ref_start) - 1) * 100
+let settle_8bit_pct = ((down_end - down_start) / (down_ref_end - down_ref_start) - 1) * 100
+let mode_settle_pct = max(abs(settle_slow_pct), abs(settle_8bit_pct))
+echo "settle_slow_pct = $&settle_slow_pct"
+echo "settle_8bit_pct = $&settle_8bit_pct"
+echo "mode_settle_pct = $&mode_settle_pct"
 .endc
 .end

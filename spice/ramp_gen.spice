@@ -1,5 +1,5 @@
 * ramp_gen: cascoded PMOS source of I_RAMP into C_RAMP, reset to vrst
-.subckt ramp_gen vdda vssa ramp vrst ramp_rst ibr
+.subckt ramp_gen vdda vssa ramp vrst ramp_rst ramp_slow ibr
 
 * input mirror, 29.4 nA a unit
 * I_RAMP is 5/17 x 3/10 x 1/10 = 8.82e-3 of ibr (4.41 nA) rather than 9e-3,
@@ -78,20 +78,21 @@ Xpb vcp vcp vdda vdda sg13_lv_pmos w=0.3u l=30u ng=1
 * final diode, 4.41 nA a unit
 * Mirror units long enough to lift their Vsg above the cascode's drain needs
 * (the diode-side cascode keeps 60 mV at fast_hot); cascodes short, in weak
-* inversion. Wider or longer units match better but tunnel more gate current,
-* which comes out of the 44 nA and lowers I_RAMP by 0.85% at fast_hot already.
+* inversion. Every gate on pg tunnels current out of the 44 nA, and at a given
+* W/L that current grows with gate area, so the units are 1.75u/35u: 61 um2
+* each, where 3u/60u lost 0.85% of I_RAMP at fast_hot with one output unit.
 * The diode gate is taken from the cascode drain, so the diode units see the
-* same drain voltage as the output unit.
-Xpm_in0 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in1 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in2 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in3 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in4 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in5 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in6 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in7 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in8 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpm_in9 px pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
+* same drain voltage as the output units.
+Xpm_in0 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in1 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in2 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in3 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in4 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in5 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in6 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in7 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in8 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_in9 px pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
 Xpc_in0 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
 Xpc_in1 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
 Xpc_in2 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
@@ -103,11 +104,47 @@ Xpc_in7 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
 Xpc_in8 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
 Xpc_in9 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
 
-* output, 1 of 10 units
-* Narrow cascode: its gate-drain tunnelling moves with the ramp, and at
-* fast_hot a 2 um wide one cut the output resistance to about 60 GOhm.
-Xpm_out py pg vdda vdda sg13_lv_pmos w=3u l=60u ng=1
-Xpc_out ramp vcp py vdda sg13_lv_pmos w=0.3u l=2u ng=1
+* output, four quarter units of 1.10 nA, all biased in both ranges
+* Each quarter unit is four diode units in series, so that it carries exactly a
+* quarter of a diode unit at every corner: a single 1.75u/140u device strays
+* from the W/L ratio by several % with the corner. Four series segments also
+* average their width and threshold errors, which gives the 8-bit to slow
+* ratio 0.35% sigma where one 45 um2 unit gave 0.7%.
+Xpm_q0a q0a pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q0b q0b pg q0a vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q0c q0c pg q0b vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q0d py0 pg q0c vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q1a q1a pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q1b q1b pg q1a vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q1c q1c pg q1b vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q1d py1 pg q1c vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q2a q2a pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q2b q2b pg q2a vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q2c q2c pg q2b vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q2d py2 pg q2c vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q3a q3a pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q3b q3b pg q3a vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q3c q3c pg q3b vdda sg13_lv_pmos w=1.75u l=35u ng=1
+Xpm_q3d py3 pg q3c vdda sg13_lv_pmos w=1.75u l=35u ng=1
+* One cascode a quarter unit, at the diode side's current density so that
+* every mirror drain sits at px. Narrow: its gate-drain tunnelling moves with
+* the ramp, and at fast_hot a 2 um wide one cut the output resistance to about
+* 60 GOhm.
+Xpc_q0 ramp vcp py0 vdda sg13_lv_pmos w=0.15u l=4u ng=1
+Xpc_q1 steer vcp py1 vdda sg13_lv_pmos w=0.15u l=4u ng=1
+Xpc_q2 steer vcp py2 vdda sg13_lv_pmos w=0.15u l=4u ng=1
+Xpc_q3 steer vcp py3 vdda sg13_lv_pmos w=0.15u l=4u ng=1
+
+* slow range steering
+* ramp_slow high sends quarter units 1 to 3 to vssa. Both switches are the same
+* minimum device and are on with their gate at 0 V, so steer sits at the on
+* switch's Vsg (or follows the ramp above it) and barely moves at a change.
+* Minimum size keeps their off leakage on the ramp and their charge small; the
+* logic changes ramp_slow in the reset phase only, where vrst holds the ramp.
+Xsw_ramp ramp ramp_slow steer vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
+Xsw_dump vssa slow_n steer vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
+Xinv_p slow_n ramp_slow vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
+Xinv_n slow_n ramp_slow vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * reset switch
 * Minimum length on purpose: the short device has the higher threshold and
