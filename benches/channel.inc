@@ -27,7 +27,7 @@ rslow slow_src slow 1k
 rrstn rstn_src rstn 1k
 cdet in 0 20p
 
-xchip vdda 0 in vbase vrst iref range ramp_rst az sel settle comp vout akepyr
+xchip vdda 0 in vbase vrst iref range ramp_rst ramp_slow az sel settle comp vout akepyr
 
 * The logic's flops are all 0 at the operating point (no reset edge has happened yet), so az is
 * low and the comparator inputs float; 1e16 Ohm from every node lets the operating point solve

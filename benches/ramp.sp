@@ -26,40 +26,28 @@ Cy y 0 10f
 Ry y vrst 1T
 
 * second copy for DC figures: ramp forced, reset open, switch terminals sensed
+* In the transient the ramp is held at vrst and the range changes to slow at t = 0.
 Iibr2 ibr2 0 0.5u
-Vforce ramp2 0 0.5
+Vforce ramp2 0 0.25
 Vvrst2 vrst2_in 0 0.25
 Vsense vrst2_in vrst2 0
 Rrst2 rst2_in 0 1k
 Vgsense rst2_in ramp_rst2 0
-Xdc vdda 0 ramp2 vrst2 ramp_rst2 0 ibr2 ramp_gen
+Vto_slow to_slow_src 0 pulse(0 {vddd} 0 2n 2n 2m 4m)
+Rto_slow to_slow_src to_slow 1k
+Xdc vdda 0 ramp2 vrst2 ramp_rst2 to_slow ibr2 ramp_gen
 
-* third copy in the slow range, its ramp forced to follow the second's
+* third copy, in the slow range for DC figures, its ramp forced to follow the second's
+* In the transient it changes to the 8-bit range at t = 0.
 Iibr3 ibr3 0 0.5u
 Eforce3 ramp3_src 0 ramp2 0 1
 Vforce3 ramp3 ramp3_src 0
-Vslow3 slow3 0 {vddd}
-Xdcs vdda 0 ramp3 vrst2_in 0 slow3 ibr3 ramp_gen
-
-* mode changes at the frame start, 200 us before ramp_rst falls, each beside a copy that has
-* been in the new range all along
-Vto_slow to_slow_src 0 pulse(0 {vddd} 0 2n 2n 2m 4m)
-Rto_slow to_slow_src to_slow 1k
 Vto_fast to_fast_src 0 pulse({vddd} 0 0 2n 2n 2m 4m)
 Rto_fast to_fast_src to_fast 1k
-Vslow_held slow_held 0 {vddd}
-Iibr4 ibr4 0 0.5u
-Iibr5 ibr5 0 0.5u
-Iibr6 ibr6 0 0.5u
-Iibr7 ibr7 0 0.5u
-Xup vdda 0 ramp_up vrst ramp_rst to_slow ibr4 ramp_gen
-Xup_ref vdda 0 ramp_up_ref vrst ramp_rst slow_held ibr5 ramp_gen
-Xdown vdda 0 ramp_down vrst ramp_rst to_fast ibr6 ramp_gen
-Xdown_ref vdda 0 ramp_down_ref vrst ramp_rst 0 ibr7 ramp_gen
+Xdcs vdda 0 ramp3 vrst2_in 0 to_fast ibr3 ramp_gen
 
 .options method=gear reltol=1e-4 abstol=1e-15 interp
 .save v(ramp) v(vrst) v(ramp_rst) i(Vforce) i(Vsense) i(Vgsense) i(Vforce3)
-+ v(ramp_up) v(ramp_up_ref) v(ramp_down) v(ramp_down_ref)
 
 .control
 * source current, output resistance and switch leakage
@@ -87,6 +75,8 @@ echo "iramp_slow_na = $&iramp_slow_na"
 echo "slow_ratio = $&slow_ratio"
 echo "rout_slow_gohm = $&rout_slow_gohm"
 set iramp_value = "$&iramp_na"
+set fast_at_025 = "$&i_at_025"
+set slow_at_025 = "$&slow_at_025"
 
 * one frame; ramp_rst falls at 200 us
 tran 0.5u 1000u
@@ -114,17 +104,11 @@ echo "cramp_pf = $&cramp_pf"
 echo "start_offset_mv = $&start_offset_mv"
 echo "lin_err_mv = $&lin_err_mv"
 
-* slope over the first 16 clocks after a change of range, against the copy already there
-meas tran up_start find v(ramp_up) at=201u
-meas tran up_end find v(ramp_up) at=251u
-meas tran up_ref_start find v(ramp_up_ref) at=201u
-meas tran up_ref_end find v(ramp_up_ref) at=251u
-meas tran down_start find v(ramp_down) at=201u
-meas tran down_end find v(ramp_down) at=251u
-meas tran down_ref_start find v(ramp_down_ref) at=201u
-meas tran down_ref_end find v(ramp_down_ref) at=251u
-let settle_slow_pct = ((up_end - up_start) / (up_ref_end - up_ref_start) - 1) * 100
-let settle_8bit_pct = ((down_end - down_start) / (down_ref_end - down_ref_start) - 1) * 100
+* current at vrst 200 us after the change of range, against the copy that was in that range
+meas tran slow_after find i(Vforce) at=200u
+meas tran fast_after find i(Vforce3) at=200u
+let settle_slow_pct = (slow_after / $slow_at_025 - 1) * 100
+let settle_8bit_pct = (fast_after / $fast_at_025 - 1) * 100
 let mode_settle_pct = max(abs(settle_slow_pct), abs(settle_8bit_pct))
 echo "settle_slow_pct = $&settle_slow_pct"
 echo "settle_8bit_pct = $&settle_8bit_pct"

@@ -77,7 +77,7 @@ Xpb vcp vcp vdda vdda sg13_lv_pmos w=0.3u l=30u ng=1
 
 * final diode, 4.41 nA a unit
 * Mirror units long enough to lift their Vsg above the cascode's drain needs
-* (the diode-side cascode keeps 60 mV at fast_hot); cascodes short, in weak
+* (the diode-side cascode keeps 55 mV at fast_hot); cascodes short, in weak
 * inversion. Every gate on pg tunnels current out of the 44 nA, and at a given
 * W/L that current grows with gate area, so the units are 1.75u/35u: 61 um2
 * each, where 3u/60u lost 0.85% of I_RAMP at fast_hot with one output unit.
@@ -105,11 +105,9 @@ Xpc_in8 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
 Xpc_in9 pg vcp px vdda sg13_lv_pmos w=0.3u l=2u ng=1
 
 * output, four quarter units of 1.10 nA, all biased in both ranges
-* Each quarter unit is four diode units in series, so that it carries exactly a
-* quarter of a diode unit at every corner: a single 1.75u/140u device strays
-* from the W/L ratio by several % with the corner. Four series segments also
-* average their width and threshold errors, which gives the 8-bit to slow
-* ratio 0.35% sigma where one 45 um2 unit gave 0.7%.
+* A quarter unit is four diode units in series. One 1.75u/140u device instead gave I_RAMP about
+* 6 % low at every corner. The four segments also average their mismatch, so the ratio of the
+* two ranges has 0.31 % sigma.
 Xpm_q0a q0a pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
 Xpm_q0b q0b pg q0a vdda sg13_lv_pmos w=1.75u l=35u ng=1
 Xpm_q0c q0c pg q0b vdda sg13_lv_pmos w=1.75u l=35u ng=1
@@ -126,30 +124,33 @@ Xpm_q3a q3a pg vdda vdda sg13_lv_pmos w=1.75u l=35u ng=1
 Xpm_q3b q3b pg q3a vdda sg13_lv_pmos w=1.75u l=35u ng=1
 Xpm_q3c q3c pg q3b vdda sg13_lv_pmos w=1.75u l=35u ng=1
 Xpm_q3d py3 pg q3c vdda sg13_lv_pmos w=1.75u l=35u ng=1
-* One cascode a quarter unit, at the diode side's current density so that
-* every mirror drain sits at px. Narrow: its gate-drain tunnelling moves with
-* the ramp, and at fast_hot a 2 um wide one cut the output resistance to about
-* 60 GOhm.
+
+* quarter unit cascodes
+* A quarter of the diode side's W/L, so every mirror drain sits within 20 mV of px. Narrow
+* because the gate-drain tunnelling moves with the ramp: at fast_hot a single 2 um wide cascode
+* cut the output resistance to about 60 GOhm.
 Xpc_q0 ramp vcp py0 vdda sg13_lv_pmos w=0.15u l=4u ng=1
 Xpc_q1 steer vcp py1 vdda sg13_lv_pmos w=0.15u l=4u ng=1
 Xpc_q2 steer vcp py2 vdda sg13_lv_pmos w=0.15u l=4u ng=1
 Xpc_q3 steer vcp py3 vdda sg13_lv_pmos w=0.15u l=4u ng=1
 
 * slow range steering
-* ramp_slow high sends quarter units 1 to 3 to vssa. Both switches are the same
-* minimum device and are on with their gate at 0 V, so steer sits at the on
-* switch's Vsg (or follows the ramp above it) and barely moves at a change.
-* Minimum size keeps their off leakage on the ramp and their charge small; the
-* logic changes ramp_slow in the reset phase only, where vrst holds the ramp.
+* ramp_slow high sends quarter units 1 to 3 to vssa instead of the ramp. The two switches are the
+* same minimum device, each on with its gate at 0 V, so steer sits at the on switch's Vsg or just
+* above the ramp. With the ramp held at vrst, steer moves by at most 23 mV at a change of range
+* and the cascodes keep their current. Minimum size keeps the off switch's tunnelling and
+* junction current on the ramp small, and its charge.
 Xsw_ramp ramp ramp_slow steer vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
 Xsw_dump vssa slow_n steer vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
 Xinv_p slow_n ramp_slow vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1
 Xinv_n slow_n ramp_slow vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * reset switch
-* Minimum length on purpose: the short device has the higher threshold and
-* leaks less when off than a long one of the same width.
-Xsw ramp ramp_rst vrst vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Minimum length on purpose: the short device has the higher threshold and leaks less when off
+* than a long one of the same width. Minimum width as well, because at fast_hot its off current
+* sets most of the slow range's output resistance (210 GOhm at 0.5 um wide, 310 GOhm at 0.15 um).
+* It still settles C_RAMP to vrst within 1 us at slow_cold.
+Xsw ramp ramp_rst vrst vssa sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * C_RAMP, 22 units
 XC0 ramp vssa cap_cmim w=14.8u l=14.8u
