@@ -65,18 +65,20 @@ let rout_gohm = 0.55 / (i_at_025 - i_at_080) / 1e9
 * The drain current is what the switch draws from the ramp; its gate-source
 * tunnelling cancels in the sum.
 let reset_leak_pa = -(source_at_075 + gate_at_075) * 1e12
-echo "iramp_na = $&iramp_na"
-echo "rout_gohm = $&rout_gohm"
 let iramp_slow_na = slow_at_050 * 1e9
 let slow_ratio = i_at_050 / slow_at_050
-let rout_slow_gohm = 0.55 / (slow_at_025 - slow_at_080) / 1e9
+* At slow_cold the slow range's change over the sweep is below the solver's tolerance and comes
+* out of either sign, while the bow depends only on its size.
+let rout_slow_gohm = 0.55 / abs(slow_at_025 - slow_at_080) / 1e9
+echo "iramp_na = $&iramp_na"
+echo "rout_gohm = $&rout_gohm"
 echo "reset_leak_pa = $&reset_leak_pa"
 echo "iramp_slow_na = $&iramp_slow_na"
 echo "slow_ratio = $&slow_ratio"
 echo "rout_slow_gohm = $&rout_slow_gohm"
 set iramp_value = "$&iramp_na"
-set fast_at_025 = "$&i_at_025"
-set slow_at_025 = "$&slow_at_025"
+set fast_dc_025 = "$&i_at_025"
+set slow_dc_025 = "$&slow_at_025"
 
 * one frame; ramp_rst falls at 200 us
 tran 0.5u 1000u
@@ -107,8 +109,8 @@ echo "lin_err_mv = $&lin_err_mv"
 * current at vrst 200 us after the change of range, against the copy that was in that range
 meas tran slow_after find i(Vforce) at=200u
 meas tran fast_after find i(Vforce3) at=200u
-let settle_slow_pct = (slow_after / $slow_at_025 - 1) * 100
-let settle_8bit_pct = (fast_after / $fast_at_025 - 1) * 100
+let settle_slow_pct = (slow_after / $slow_dc_025 - 1) * 100
+let settle_8bit_pct = (fast_after / $fast_dc_025 - 1) * 100
 let mode_settle_pct = max(abs(settle_slow_pct), abs(settle_8bit_pct))
 echo "settle_slow_pct = $&settle_slow_pct"
 echo "settle_8bit_pct = $&settle_8bit_pct"
