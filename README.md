@@ -2,17 +2,18 @@
 
 Akepyr is the pyroelectric detector channel of an industrial NDIR gas sensor, in IHP SG13G2 on
 1.2 V sg13_lv devices, with thick-oxide devices only at the input pair and in the input node's DC path. A charge amplifier integrates the detector current on a MIM feedback bank
-of 0.6 pC or 2.4 pC full scale, chosen by the `range` pin, and an 8-bit single-slope converter
-turns its output into a code once per millisecond (1 kS/s from a 320 kHz clock). Everything
-analog runs from vdda. The conversion logic is SystemVerilog and runs from vddd.
+of 0.6 pC or 2.4 pC full scale, chosen by the `range` pin, and a single-slope converter turns its
+output into a code from a 320 kHz clock: 8 bits at 1 kS/s, or 10 bits at 294 S/s in the slow
+range chosen by the `slow` pin, where the ramp runs at a quarter of its slope for 1024 clocks and
+the quantisation noise at vout falls from 0.51 to 0.13 mV rms. Everything analog runs from vdda. The conversion logic is SystemVerilog and runs from vddd.
 
 ```
                  charge_amp                         comparator
  i_det || 20 pF  +-----------------------+          +------------------------------+
  ---------- in --| ca_core: Cf bank,     |-- vout --| S --C_S-- X --+              |
-                 | range switches, stack,|          |               |-(2 stages)---|-- comp --> akepyr_ctrl --> code[7:0], valid
+                 | range switches, stack,|          |               |-(2 stages)---|-- comp --> akepyr_ctrl --> code[9:0], valid
  vbase ----------| settle switch         |          | ramp --C_R-- Y+              |      ^          |
-                 | ca_ota (NMOS in, FC)  |          +------------------------------+      |  clk     ramp_rst, az, sel, settle
+                 | ca_ota (NMOS in, FC)  |          +------------------------------+      |  clk     ramp_rst, ramp_slow, az, sel, settle
                  +-----------------------+              ^ ramp_gen (PMOS source, C_RAMP) <-+ 320 kHz
  iref --> bias_gen --> bias lines and 0.5 uA current lines to every block
 ```
@@ -107,10 +108,11 @@ Magic (`make layout`), and then runs `signoff run` on every configuration in `si
 `akepyr.toml` for the channel's rows and `ca_core.toml` for the drawn core (DRC, LVS, extraction
 and the bank's ratio on the extracted netlist). The channel's ca_core rows are judged on the
 extracted core. `akepyr.toml` also runs the real-number model with its block runs at each corner
-(`scripts/model.py`), a 2 Hz lamp on the model with `zero` at each lamp-on edge
-(`scripts/lamp.py`), the logic bench around the model (`scripts/ctrl_bench.sh`), the reset test
+(`scripts/model.py`), which also converts in the slow range and runs lamps on the model with
+`zero` at each lamp-on edge at 1, 2 and 4 Hz and in the slow range (`scripts/lamp.py`), the whole
+channel through a change to the slow range (`benches/slow.sp`), the logic bench around the model (`scripts/ctrl_bench.sh`), the reset test
 (`scripts/ctrl_reset.sh`) and the kit's OpenROAD flow on the logic (`scripts/flow.sh`), and plants
-four faults. The design and the simulation settings are described in the datasheet's design
+five faults. The design and the simulation settings are described in the datasheet's design
 section. The project needs these tools: ngspice with XSPICE and d_cosim, Verilator (the
 logic's library is built by ngspice's `vlnggen`, and the model and logic bench are Verilator
 binaries), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
@@ -137,7 +139,7 @@ signoff's release bars, under which nothing may be open.
 |---|---|
 | `spice/` | one leaf block a file (`ca_ota`, `ca_core`, `bias_gen`, `ramp_gen`, `comparator`) and the plain parents `charge_amp` and `akepyr` |
 | `rtl/akepyr_ctrl.sv` | conversion logic |
-| `model/` | real-number model of the channel around the real logic, its sweep top for the model bench and the lamp top for the lamp bench |
+| `model/` | real-number model of the channel around the real logic, its sweep top and its lamp top for the model bench |
 | `verif/` | logic bench around the model (Verilator) and reset test (Icarus) |
 | `flow/` | OpenROAD flow settings, SDC and corner timing for the logic |
 | `cosim/` | bench-side wrapper for d_cosim |
@@ -145,8 +147,8 @@ signoff's release bars, under which nothing may be open.
 | `layout/` | Magic script that draws ca_core, the bank-ratio deck of its own configuration, and the PNG renderer |
 | `crossings/` | configuration of the design runs outside CI (corner crossings, leakage, vbase ripple, loop gain from tones) |
 | `scripts/baseline.py` | rest-output bench at the run's corner against typical 27 C |
-| `scripts/model.py` | model bench: block runs, the generated parameter include, INL sweep and agreement |
-| `scripts/lamp.py` | lamp bench: a 2 Hz lamp with zero at each lamp-on edge on the model, and the DC input capacity |
+| `scripts/model.py` | model bench: block runs, the generated parameter include, INL sweeps and agreement in both modes, then the lamp runs |
+| `scripts/lamp.py` | lamp runs of the model bench: lamps with zero at each lamp-on edge, the DC path's loss, and the DC input capacity |
 | `scripts/flow.sh`, `ctrl_bench.sh`, `ctrl_reset.sh` | the logic's command benches |
 | `scripts/plots.py`, `datasheet_table.py` | the datasheet's plots and tables |
 | `plots/` | configuration of the plot runs outside CI |

@@ -2,8 +2,8 @@
 
 Akepyr is one pyroelectric detector channel for an NDIR gas sensor, in IHP SG13G2. A charge
 amplifier integrates the detector's charge on a MIM feedback bank of 0.6 pC or 2.4 pC full scale,
-and an 8-bit single-slope converter turns the amplifier output into a code once per millisecond
-from a 320 kHz clock. Offset and gain are untrimmed; the channel has no trim. The block diagram
+and a single-slope converter turns the amplifier output into a code from a 320 kHz clock: 8 bits
+once per millisecond, or 10 bits at 294 S/s in the slow range. Offset and gain are untrimmed; the channel has no trim. The block diagram
 and the design are in the README.
 
 The analog blocks use 1.2 V sg13_lv devices, except on the input node: the OTA's input pair, the
@@ -17,7 +17,7 @@ the baseline limit. The channel still runs from the 1.2 V supply.
 |---|---|---|
 | `vdda` | supply | analog supply, 1.08 to 1.32 V |
 | `vssa` | supply | analog ground |
-| `vddd` | supply | logic supply, the level of `clk`, `range`, `zero`, `rst_n` and the outputs |
+| `vddd` | supply | logic supply, the level of `clk`, `range`, `zero`, `slow`, `rst_n` and the outputs |
 | `in` | in | detector input, the amplifier's summing node |
 | `vbase` | in | baseline level, 0.8 V |
 | `vrst` | in | ramp and comparator reset level, 0.25 V |
@@ -26,7 +26,8 @@ the baseline limit. The channel still runs from the 1.2 V supply.
 | `rst_n` | in | asynchronous reset, active low |
 | `range` | in | 0 selects 0.6 pC full scale, 1 selects 2.4 pC |
 | `zero` | in | clears C_F: while it is seen high and through the next frame, settle is closed |
-| `code[7:0]` | out | code of the last conversion |
+| `slow` | in | 0 selects 8-bit conversion at 1 kS/s, 1 selects 10-bit conversion at 294 S/s, from the next frame |
+| `code[9:0]` | out | code of the last conversion; code[9:8] are low in the 8-bit range |
 | `valid` | out | the code belongs to a clean conversion |
 | `vout` | out | amplifier output, for test |
 
@@ -42,23 +43,32 @@ the baseline limit. The channel still runs from the 1.2 V supply.
 
 ## Conversion
 
-A frame is 320 clocks (1 ms). The output code is Q / (Q_FS / 256), clipped to 0 to 255, with Q the
-charge that reached `in` since the previous sample.
+A frame is 320 clocks (1 ms) in the 8-bit range and 1088 clocks (3.4 ms) in the slow range. The
+output code is Q / (Q_FS / 2^N), clipped to 0 to 2^N - 1, with N = 8 or 10 and Q the charge that
+reached `in` since the previous sample. Both modes have the same full scale in either charge range.
 
 | clocks | phase |
 |---|---|
 | 0 to 60 | ramp and comparator inputs held at `vrst`; the sampling plate follows `vout` |
 | 61 | the sample is taken as az falls |
 | 62 to 63 | the plate moves to `vbase`, so the comparator input steps by the sample |
-| 64 to 319 | the ramp runs; the code is the number of clocks before the comparator trips |
+| 64 to 319 (64 to 1087 in the slow range) | the ramp runs; the code is the number of clocks before the comparator trips |
 | 2 of the next frame | `code` and `valid` are published |
 
-A charge at or below zero reads 0, and a charge beyond full scale reads 255. `valid` is low for a
-conversion sampled while the settle switch was closed (during reset and the two frames after it,
-from a change of `range` to the end of the frame after next, and from `zero` to the end of the
-next frame), for one whose range changed before it was published, and for one whose sample
-`zero` reached at clock 60 or 61, just before the plate leaves `vout`. The untrimmed offset is the rest output against vbase and the comparator's trip
-error (its delay at the ramp's slope, a few mV), both in the model table below.
+In the slow range the ramp runs for 1024 clocks at a quarter of the slope, because ramp_gen
+steers three of its four output units away from the ramp capacitor. The logic reads `slow` through
+a synchroniser, like `range` and `zero`, and a change takes effect at the next frame boundary: the
+internal `ramp_slow` line switches one clock into the reset phase, 63 clocks before the ramp starts,
+and the conversion of the frame in which the change was seen is published with `valid` low.
+
+A charge at or below zero reads 0, and a charge beyond full scale reads 255 (1023 in the slow
+range). `valid` is low for a conversion sampled while the settle switch was closed (during reset
+and the two frames after it, from a change of `range` to the end of the frame after next, and from
+`zero` to the end of the next frame), for one whose range changed before it was published, for the
+one in whose frame a change of `slow` was seen, and for one whose sample `zero` reached at clock
+60 or 61, just before the plate leaves `vout`. The untrimmed offset is the rest output against
+vbase and the comparator's trip error (its delay at the ramp's slope, a few mV), both in the model
+table below.
 
 ## Specification
 
@@ -171,7 +181,8 @@ dielectric, surfaces) is the limit of any claim below 1 fA.
 ### Conversion logic
 
 `akepyr_ctrl` counts the frame, drives the ramp reset, the comparator reset (`az`), the plate
-select (`sel`) and `settle`, and counts ramp clocks until the synchronised `comp` is high.
+select (`sel`), `settle` and the ramp's mode line (`ramp_slow`), and counts ramp clocks until the
+synchronised `comp` is high.
 
 | port | direction | meaning |
 |---|---|---|
@@ -179,10 +190,12 @@ select (`sel`) and `settle`, and counts ramp clocks until the synchronised `comp
 | `rst_n` | in | asynchronous reset, active low |
 | `range` | in | 0 selects 0.6 pC full scale, 1 selects 2.4 pC |
 | `zero` | in | closes settle for the rest of the frame and the next one |
+| `slow` | in | selects the 10-bit slow range from the next frame |
 | `comp` | in | comparator output, high once the ramp has passed the sample |
 | `ramp_rst`, `az`, `sel` | out | ramp reset, comparator reset and plate select |
 | `settle` | out | closes the switch across C_F |
-| `code[7:0]` | out | code of the last conversion |
+| `ramp_slow` | out | steers three of ramp_gen's four output units away from the ramp |
+| `code[9:0]` | out | code of the last conversion |
 | `valid` | out | the code is good |
 
 `settle` is high while `rst_n` is low and for the two frames after reset, in either range: the
@@ -191,6 +204,12 @@ change of `range` it stays high for the rest of that frame and two more. `zero` 
 two-flop synchroniser like `range`. While it is seen high, settle is high, and it stays high for
 the rest of the frame in which `zero` was last seen and the whole next frame. When a change of
 range and `zero` overlap, the longer hold wins.
+
+`slow` has the same two-flop synchroniser, and the first frame after reset is an 8-bit one. The frame in progress keeps its mode, and the new mode
+starts at the next frame boundary, where the frame length changes between 320 and 1088 clocks and
+`ramp_slow` follows one clock later, with the ramp still held at `vrst`. Settle is not touched by a
+change of mode, so a charge held on C_F carries across it. The conversion of the frame in which the
+change was seen is published with valid low, and the first frame in the new mode converts normally.
 
 ### Simulation
 

@@ -197,3 +197,15 @@ Figures come from schematic simulations at the corner named.
 3. With the DC path taken out of the model (the discharge table of attempt 2 set to zero, fast_hot tables otherwise unchanged; a scratch run on 4c90e33) it is still 1.17 %, so no longer stack can meet the row.
 
 The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 in the 0.6 pC range (+1.5 and -0.2 LSB at typ). The offset is the rest output, 2.4 mV below vbase after settle opens, plus the comparator's trip delay, 2.7 mV at the ramp's slope at low levels. The fall is the gain error of about -1 %, the ramp's swing in 256 clocks against the amplifier's full-scale swing. With 0.29 LSB rms of noise on each sample and the floor of the ideal code, the worst of about 1000 codes reaches 3 LSB. With the DC path of attempt 2 the errors at fast_hot run from -2 to +3 LSB, so taking one clock off every code for the comparator's delay (worked out from the codes of that run, not simulated) would give -3 to +2 and still miss. The row stays open (signoff/pending); it needs the offset and the gain error corrected in the conversion.
+
+**Icarus stopping on the logic bench's tables.** The slow-range checks first kept their expected codes in unpacked array parameters, which Icarus does not take. The bench works them out with functions over the ends of each table instead.
+
+**Tasks with `ref` ports.** Icarus refused a checking task whose arguments were `ref` ports. The task takes its values as inputs and returns what it finds.
+
+**Verilator's IMPLICITSTATIC warning.** A variable with an initial value inside a task of the logic bench is static by default, and Verilator stopped on the warning. The bench's tasks are `automatic`.
+
+**A sweep point on a code transition.** A model sweep point that fell exactly on a transition read code 511 in one mode and 512 in the other, depending on the draw. The sweep grid is offset by half a step from the transitions of an ideal converter.
+
+**Flow constraints without zero.** The flow's SDC gave input delay and driving cell to rst_n, range and comp but never to zero, which came with the v4 logic, so zero's path to its synchroniser was left unconstrained. zero and slow are now in that list, and the flow has no violation.
+
+**Trial runs of a planted bug sharing one copy.** While the slow-range fault was tried out, two runs started at once on one scratch copy of the tree applied their patches to the same files, and one run judged the other's bug. Each trial now gets its own copy.
