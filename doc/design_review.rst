@@ -4,7 +4,8 @@ Design review findings
 Findings of the review of the plan, with the fix taken and what covers each one. R1 to R6 come
 from the first review of the plan. C1 to C4 come from a second reading of the plan and the
 specification. D1 to D7 come from the review of the first cut and V1 to V6 from the review of the
-revised DC path. A1 to A8 come from the review of the built channel. Every named bench, row,
+revised DC path. A1 to A8 come from the review of the built channel, and L1 to L5 and S1 to S6 from the review of
+the application and of the plan's slow range. Every named bench, row,
 test and make target exists in this tree. Figures are from schematic simulations unless they name
 the extracted core.
 
@@ -197,7 +198,7 @@ the extracted core.
      - Stack devices 0.3u/24u instead of 0.3u/2u, with a stronger well ladder (2u/0.35u): the
        stack carries at most 48 fA at full swing (tau at least 12.5 s) at every corner. The
        datasheet gives tau and the DC input capacity per corner.
-     - ``element_static`` (row ``stack_current``), ``lamp`` (row ``lamp_loss``)
+     - ``element_static`` (row ``stack_current``), the model bench's lamp runs (row ``lamp_loss``)
    * - A3
      - With the detector returned to vssa, vbase reaches vout with the noise gain (16.2 in the
        0.6 pC range), so 0.11 mV on vbase is 1 LSB. The benches drive vbase from an ideal source.
@@ -245,3 +246,74 @@ the extracted core.
      - The synchroniser takes the pin's level after reset without flagging a change.
      - Row ``settle_power_up`` (power-up in each range); ``ctrl_bench`` and
        ``tests/rtl/ctrl_directed_tb.sv`` power up in both ranges
+   * - L1
+     - ``lamp_loss`` compares raw codes with the ideal code, so it carries the converter's
+       untrimmed offset and gain error (1.17 % at fast_hot with or without the DC path) and cannot
+       judge the DC path.
+     - A figure that measures the wrong thing
+     - ``lamp_loss`` stays printed and unmet, with its three attempts as ``out_of_reach``
+       (``doc/attempts/``). ``lamp_dc_loss`` judges the DC path on the sampled charge of one run
+       with and without the model's DC path.
+     - Rows ``lamp_loss`` and ``lamp_dc_loss`` (model bench)
+   * - L2
+     - The datasheet gave the lamp's figures at 2 Hz only, and a 1 Hz lamp loses more to the DC
+       path while a 4 Hz lamp loses more while zero holds settle.
+     - Misstates the application at the ends of its lamp range
+     - The model bench runs lamps at 1, 2 and 4 Hz and in the slow range at 2 Hz and prints the DC
+       path's loss and the zero loss of each, which the datasheet's application section lists per
+       corner.
+     - Model bench figures ``dc_loss_*`` and ``zero_loss_*``; datasheet application section
+   * - L3
+     - ``make check`` had 10 of its 100 CPU minutes left before the slow range.
+     - Blocks the next modes and views
+     - Savings before additions (S5).
+     - The CPU time of ``make check`` stated in the README, from the CI run
+   * - L4
+     - The servo decks that ``ota_open_loop`` replaced were still in the tree.
+     - Dead code
+     - Removed, with their entries in the crossing configuration.
+     - None needed
+   * - L5
+     - ``make plots`` imported matplotlib, which nothing installed.
+     - A make target that cannot run
+     - The ``plots`` target installs matplotlib before it draws (it already did when this row was
+       written).
+     - ``make plots``
+   * - S1
+     - Switching diode units onto ramp_gen's gate node for the slow range changes that node's gate
+       tunnelling with the mode, and switching output units off lowers the 8-bit ramp current.
+     - Breaks ``ramp_slow_ratio`` or ``ramp_current``
+     - Four quarter output units, all biased in both ranges, three steered to a matched dump in
+       the slow range, so the gate node does not change with the mode.
+     - Rows ``ramp_slow_ratio``, ``ramp_slow_ratio_mismatch`` and ``ramp_current``
+   * - S2
+     - The comparator's trip error grows with the time the sample waits, so the slow slope could
+       spread it past 2 LSB of the slow range at fast_hot.
+     - Breaks ``slow_inl`` at fast_hot
+     - ``comp_trip`` runs at both slopes, and the spread at the slow slope has its own row.
+     - Rows ``comp_trip_span_slow`` and ``slow_inl``
+   * - S3
+     - One seeded noisy draw of the model misses a 2 LSB agreement at 10 bits by chance.
+     - Makes ``slow_model_agreement`` fail by chance
+     - In the slow range the model's INL and its agreement code are taken with its noise off, and
+       the per-sample noise is printed in LSB beside them.
+     - Rows ``slow_inl`` and ``slow_model_agreement``
+   * - S4
+     - Taken from codes, the DC path's loss rounds up by up to one LSB and would fail a core that
+       meets ``stack_current``.
+     - Two rows that contradict each other
+     - ``lamp_dc_loss`` is taken from the sampled charge before quantisation.
+     - Rows ``lamp_dc_loss`` and ``stack_current``
+   * - S5
+     - Slow conversions from power-up cost about 5 ms of whole-channel transient each.
+     - Breaks the CPU budget
+     - One slow deck a corner with two transients, the change back to the 8-bit range in the logic
+       bench, the lamp's block runs shared with the model bench, and the gain and baseline decks'
+       tolerances from an error bound with a recorded comparison (``doc/tolerances.md``).
+     - ``benches/slow.sp``, run by the model bench at each corner (rows ``slow_convert_mid`` and
+       ``slow_mode_change``); the CPU time of ``make check`` in the README
+   * - S6
+     - A quarter output unit of a plain split carries the ratio's mismatch alone, about 0.8 %.
+     - A row that fails by construction
+     - The ratio's mismatch is its own row, and the quarter units have more area.
+     - Row ``ramp_slow_ratio_mismatch``
