@@ -209,3 +209,7 @@ The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 
 **Flow constraints without zero.** The flow's SDC gave input delay and driving cell to rst_n, range and comp but never to zero, which came with the v4 logic, so zero's path to its synchroniser was left unconstrained. zero and slow are now in that list, and the flow has no violation.
 
 **Trial runs of a planted bug sharing one copy.** While the slow-range fault was tried out, two runs started at once on one scratch copy of the tree applied their patches to the same files, and one run judged the other's bug. Each trial now gets its own copy.
+
+**Ramp output resistance lost to the steering switches.** With the four quarter units and their steering pair, the output resistance at fast_hot fell from 213 to 91 GOhm in the 8-bit range and read 210 GOhm in the slow range, because the off currents of the reset switch (1.43 pA over the 0.25 to 0.80 V sweep), of the off steering switch (0.71 pA) and of the first quarter unit's cascode (0.54 pA) all move with the ramp. The reset switch is now 0.15u wide, which gives 111 and 312 GOhm and still resets C_RAMP to vrst within 1 us at slow_cold.
+
+**The mismatch deck losing its first figure.** In `ramp_match` the second `op`, in the slow range, opens a new plot, and the 8-bit current of the first was gone when the ratio was formed. The deck keeps the first result in a variable.
