@@ -70,11 +70,12 @@ def run_deck(folder, name, text, wanted):
     return values
 
 
-# Lines that name an error without reporting one: the title line echoed as 'Circuit: ...', the
+# Lines that name an error without reporting one: the title line echoed as 'Circuit: ...' (and
+# as 'Reset re-loads circuit ...' by the reset command), the
 # heading of the option listing that the decks print after their analysis, and the warnings of
 # gmin stepping, after which ngspice goes on to source stepping (a fallback to the transient
 # operating point is caught from the log by akepyr_meas.post confirm)
-NOT_ERRORS = re.compile(r"(?m)^(Circuit: .*|Truncation error correction:"
+NOT_ERRORS = re.compile(r"(?m)^(Circuit: .*|Reset re-loads circuit .*|Truncation error correction:"
                         r"|Warning: (Dynamic|True) gmin stepping failed)$")
 
 

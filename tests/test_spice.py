@@ -49,6 +49,12 @@ def test_option_listing_is_not_an_error():
     assert reports_error("Truncation error correction: 3 points\n")
 
 
+def test_title_echoed_by_reset_is_not_an_error():
+    echo = "Reset re-loads circuit comparator trip error along the ramp\n"
+    assert not reports_error(echo)
+    assert reports_error(echo + "Error: circuit not parsed\n")
+
+
 def test_gmin_stepping_warnings_are_not_errors():
     stepping = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
                 "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
