@@ -147,6 +147,10 @@ module lamp_bench;
         int  heating_codes;
     } lamp_t;
 
+    // A fork may not write a task's output after a wait in Verilator 5, so the lamp's figures
+    // gather here and are copied out at the end.
+    lamp_t tally;
+
     task automatic run_lamp(input int r, input bit slow_range, input int period, input int periods,
                             output lamp_t result);
         real full_scale = FULL_SCALE[r];
@@ -158,7 +162,7 @@ module lamp_bench;
         fall = $exp(-heating_clocks * model.TCLK_S / THERMAL_S);
         coolest = fall / (1.0 + fall);
         lamp_scale_pc = PEAK_FS * full_scale / ((1.0 - fall) / (1.0 + fall));
-        result = '{0.0, 0.0, 0.0, 0};
+        tally = '{0.0, 0.0, 0.0, 0};
         select(r, slow_range);
         start_source(LAMP);
         fork
@@ -172,14 +176,14 @@ module lamp_bench;
                         error_pct = 100.0 * real'(int'(code) - expected) / real'(codes);
                         if (error_pct < 0.0)
                             error_pct = -error_pct;
-                        if (error_pct > result.loss_pct)
-                            result.loss_pct = error_pct;
+                        if (error_pct > tally.loss_pct)
+                            tally.loss_pct = error_pct;
                         error_pct = 100.0 * sample_lost_pc / full_scale;
                         if (error_pct < 0.0)
                             error_pct = -error_pct;
-                        if (error_pct > result.dc_loss_pct)
-                            result.dc_loss_pct = error_pct;
-                        result.heating_codes++;
+                        if (error_pct > tally.dc_loss_pct)
+                            tally.dc_loss_pct = error_pct;
+                        tally.heating_codes++;
                     end
                 end
             end
@@ -190,12 +194,13 @@ module lamp_bench;
                 if (since_start() >= period_clocks && since_start() % period_clocks < heating_clocks) begin
                     error_pct = 100.0 * (opened_pc - lamp_scale_pc * coolest)
                                 / (PEAK_FS * full_scale);
-                    if (error_pct > result.zero_loss_pct)
-                        result.zero_loss_pct = error_pct;
+                    if (error_pct > tally.zero_loss_pct)
+                        tally.zero_loss_pct = error_pct;
                 end
             end
         join_any
         disable fork;
+        result = tally;
         stop_source();
         period_clocks = PERIOD_CLOCKS;
         heating_clocks = PERIOD_CLOCKS / 2;
