@@ -146,7 +146,11 @@ from the same reset level. C_F, C_S, C_R and C_RAMP are all the same 14.8 x 14.8
 so the converter gain rests on unit ratios, the ramp current's mirror ratio and the clock, and
 the MIM corner (0.9 to 1.1 of nominal) cancels. The comparator's first stage is a source follower
 on each of X and Y at its own fixed current (5u/4u at 80 nA), so both gates tunnel alike during
-the ramp, and the comparison is made by an NMOS pair behind them.
+the ramp, and the comparison is made by an NMOS pair behind them. Each follower's drain sits on a
+PMOS cascode whose gate is a level shift below the follower's source, so the drain follows the
+gate and the follower's gate-drain voltage, and with it the gate's tunnelling, does not change with
+the level. With both drains on one fixed node, the ramping gate's tunnelling changed with the
+level, and over the slow range's 3.3 ms that spread the trip error by 3.8 mV at fast_hot.
 
 ### The input node and its DC path
 

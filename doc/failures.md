@@ -213,3 +213,7 @@ The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 
 **Ramp output resistance lost to the steering switches.** With the four quarter units and their steering pair, the output resistance at fast_hot fell from 213 to 91 GOhm in the 8-bit range and read 210 GOhm in the slow range, because the off currents of the reset switch (1.43 pA over the 0.25 to 0.80 V sweep), of the off steering switch (0.71 pA) and of the first quarter unit's cascode (0.54 pA) all move with the ramp. The reset switch is now 0.15u wide, which gives 111 and 312 GOhm and still resets C_RAMP to vrst within 1 us at slow_cold.
 
 **The mismatch deck losing its first figure.** In `ramp_match` the second `op`, in the slow range, opens a new plot, and the 8-bit current of the first was gone when the ratio was formed. The deck keeps the first result in a variable.
+
+**Comparator trip error spreading at the slow slope.** At the slow range's quarter slope the trip-error spread over sample levels was 3.76 mV at fast_hot (1.62 mV at the 8-bit slope). Both followers' drains sat on one fixed diode node, so the ramping Y gate's gate-drain voltage, and its tunnelling, changed with the level while the X gate's stayed fixed, and the slow ramp's longer run let the difference grow. Each follower's drain now sits on its own PMOS cascode whose gate is level-shifted from the follower's source, and the spread at fast_hot is 0.70 mV at the slow slope and 0.85 mV at the 8-bit slope.
+
+**comp_trip at abstol 1e-16 at slow_cold.** Both the old and the new comparator were still in the first transient after 30 minutes at slow_cold, so that corner has no comparison with 1e-16. The deck keeps 1e-15, which has no amplifier input node, and the comparison stands at typ and fast_hot.
