@@ -47,6 +47,7 @@ class Run:
         self.exit = None
         self.figures = {}
         self.error = None
+        truncated = None
         self.verdicts = {}
         self.values = {}
         if self.log is None:
@@ -61,7 +62,11 @@ class Run:
         if summary is None:
             self.error = "signoff printed no result line"
         else:
+            # signoff lists the first figures only and counts the rest; those come from run.log
             text = summary.group(1)
+            truncated = re.search(r" and \d+ more$", text)
+            if truncated:
+                text = text[:truncated.start()]
             pairs = [item.split("=", 1) for item in text.split(", ")]
             figure = re.compile(r"\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?$")
             if not all(figure.match(item) for item in text.split(", ")):
@@ -71,8 +76,15 @@ class Run:
         if self.error is None and not self.figures:
             self.error = "printed nothing"
 
-        # a run that stopped part way may still have printed a few figures before it did
         run_log = self.folder / "spec" / bench / corner / "run.log"
+        if self.error is None and truncated:
+            if not run_log.exists():
+                self.error = "figures cut short and no run.log"
+            else:
+                for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", run_log.read_text()):
+                    self.figures.setdefault(match.group(1), match.group(2))
+
+        # a run that stopped part way may still have printed a few figures before it did
         if self.error is not None and run_log.exists():
             for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", run_log.read_text()):
                 self.figures[match.group(1)] = f"{match.group(2)} (failed run)"
