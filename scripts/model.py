@@ -66,27 +66,40 @@ def inlined(text):
     return INCLUDE.sub(lambda match: inlined((ROOT / match.group(1)).read_text()), text)
 
 
-def deck_text(name, header, netlist, harness_range=None):
+def deck_text(name, header, netlist, harness_range=None, open_at=None):
     """A bench deck with the corner's header and netlist after its title line. With
-    harness_range the charge-amplifier harness gets that range."""
+    harness_range the charge-amplifier harness gets that range, and with open_at its settle
+    opens at that time instead of its own."""
     lines = (ROOT / "benches" / name).read_text().splitlines()
     body = inlined("\n".join(lines[1:]))
     if harness_range is not None:
         if body.count(" rangev=0") != 1:
             raise WaveformError(f"benches/{name}: no single rangev=0 in its harness")
         body = body.replace(" rangev=0", f" rangev={harness_range}")
+    if open_at is not None:
+        if body.count(" t_open=380u") != 1:
+            raise WaveformError(f"benches/{name}: no single t_open=380u in its harness")
+        body = body.replace(" t_open=380u", f" t_open={open_at}")
     text = f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
     return text.replace("$ROOT", str(ROOT))
 
 
 # block runs
 
+# The chip holds settle closed for at least two frames after power-up or a change of range. The
+# harness opens it 230 us after its supply ramp, where the closed T has not yet brought the
+# 2.4 pC range to rest at slow_cold (1.1 mV high), so the curve decks open it at 1 ms, by when
+# the rest is the same as at 2 ms.
+CURVE_OPEN = "1000u"
+
+
 def transfer_curves(folder, header, netlist):
     names = [f"curve_{k}" for k in range(len(CURVE_CHARGE_FS))]
     order = np.argsort(CURVE_CHARGE_FS)
     curves = {}
     for range_ in (0, 1):
-        deck = deck_text("model_curve.sp", header, netlist, harness_range=range_)
+        deck = deck_text("model_curve.sp", header, netlist, harness_range=range_,
+                         open_at=CURVE_OPEN)
         values = run_deck(folder, f"curve_{range_}", deck, names)
         charge = np.array(CURVE_CHARGE_FS)[order] * FULL_SCALE_PC[range_]
         vout = np.array([values[name] for name in names])[order]
