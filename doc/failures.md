@@ -217,3 +217,5 @@ The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 
 **Comparator trip error spreading at the slow slope.** At the slow range's quarter slope the trip-error spread over sample levels was 3.76 mV at fast_hot (1.62 mV at the 8-bit slope). Both followers' drains sat on one fixed diode node, so the ramping Y gate's gate-drain voltage, and its tunnelling, changed with the level while the X gate's stayed fixed, and the slow ramp's longer run let the difference grow. Each follower's drain now sits on its own PMOS cascode whose gate is level-shifted from the follower's source, and the spread at fast_hot is 0.70 mV at the slow slope and 0.85 mV at the 8-bit slope.
 
 **comp_trip at abstol 1e-16 at slow_cold.** Both the old and the new comparator were still in the first transient after 30 minutes at slow_cold, so that corner has no comparison with 1e-16. The deck keeps 1e-15, which has no amplifier input node, and the comparison stands at typ and fast_hot.
+
+**Model and transistors 3 LSB apart in the slow range.** At slow_cold the model read 505 for the slow range's mid-scale charge in the 2.4 pC range and the transistors 508, while the 0.6 pC range agreed (507). The model's rest output came from the amplifier harness, which opens settle 230 us after its supply ramp, and there the closed T had not yet brought the 2.4 pC range (5.9 pF on the T at slow_cold) to rest: it opened 1.1 mV high, where the chip holds settle for two frames and opens at rest. In the 8-bit range that is under an LSB and the codes agreed. The model's curve decks now open settle at 1 ms, where the rest is the same as at 2 ms to 1 uV.
