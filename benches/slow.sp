@@ -31,9 +31,6 @@ vslow slow_src 0 pwl(0 0 {t_slow} 0 {t_slow+2n} {vddd})
 xmid in charge_step at={at_mid} q={q_mid} back=1
 
 .options method=trap
-* abstol 5e-16 bounds the charge error on in at 5e-16 A x 10.9 ms / 1.33 pF = 4.1 uV, under 1 % of
-* the slow range's LSB (0.44 mV), the settling band of the mode change
-.options abstol=5e-16
 .save v(ramp_rst) v(az) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0)
 

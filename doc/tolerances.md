@@ -149,6 +149,16 @@ Error bound 1e-15 A x 1.45 ms / 1.33 pF = 1.1 uV, against 1 % of the limit (0.4 
 
 At fast_hot the two differ by 0.1 uV of droop, inside the bound.
 
+### The slow deck
+
+`benches/slow.sp`, the whole channel through a change to the slow range, runs at the configuration's abstol of 1e-16, unlike the other channel decks. Its longest transient is 10.9 ms, so 1e-15 would bound the error at 8.2 uV, over 1 % of the slow range's LSB (4.4 uV). At 5e-16 (4.1 uV) it gave the same figures as at 1e-16 at every corner but saved no time, so it keeps 1e-16. The runs were made on the circuits of 7b1f1ca, from the model bench's run folders, with only the abstol line removed for 1e-16. CPU seconds are user time of one ngspice run with up to nine simulations on eight cores, so they compare only roughly.
+
+| corner | CPU s at 5e-16 / 1e-16 | figures, the same at both |
+|---|---|---|
+| typ | 215 / 154 | codes 127 (lo_50), 127 (hi_50), 506 (slow_lo_50), 507 (slow_hi_50); frames_mode 1; err_pct 0.3906, slow_err_pct 0.5859 |
+| slow_cold | 394 / 331 | codes 127, 127, 507, 508; frames_mode 1; err_pct 0.3906, slow_err_pct 0.4883 |
+| fast_hot | 192 / 141 | codes 129, 129, 509, 510; frames_mode 1; err_pct 0.3906, slow_err_pct 0.2930 |
+
 ### gain and baseline
 
 Both decks run at abstol 1e-15. The gain deck runs two transients of 445 us (one a range) and the baseline bench four of 430 us (each range at the corner and at the typical 27 C condition), so the error bounds are 1e-15 A x 445 us / 1.33 pF = 0.33 uV and 1e-15 A x 430 us / 1.33 pF = 0.32 uV. For gain_ratio and gain_ratio_mismatch, 1 % of the +/-3 % limit is 0.03 % of either 45 mV step (13 uV). For baseline and baseline_mismatch it is 0.5 mV. Neither deck has an operating-point analysis of its own. Every source is at 0 V at t = 0, so the transient starts from the all-zero point and the looser abstol acts on the transient alone.
