@@ -336,15 +336,27 @@ Printed by the model bench in the run of `.ci/run` on a clean clone of 0f21013 (
 
 <!-- end of generated table -->
 
-At fast_hot the figure is 1.17 % (3 LSB), over the row's 1 %, and the row is open in
-`signoff/pending`. The DC path is not the cause: with the DC path taken out of the model (a
-scratch run on the fast_hot tables of 4c90e33) the figure is the same. The error is the converter's untrimmed offset, which is largest at low codes
-(the rest output 2.4 mV below vbase plus the comparator's trip delay of 2.7 mV, +2.4 LSB on
+At fast_hot the `lamp_loss` figure is 1.17 % (3 LSB), over the row's 1 %, and the row is open
+in `signoff/pending` with three recorded attempts (`doc/attempts/`). The DC path is not the
+cause: with the DC path taken out of the model (a scratch run on the fast_hot tables of 4c90e33)
+the figure is the same. The error is the converter's untrimmed offset, which is largest at low
+codes (the rest output 2.4 mV below vbase plus the comparator's trip delay of 2.7 mV, +2.4 LSB on
 average at fast_hot) and falls with a gain error of about -1 % towards high codes, plus the noise
-on each sample. The lamp bench compares raw codes. A host that takes the first valid code after
-`zero` as its zero would take out the offset part, which no run here has measured. The DC path's
-own share at the peak, estimated from tau as for a linear path, is 0.66 % of full scale at
-fast_hot and below 0.01 % at typ.
+on each sample. The row compares raw codes. A host that takes the first valid code after `zero`
+as its zero would take out the offset part, which no run here has measured.
+
+The DC path's own loss is `lamp_dc_loss`. It is largest at fast_hot, where the stack's time
+constant is shortest (19 s in the 0.6 pC range), and it grows with the length of the heating
+half: a 1 Hz lamp loses about 1.8 % of full scale there by the end of its heating half, a 2 Hz
+lamp 0.8 % and a 4 Hz lamp 0.4 %. At typ and slow_cold it is below 0.02 % at every lamp rate.
+Scaled from the 1.8 % at 19 s, a 1 Hz lamp at fast_hot would need a DC path with a time constant
+of about 35 s to stay within 1 %, which this design does not have.
+
+The charge that reaches `in` while zero holds settle is a fixed share of the heating swing at
+each lamp rate, because settle is closed for a whole number of frames. In the slow range a frame
+lasts 3.4 ms, so zero holds settle 3.4 times longer and 5.0 % of a 2 Hz heating swing is not
+held, against 1.3 % in the 8-bit range. Raising `zero` before the lamp-on edge would avoid that
+loss, but no run here has measured it.
 
 ### DC path and baseline
 
