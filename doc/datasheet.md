@@ -441,11 +441,15 @@ phase, and the code error is at most (1 + |vout / vbase|) times the ripple's pea
 
 `make plots` runs the model, noise and one whole-channel conversion at typ
 (`plots/akepyr.toml`) and draws these with `scripts/plots.py`. The plots below came from one such
-run on 2026-12-23 with the circuits of 3925dc8.
+run on 2026-12-24 with the circuits of d017b08.
 
 ![Transfer curve and INL](plot_transfer_inl.png)
 
 The model's transfer curve and endpoint INL in both ranges at typ.
+
+![Transfer curve and INL, slow range](plot_transfer_inl_slow.png)
+
+The same in the slow range, with the model's noise off.
 
 ![Output noise density](plot_noise_density.png)
 
