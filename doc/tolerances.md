@@ -205,6 +205,31 @@ Error bound 1e-15 A x 700 us / 1.33 pF = 0.5 uV against 1 % of an LSB (18 uV). a
 
 Levels 0 to 2 were the same to 10 uV. At fast_hot the deck took 184 CPU s at 1e-16 against 21 s at 1e-15 (0.5 us step) in one range.
 
+#### With settle opened at 1 ms
+
+The model bench now opens settle in its curve decks at 1 ms (`scripts/model.py`), so each deck runs 1.32 ms and the bound is 1.0 uV, against 1 % of a slow-range LSB (4.4 uV). The slow range's rows are four times as sensitive to a level as the 8-bit rows. Compared on the circuits of 7b1f1ca plus the 1 ms opening, from the model bench's own decks with only the abstol line removed (levels 3 to 7 in V, and the largest difference over all eight levels):
+
+| corner | range | levels at 1e-16 | levels at 1e-15 | largest difference (uV) |
+|---|---|---|---|---|
+| typ | 0.6 pC | 0.66434 0.57447 0.48466 0.39487 0.30507 | 0.66434 0.57446 0.48461 0.39478 0.30498 | 89 |
+| typ | 2.4 pC | 0.66444 0.57430 0.48417 0.39404 0.30393 | 0.66444 0.57430 0.48417 0.39404 0.30392 | 3 |
+| slow_cold | 0.6 pC | 0.67690 0.59506 0.51323 0.43141 0.34961 | 0.67690 0.59509 0.51326 0.43144 0.34964 | 35 |
+| slow_cold | 2.4 pC | 0.67675 0.59469 0.51264 0.43058 0.34853 | 0.67675 0.59469 0.51267 0.43062 0.34857 | 39 |
+| fast_hot | 0.6 pC | 0.64827 0.54870 0.44920 0.34967 0.25065 | 0.64827 0.54870 0.44915 0.34963 0.25060 | 48 |
+| fast_hot | 2.4 pC | 0.64853 0.54857 0.44861 0.34871 0.24889 | 0.64853 0.54857 0.44861 0.34866 0.24885 | 48 |
+
+The levels differ by up to 89 uV, far more than the bound. To see which setting is off, the typ 0.6 pC deck was also run at 5e-16 and 2e-16 and with a 0.1 us largest step at 1e-15. The 2e-16 run agreed with 1e-15 within 3 uV at every level, and so did the 0.1 us run (to the printed digit) and the 5e-16 run up to level 6. The steps between levels at 1e-15 fall smoothly (89.876, 89.854, 89.827 and 89.802 mV from level 3 on), where at 1e-16 they read 89.875, 89.810, 89.786 and 89.803 mV. We take the 1e-16 runs' differences to be their own round-off, which the kit notes describe at that setting near the 55 mOhm MIM resistors, and the deck keeps 1e-15. CPU seconds of one deck at 1e-16 were 813 and 347 at typ, 1288 and 207 at slow_cold and 610 and 386 at fast_hot (0.6 and 2.4 pC ranges), against about 120 at 1e-15, 220 at 5e-16 and 459 at 2e-16 for typ's 0.6 pC deck, all with up to nine simulations on eight cores.
+
+The figures do not all come out the same. With the model part of the bench run again on each corner's own block runs and with only the curves taken from the 1e-16 decks, the codes, the agreement and the lamp figures were the same (dc_loss_pct 0.8108 against 0.8109 at fast_hot), and the INL moved:
+
+| corner | inl_lsb at 1e-15 / 1e-16 curves | slow_inl_lsb at 1e-15 / 1e-16 curves |
+|---|---|---|
+| typ | 0.220 / 0.217 | 0.267 / 0.381 |
+| slow_cold | 0.230 / 0.205 | 0.146 / 0.200 |
+| fast_hot | 0.233 / 0.208 | 0.419 / 0.335 |
+
+So the model's slow-range INL carries about 0.1 LSB of numerical uncertainty from its transfer curves, a tenth of the row's limit, and the row is met with either set of curves.
+
 ### ota_open_loop
 
 The OTA's gain bench has no fA node: the servo holds inn, and the core's DC elements are in a second pass of their own, which keeps 1e-16. Its loop pass runs at abstol 1e-12, because at 1e-16 it fell back to ngspice's transient operating point at random levels. Every level that converged at 1e-16 (typ all three, the ff, 1.08 V, 85 C crossing all three, slow_cold 0.80 and 0.55 V, fast_hot 0.80 V) gave the same gain to every printed digit.
