@@ -88,9 +88,9 @@ def deck_text(name, header, netlist, harness_range=None, open_at=None):
 
 # The chip holds settle closed for at least two frames after power-up or a change of range. The
 # harness opens it 230 us after its supply ramp, where the closed T has not yet brought the
-# 2.4 pC range to rest at slow_cold (1.1 mV high), so the curve decks open it at 1 ms, by when
-# the rest is the same as at 2 ms.
-CURVE_OPEN = "1000u"
+# 2.4 pC range to rest at slow_cold (1.1 mV high), so that range's curve deck opens it at 1 ms,
+# by when the rest is the same as at 2 ms. The 0.6 pC range is at rest by 380 us.
+CURVE_OPEN = {0: None, 1: "1000u"}
 
 
 def transfer_curves(folder, header, netlist):
@@ -99,7 +99,7 @@ def transfer_curves(folder, header, netlist):
     curves = {}
     for range_ in (0, 1):
         deck = deck_text("model_curve.sp", header, netlist, harness_range=range_,
-                         open_at=CURVE_OPEN)
+                         open_at=CURVE_OPEN[range_])
         values = run_deck(folder, f"curve_{range_}", deck, names)
         charge = np.array(CURVE_CHARGE_FS)[order] * FULL_SCALE_PC[range_]
         vout = np.array([values[name] for name in names])[order]

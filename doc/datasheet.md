@@ -226,7 +226,9 @@ The OTA's gain bench (`ota_open_loop`) loads the OTA with the core's capacitors 
 bound on the core's DC conductance, because with the stack in its loop no operating point was
 found at slow_cold. A transient deck that sets a looser abstol of its own does so only where its
 error bound is under 1 % of its limit and a run at 1e-16 at every corner gave the same figures;
-`doc/tolerances.md` keeps those comparisons.
+`doc/tolerances.md` keeps those comparisons. It also records two exceptions: at slow_cold the
+comparator bench at 1e-16 did not finish in 30 minutes, and the model's curve decks at 1e-16 came
+out up to 89 uV off the 1e-15, 5e-16 and 2e-16 runs, which agree with each other.
 
 ## The model
 
@@ -475,4 +477,7 @@ from the OTA with the core's capacitors as load and a bound on the core's DC con
 in (at most 0.12 of the OTA's output conductance, at fast_hot at the 0.80 V level), not from the
 OTA with the stack in its loop, for which ngspice found no operating point at slow_cold. In the whole-channel benches the clock
 reaches the logic as an event source rather than as a 2 ns pulse through 1 kOhm, because it
-drives no analog node (`doc/tolerances.md`).
+drives no analog node (`doc/tolerances.md`). The model's slow-range INL carries about 0.1 LSB of
+numerical uncertainty from its transfer curves: with curves from 1e-16 runs it read 0.38, 0.20
+and 0.34 LSB at typ, slow_cold and fast_hot, against 0.27, 0.15 and 0.42 with the committed
+1e-15 decks.
