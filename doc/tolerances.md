@@ -207,7 +207,7 @@ Levels 0 to 2 were the same to 10 uV. At fast_hot the deck took 184 CPU s at 1e-
 
 #### With settle opened at 1 ms
 
-The model bench now opens settle in its curve decks at 1 ms (`scripts/model.py`), so each deck runs 1.32 ms and the bound is 1.0 uV, against 1 % of a slow-range LSB (4.4 uV). The slow range's rows are four times as sensitive to a level as the 8-bit rows. Compared on the circuits of 7b1f1ca plus the 1 ms opening, from the model bench's own decks with only the abstol line removed (levels 3 to 7 in V, and the largest difference over all eight levels):
+The model bench now opens settle in the 2.4 pC range's curve deck at 1 ms (`scripts/model.py`), so that deck runs 1.32 ms and the bound is 1.0 uV, against 1 % of a slow-range LSB (4.4 uV). The slow range's rows are four times as sensitive to a level as the 8-bit rows. For a while both ranges opened at 1 ms, and the comparison below was made then, on the circuits of 7b1f1ca, from the model bench's own decks with only the abstol line removed (levels 3 to 7 in V, and the largest difference over all eight levels). The 0.6 pC range's deck has since gone back to the harness's opening at 380 us, where its rest is the same to 1 uV, to save its 0.6 ms, so its rows below are of the longer deck:
 
 | corner | range | levels at 1e-16 | levels at 1e-15 | largest difference (uV) |
 |---|---|---|---|---|
@@ -220,7 +220,7 @@ The model bench now opens settle in its curve decks at 1 ms (`scripts/model.py`)
 
 The levels differ by up to 89 uV, far more than the bound. To see which setting is off, the typ 0.6 pC deck was also run at 5e-16 and 2e-16 and with a 0.1 us largest step at 1e-15. The 2e-16 run agreed with 1e-15 within 3 uV at every level, and so did the 0.1 us run (to the printed digit) and the 5e-16 run up to level 6. The steps between levels at 1e-15 fall smoothly (89.876, 89.854, 89.827 and 89.802 mV from level 3 on), where at 1e-16 they read 89.875, 89.810, 89.786 and 89.803 mV. We take the 1e-16 runs' differences to be their own round-off, which the kit notes describe at that setting near the 55 mOhm MIM resistors, and the deck keeps 1e-15. CPU seconds of one deck at 1e-16 were 813 and 347 at typ, 1288 and 207 at slow_cold and 610 and 386 at fast_hot (0.6 and 2.4 pC ranges), against about 120 at 1e-15, 220 at 5e-16 and 459 at 2e-16 for typ's 0.6 pC deck, all with up to nine simulations on eight cores.
 
-The figures do not all come out the same. With the model part of the bench run again on each corner's own block runs and with only the curves taken from the 1e-16 decks, the codes, the agreement and the lamp figures were the same (dc_loss_pct 0.8108 against 0.8109 at fast_hot), and the INL moved:
+The figures do not all come out the same. With the model part of the bench run again on each corner's own block runs (both decks opening at 1 ms) and with only the curves taken from the 1e-16 decks, the codes, the agreement and the lamp figures were the same (dc_loss_pct 0.8108 against 0.8109 at fast_hot), and the INL moved:
 
 | corner | inl_lsb at 1e-15 / 1e-16 curves | slow_inl_lsb at 1e-15 / 1e-16 curves |
 |---|---|---|
