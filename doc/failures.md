@@ -218,4 +218,4 @@ The errors at fast_hot average +2.4 LSB at low codes and +0.3 LSB near code 200 
 
 **comp_trip at abstol 1e-16 at slow_cold.** Both the old and the new comparator were still in the first transient after 30 minutes at slow_cold, so that corner has no comparison with 1e-16. The deck keeps 1e-15, which has no amplifier input node, and the comparison stands at typ and fast_hot.
 
-**Model and transistors 3 LSB apart in the slow range.** At slow_cold the model read 505 for the slow range's mid-scale charge in the 2.4 pC range and the transistors 508, while the 0.6 pC range agreed (507). The model's rest output came from the amplifier harness, which opens settle 230 us after its supply ramp, and there the closed T had not yet brought the 2.4 pC range (5.9 pF on the T at slow_cold) to rest: it opened 1.1 mV high, where the chip holds settle for two frames and opens at rest. In the 8-bit range that is under an LSB and the codes agreed. The model's curve decks now open settle at 1 ms, where the rest is the same as at 2 ms to 1 uV.
+**Model and transistors 3 LSB apart in the slow range.** At slow_cold the model read 505 for the slow range's mid-scale charge in the 2.4 pC range and the transistors 508, while the 0.6 pC range agreed (507). The model's rest output came from the amplifier harness, which opens settle 230 us after its supply ramp, and there the closed T had not yet brought the 2.4 pC range (5.9 pF on the T at slow_cold) to rest: it opened 1.1 mV high, where the chip holds settle for two frames and opens at rest. In the 8-bit range that is under an LSB and the codes agreed. The 2.4 pC range's curve deck now opens settle at 1 ms, where the rest is the same as at 2 ms to 1 uV. The 0.6 pC range was already at rest at 380 us.
