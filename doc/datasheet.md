@@ -479,5 +479,5 @@ OTA with the stack in its loop, for which ngspice found no operating point at sl
 reaches the logic as an event source rather than as a 2 ns pulse through 1 kOhm, because it
 drives no analog node (`doc/tolerances.md`). The model's slow-range INL carries about 0.1 LSB of
 numerical uncertainty from its transfer curves: with curves from 1e-16 runs it read 0.38, 0.20
-and 0.34 LSB at typ, slow_cold and fast_hot, against 0.27, 0.15 and 0.42 with the committed
-1e-15 decks.
+and 0.34 LSB at typ, slow_cold and fast_hot, against 0.27, 0.15 and 0.42 with the same decks at
+1e-15 (`doc/tolerances.md`).
