@@ -26,7 +26,7 @@ the model's characteristics and the plots. The table below is the datasheet's, w
 the same run by `scripts/datasheet_table.py`.
 
 Figures from one run of `.ci/run` on a clean clone of 4c12004, which differs from this tree only
-in this README and the datasheet's tables: 16 minutes 18 s on 8 cores and 83.0 CPU minutes
+in this README and the datasheet (its tables and the lamp paragraphs): 16 minutes 18 s on 8 cores and 83.0 CPU minutes
 (4917 s user, 61 s sys, for the whole of `.ci/run`, within the 100 CPU minutes that `make check`
 must stay under). An earlier run of 2475511, whose 0.6 pC curve deck still opened settle at 1 ms
 and whose wiring fault was judged at three corners, took 104.3 CPU minutes and 21 minutes 29 s.
