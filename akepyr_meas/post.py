@@ -22,7 +22,7 @@ import re
 import sys
 from pathlib import Path
 
-from .codes import CODE_BITS, conversion_after, conversions, error_pct, ideal_code, worst
+from .codes import CODE_BITS, FULL_CODE, conversion_after, conversions, error_pct, ideal_code, worst
 from .loop import PLAN as LOOP_PLAN, loop_figures, read_loop_plan
 from .plan import read_plan
 from .spice import named_values
@@ -50,14 +50,24 @@ def logic_high():
     return float(value)
 
 
-def step_figures(found, step, figures):
+def step_figures(found, step, figures, full_code=FULL_CODE):
     """Code and valid of the conversion after step into figures, and its error in % of full
-    scale (100 when the code is not valid)."""
+    scale (100 when the code is not valid), in full_code codes (1024 in the slow range)."""
     conversion = conversion_after(found, step.time)
-    ideal = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range])
+    ideal = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range], full_code)
     figures[f"code_{step.tag}"] = conversion.code
     figures[f"valid_{step.tag}"] = int(conversion.valid)
-    return error_pct(conversion.code, ideal) if conversion.valid else 100.0
+    return error_pct(conversion.code, ideal, full_code) if conversion.valid else 100.0
+
+
+def group_figures(errors, groups, figures):
+    """Each group's figure into figures: the worst error of its steps, all of which must be
+    there."""
+    for name, tags in groups.items():
+        missing = [tag for tag in tags if tag not in errors]
+        if missing:
+            raise WaveformError(f"no step '{missing[0]}' for {name}")
+        figures[name] = worst(errors[tag] for tag in tags)
 
 
 def convert_figures(waves, steps, high):
@@ -84,11 +94,7 @@ def convert_mid_figures(runs, high):
             if step.tag in errors:
                 raise WaveformError(f"step '{step.tag}' appears twice")
             errors[step.tag] = step_figures(found, step, figures)
-    for name, tags in CONVERT_MID_GROUPS.items():
-        missing = [tag for tag in tags if tag not in errors]
-        if missing:
-            raise WaveformError(f"no step '{missing[0]}' for {name}")
-        figures[name] = worst(errors[tag] for tag in tags)
+    group_figures(errors, CONVERT_MID_GROUPS, figures)
     return figures
 
 
@@ -117,16 +123,6 @@ MODE_EVENT = "mode"
 SLOW_GROUPS = {"err_pct": ("lo_50", "hi_50"), "slow_err_pct": ("slow_lo_50", "slow_hi_50")}
 
 
-def slow_step_error(found, step, figures):
-    """Code and valid of the slow conversion after step into figures, and its error in % of full
-    scale (100 when the code is not valid)."""
-    conversion = conversion_after(found, step.time)
-    ideal = ideal_code(step.charge_pc, FULL_SCALE_PC[step.range], SLOW_CODES)
-    figures[f"code_{step.tag}"] = conversion.code
-    figures[f"valid_{step.tag}"] = int(conversion.valid)
-    return error_pct(conversion.code, ideal, SLOW_CODES) if conversion.valid else 100.0
-
-
 def slow_figures(runs, high):
     """Worst code error of the mid-scale charge in each mode over both runs, and the frames from
     the change to the slow range until the code holds, counted from the frame that saw it."""
@@ -142,16 +138,12 @@ def slow_figures(runs, high):
                 figures[f"frames_{step.tag}"] = frames
                 figures[f"final_code_{step.tag}"] = final
             elif step.tag.startswith(SLOW_PREFIX):
-                errors[step.tag] = slow_step_error(found, step, figures)
+                errors[step.tag] = step_figures(found, step, figures, SLOW_CODES)
             else:
                 errors[step.tag] = step_figures(found, step, figures)
     if f"frames_{MODE_EVENT}" not in figures:
         raise WaveformError(f"no step '{MODE_EVENT}' for the change to the slow range")
-    for name, tags in SLOW_GROUPS.items():
-        missing = [tag for tag in tags if tag not in errors]
-        if missing:
-            raise WaveformError(f"no step '{missing[0]}' for {name}")
-        figures[name] = worst(errors[tag] for tag in tags)
+    group_figures(errors, SLOW_GROUPS, figures)
     return figures
 
 

@@ -36,6 +36,12 @@ def limit_text(row):
     return ", ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def printed_figures(run_log):
+    """Every 'name = number' line of a deck's log, in order."""
+    for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", run_log.read_text()):
+        yield match.group(1), match.group(2)
+
+
 class Run:
     """One bench at one corner: signoff's log, with our exit line, and its values.csv."""
 
@@ -81,13 +87,13 @@ class Run:
             if not run_log.exists():
                 self.error = "figures cut short and no run.log"
             else:
-                for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", run_log.read_text()):
-                    self.figures.setdefault(match.group(1), match.group(2))
+                for name, value in printed_figures(run_log):
+                    self.figures.setdefault(name, value)
 
         # a run that stopped part way may still have printed a few figures before it did
         if self.error is not None and run_log.exists():
-            for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", run_log.read_text()):
-                self.figures[match.group(1)] = f"{match.group(2)} (failed run)"
+            for name, value in printed_figures(run_log):
+                self.figures[name] = f"{value} (failed run)"
 
         for match in re.finditer(r"(?m)^row (\w+), ([^:]+):", self.log):
             self.verdicts[match.group(1)] = match.group(2)

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import lamp  # noqa: E402
-from akepyr_meas.linearity import sweep_inl  # noqa: E402
+from akepyr_meas.linearity import read_codes, sweep_inl  # noqa: E402
 from akepyr_meas.model_params import write_include  # noqa: E402
 from akepyr_meas.post import FULL_SCALE_PC, confirmed_figures, load_runs, slow_figures  # noqa: E402
 from akepyr_meas.spice import run_deck, spiceinit  # noqa: E402
@@ -353,16 +353,14 @@ def bench_setting():
 
 
 def model_codes(binary, folder, name, sweep, noise=True):
-    """The model's code for each point of sweep, in order."""
-    path = run_model(binary, folder, name, sweep, noise)
+    """The model's code for each point of sweep, which holds one point a range and mode."""
+    columns = read_codes(run_model(binary, folder, name, sweep, noise))
     codes = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 4:
-            raise WaveformError(f"{path}:{number}: expected 'range slow charge_pc code'")
-        codes.append(int(fields[3]))
-    if len(codes) != len(sweep):
-        raise WaveformError(f"{path}: {len(codes)} codes for {len(sweep)} points")
+    for range_, slow, _ in sweep:
+        found = columns.get((range_, slow), ([], []))[1]
+        if len(found) != 1:
+            raise WaveformError(f"{name}: {len(found)} codes for range {range_}, slow {slow}")
+        codes.append(int(found[0]))
     return codes
 
 
@@ -407,14 +405,12 @@ def main():
     print(f"trip_err_span_slow_mv = {(slow_trip.max() - slow_trip.min()) * 1e3:.3f}")
 
     differences, slow_differences = [], []
-    for range_, (tag, _) in MID_SCALE.items():
-        print(f"code_{tag}_model = {mid[range_]}")
-        print(f"code_{tag}_transistors = {transistors[f'code_{tag}']}")
-        differences.append(abs(mid[range_] - transistors[f"code_{tag}"]))
-    for range_, (tag, _) in SLOW_MID_SCALE.items():
-        print(f"code_{tag}_model = {slow_mid[range_]}")
-        print(f"code_{tag}_transistors = {transistors[f'code_{tag}']}")
-        slow_differences.append(abs(slow_mid[range_] - transistors[f"code_{tag}"]))
+    for scale, model_code, found in ((MID_SCALE, mid, differences),
+                                     (SLOW_MID_SCALE, slow_mid, slow_differences)):
+        for range_, (tag, _) in scale.items():
+            print(f"code_{tag}_model = {model_code[range_]}")
+            print(f"code_{tag}_transistors = {transistors[f'code_{tag}']}")
+            found.append(abs(model_code[range_] - transistors[f"code_{tag}"]))
     print(f"inl_lsb = {worst.inl_lsb:.3f}")
     print(f"slow_inl_lsb = {slow_worst.inl_lsb:.3f}")
     print(f"agree_lsb = {max(differences)}")
