@@ -45,7 +45,8 @@ the baseline limit. The channel still runs from the 1.2 V supply.
 
 A frame is 320 clocks (1 ms) in the 8-bit range and 1088 clocks (3.4 ms) in the slow range. The
 output code is Q / (Q_FS / 2^N), clipped to 0 to 2^N - 1, with N = 8 or 10 and Q the charge that
-reached `in` since the previous sample. Both modes have the same full scale in either charge range.
+reached `in` since settle last opened (see Reading the channel), less what the DC path has carried
+off. Both modes have the same full scale in either charge range.
 
 | clocks | phase |
 |---|---|
@@ -61,14 +62,14 @@ a synchroniser, like `range` and `zero`, and a change takes effect at the next f
 internal `ramp_slow` line switches one clock into the reset phase, 63 clocks before the ramp starts,
 and the conversion of the frame in which the change was seen is published with `valid` low.
 
-A charge at or below zero reads 0, and a charge beyond full scale reads 255 (1023 in the slow
-range). `valid` is low for a conversion sampled while the settle switch was closed (during reset
-and the two frames after it, from a change of `range` to the end of the frame after next, and from
-`zero` to the end of the next frame), for one whose range changed before it was published, for the
-one in whose frame a change of `slow` was seen, and for one whose sample `zero` reached at clock
-60 or 61, just before the plate leaves `vout`. The untrimmed offset is the rest output against
-vbase and the comparator's trip error (its delay at the ramp's slope, a few mV), both in the model
-table below.
+A negative charge reads 0 once it outweighs the untrimmed offset (below), and a charge beyond full
+scale reads 255 (1023 in the slow range). `valid` is low for a conversion sampled while the settle
+switch was closed (during reset and the two frames after it, from a change of `range` to the end of
+the frame after next, and from `zero` to the end of the next frame), for one whose range changed
+before it was published, for the one in whose frame a change of `slow` was seen, and for one whose
+sample `zero` reached at clock 60 or 61, just before the plate leaves `vout`. The untrimmed offset
+is the rest output against vbase and the comparator's trip error (its delay at the ramp's slope, a
+few mV), both in the model table below.
 
 ## Specification
 
@@ -318,13 +319,13 @@ Printed by the model bench in the run of `.ci/run` on a clean clone of 4818167 (
 
 ### Reading the channel
 
-The host reads `code` and `valid` once a frame, early in the next frame (table under
-Conversion). A negative charge (vout above vbase) reads 0 with `valid` high, because the
-comparator is already high when the ramp starts, and a charge beyond full scale reads 255, so 0
-and 255 mean "at or beyond the end of the range". The charge stays on C_F until the stack carries
-it away, which takes at least 12.5 s (the time constants below), so a persistent over-range or
-negative charge keeps the code at 255 or 0. The host clears C_F with `zero`: settle closes for the
-rest of that frame and the next one, and the frame after that converts from rest (row
+The host reads `code` and `valid` once a frame, early in the next frame (table under Conversion). A
+negative charge (vout above vbase) that outweighs the untrimmed offset reads 0 with `valid` high,
+because the comparator is already high when the ramp starts, and a charge beyond full scale reads
+255, so 0 and 255 mean "at or beyond the end of the range". The charge stays on C_F until the stack
+carries it away, which takes at least 12.5 s (the time constants below), so a persistent over-range
+or negative charge keeps the code at 255 or 0. The host clears C_F with `zero`: settle closes for
+the rest of that frame and the next one, and the frame after that converts from rest (row
 `settle_zero`). Pulling `rst_n` low clears it too, for the two frames after reset (row
 `settle_power_up`), and so does a change of `range`, for the rest of its frame and two more.
 
