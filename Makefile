@@ -91,7 +91,7 @@ sim: cosim layout
 # that fails is kept with its exit status, so the report lists it instead of losing it.
 CROSSING_CONFIG   := crossings/akepyr.toml
 CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_bcs_passives ff_wcs_passives
-CROSSING_BENCHES  := gain ota_open_loop bias ramp comp_trip
+CROSSING_BENCHES  := gain ota_open_loop bias ramp comp_trip rest
 
 crossings: cosim layout
 	rm -rf build/crossings && mkdir -p build/crossings

@@ -29,27 +29,34 @@ rout out0 out 1k
 vrange range 0 dc 0
 vsettle settle 0 dc 0
 
-xcore vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+xcore vdda 0 in out outb vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
+
+* bias and dc_buf, which drives the DC path's top from out
+iref vdda iref dc 0 pwl(0 0 {t_ramp} 0.5u)
+xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
+rbc ibc 0 1meg
+rbr ibr 0 1meg
+xbuf vdda 0 out outb vbase vbn dc_buf
 
 * Gear, unlike the amplifier decks: with nothing but sources around the core the time step stays
 * long, and trapezoidal integration rang in the current of the 1 kOhm source on in.
 .options method=gear
 
 .control
-save out in vbase i(vin) xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5
+save out outb in vbase i(vin) xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5
 save xcore.m1 xcore.m2 xcore.m3 xcore.m4 xcore.m5 xcore.m6 w1 w2 w3 w4 w5 w6
 save xcore.l1 xcore.l2 xcore.l3 xcore.l4 xcore.l5
 tran 1u 3500 0 2
 
 * stack elements, ladder elements and each stack middle node against its well
-let e1 = abs(v(out) - v(xcore.s1))
+let e1 = abs(v(outb) - v(xcore.s1))
 let e2 = abs(v(xcore.s1) - v(xcore.s2))
 let e3 = abs(v(xcore.s2) - v(xcore.s3))
 let e4 = abs(v(xcore.s3) - v(xcore.s4))
 let e5 = abs(v(xcore.s4) - v(xcore.s5))
 let e6 = abs(v(xcore.s5) - v(in))
-let l1 = abs(v(out) - v(xcore.l1))
+let l1 = abs(v(outb) - v(xcore.l1))
 let l2 = abs(v(xcore.l1) - v(xcore.l2))
 let l3 = abs(v(xcore.l2) - v(xcore.l3))
 let l4 = abs(v(xcore.l3) - v(xcore.l4))

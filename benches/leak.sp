@@ -18,8 +18,15 @@ rout out0 out 1k
 vrange range 0 dc 0
 vsettle settle 0 dc 0
 
-xcore vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+xcore vdda 0 in out outb vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
+
+* bias and dc_buf, which drives the DC path's top from out
+iref vdda iref dc 0 pwl(0 0 {t_ramp} 0.5u)
+xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
+rbc ibc 0 1meg
+rbr ibr 0 1meg
+xbuf vdda 0 out outb vbase vbn dc_buf
 
 * gear, as in the static bench
 .options method=gear

@@ -1,10 +1,9 @@
 * ca_ota open-loop DC gain at vout 0.80, 0.55 and 0.30 V, loaded by the core
 * A bench servo holds vout at each level through a 1e9 H inductor, and the AC test signal enters
-* at inn through 1 F. The core's DC path (stack, well ladder and well diodes) stays out of the
-* loop, because with it ngspice finds no operating point below about -25 C once vout leaves vbase.
-* A bound on the core's conductance at out is measured in a second pass and folded into the gain.
+* at inn through 1 F. The core's DC path (stack, well ladder and well diodes) hangs from dc_buf's
+* output and not from out. The DC conductance of what does sit on out is measured in a second
+* pass and folded into the gain.
 .param vtarget=0.80
-.param element_volts={(0.8 - vtarget) / 6}
 
 * pass 0 simulates the loop, pass 1 the core's DC elements
 * Each pass leaves the other's devices out, because together they found no operating point at
@@ -22,7 +21,7 @@ rbc ibc vss 1meg
 rbr ibr vss 1meg
 
 xloop vdda_ota vss vbn vcn vbp vcp out drive servo_loop
-xelements vdda vss near middle core_elements
+xelements vdda vss near vbn core_elements
 
 * loop: servo, test signal, and the four inner Cf units (0.6 pC range) and C_S as load
 .subckt servo_loop vdda vss vbn vcn vbp vcp out drive
@@ -45,24 +44,16 @@ xcs3 out cs cap_cmim w=14.8u l=14.8u
 .endif
 .ends servo_loop
 
-* The core's DC elements on out, each alone with its far end held: the open range switch to z,
-* the open settle device to t, and the out-side device of the first stack element and of the
-* first well-ladder element, with its middle node held at half the element's even share of
-* vbase - vout. Every current through a chain passes that device, so the sum bounds the core's
-* conductance at out. The middle nodes are held through 1 GOhm, since a thin-oxide gate on a
-* source node kept Newton from settling. Sizes as in ca_core.
-.subckt core_elements vdda vss near middle
+* The DC elements on out, each alone with its far end held: the open range switch to z, the open
+* settle device to t, and dc_buf, whose input gate sits on out. Sizes as in ca_core.
+.subckt core_elements vdda vss near vbn
 .if (pass == 1)
 bprobe probe 0 v = {vtarget} - 0.8
 vprobe probe near dc 0 ac 1
-vmiddle middle 0 dc {vtarget - 0.8 + element_volts / 2}
-rstack_middle middle stack_middle 1g
-rladder_middle middle ladder_middle 1g
 xrange_n 0 vss near vss sg13_lv_nmos w=2u l=0.13u
 xrange_p 0 vdda near vdda sg13_lv_pmos w=2u l=0.13u
 xsettle 0 vdda near 0 sg13_lv_pmos w=1u l=0.13u
-xstack near stack_middle stack_middle stack_middle sg13_hv_pmos w=0.3u l=24u
-xladder near ladder_middle ladder_middle ladder_middle sg13_lv_pmos w=2u l=0.35u
+xbuf vdda vss near outb 0 vbn dc_buf
 .endif
 .ends core_elements
 

@@ -5,7 +5,7 @@ Findings of the review of the plan, with the fix taken and what covers each one.
 from the first review of the plan. C1 to C4 come from a second reading of the plan and the
 specification. D1 to D7 come from the review of the first cut and V1 to V6 from the review of the
 revised DC path. A1 to A8 come from the review of the built channel, and L1 to L5 and S1 to S6 from the review of
-the application and of the plan's slow range. Every named bench, row,
+the application and of the plan's slow range, and B1 from a run of the long-term rest at 85 C. Every named bench, row,
 test and make target exists in this tree. Figures are from schematic simulations unless they name
 the extracted core.
 
@@ -317,3 +317,8 @@ the extracted core.
      - A row that fails by construction
      - The ratio's mismatch is its own row, and the quarter units have more area.
      - Row ``ramp_slow_ratio_mismatch``
+   * - B1
+     - With slow devices at 85 C the wells sag below the stack, and the long-term rest sits 146 mV high.
+     - Breaks the baseline at ss, 1.08 V, 85 C
+     - A wider ladder, driven with the stack from dc_buf.
+     - Row ``rest_settled``

@@ -11,8 +11,8 @@
 set unit_side      14.8
 set stack_w        0.3
 set stack_l        24
-set ladder_w       2
-set ladder_l       0.35
+set ladder_w       16
+set ladder_l       0.25
 set settle_in_w    0.3
 set settle_in_l    8
 set settle_out_w   1
@@ -192,11 +192,13 @@ ring_tabs m6 [ring 2 3]
 
 set bank_right [expr {5 * $pitch + $plate}]
 
-# trunks beside the bank (Metal4), in shielded from out by vbase
+# trunks beside the bank (Metal4), in shielded from out by vbase, outb kept away from out
+# behind z
 set x_in    [expr {$bank_right + 2.0}]
 set x_vbase [expr {$bank_right + 4.5}]
 set x_out   [expr {$bank_right + 7.0}]
 set x_z     [expr {$bank_right + 9.5}]
+set x_outb  [expr {$bank_right + 12.0}]
 
 # in leaves on Metal5 between dummies (5,3) and (5,4)
 set y_in_exit [expr {4 * $pitch - 1.2}]
@@ -411,97 +413,106 @@ foreach net {range_b settle_b} {
 # pseudo-resistor stack and well ladder: six wells, element k of both in well k (node wk)
 # ---------------------------------------------------------------------------------------------
 
-# Each well holds two rows: the ladder element with the well tap on its right, and above it the
-# thick-oxide stack element, which sets the well's width. The ladder is kept clear of the oxide
-# marker (0.27 um from its Activ, 0.34 um from its gates) and sits far enough right that its
-# Metal3 columns pass between the stack's. Both snake in step, flipped on even wells, so every
-# element ends straight below where the next one begins.
+# Each well holds two rows: the thick-oxide stack element on top, which sets the well's width,
+# and under its middle the ladder element. The ladder device is turned on its side so that its
+# two 16 um fingers run along the row, which keeps the well about 3.6 um tall. Every step in the
+# well's outline adds edge, and the edge leaks most, so the ladder's row is only as wide as the
+# device and a well tap at each end. From those two taps no P+ of the stack is more than about
+# 16 um away (LU.a allows 20), so the well needs no further taps. The ladder is kept clear of the
+# oxide marker (0.27 um from its Activ). The stack snakes, flipped on even wells, and the ladder
+# always runs from its lower diffusion up to its upper one, so each element of the stack and of
+# the ladder ends straight below where the next one begins.
 set x_row [expr {$x_dev + 1.0}]
-set ladder_offset 1.27
 set oxide_gap 0.62
-set tap_gap 0.45
+set tap_gap 0.3
 set tap_w 0.3
 set y_well [expr {$y_above_top + 2.0}]
 set well_gap 2.0
 
+# move an instance so that one of its pins lands on (x, y)
+proc place_pin {inst port x y} {
+    lassign [pin $inst $port] xp yp
+    set b [bbox $inst]
+    select cell $inst
+    move to [um [expr {[lindex $b 0] + $x - $xp}]] [um [expr {[lindex $b 1] + $y - $yp}]]
+    select clear
+}
+
 for {set k 1} {$k <= 6} {incr k} {
     set y0 $y_well
 
-    # ladder, gate contacts below, placed by its drain so that its Activ starts 0.31 um in
+    # ladder on its side, D0 on top and the gate contacts on the left. The cell keeps 0.31 um
+    # of well around its Activ, so its lower edge is the well's.
     device lr$k sg13_lv_pmos $x_row $y0 \
-        w $ladder_w l $ladder_l nf 2 guard 0 topc 0 botc 1 polycov 20 viagate 20
-    lassign [pin lr$k D0] xd yd
-    set b [bbox lr$k]
+        w $ladder_w l $ladder_l nf 2 guard 0 topc 0 botc 1 viagate 0
     select cell lr$k
-    move to [um [expr {[lindex $b 0] + $x_row + $ladder_offset + 0.15 - $xd}]] \
-        [um [expr {[lindex $b 1] + $y0 + 0.31 + $ladder_w / 2.0 - $yd}]]
+    clockwise 90
+    select cell lr$k
+    move to [um $x_row] [um $y0]
     select clear
-    set bl [bbox lr$k]
-    set y_ladder_top [expr {$y0 + 0.31 + $ladder_w}]
+    set y_ladder_top [expr {[lindex [pin lr$k D0] 1] + 0.15}]
 
     # stack: Activ 0.62 um inside its cell, gate contacts above
     device sr$k sg13_hv_pmos $x_row [expr {$y_ladder_top + $oxide_gap - 0.62}] \
         w $stack_w l $stack_l nf 2 guard 0 topc 1 botc 0 polycov 20 viagate 20
-    if {$k % 2 == 0} { flip sr$k; flip lr$k }
+    if {$k % 2 == 0} { flip sr$k }
     set bs [bbox sr$k]
+    lassign [pin sr$k S1] x_mid y_mid_stack
 
-    # gates to the middle node: a strip along the gate contacts and one drop to the middle, which
-    # keeps Metal2 clear of the drain pads beside the short ladder's gates
-    foreach e [list sr$k lr$k] {
-        lassign [pin $e G0] xg0 yg
-        lassign [pin $e G1] xg1 yg
-        lassign [pin $e S1] xm ym
-        rect m2 [expr {min($xg0, $xg1) - 0.1}] [expr {$yg - 0.145}] [expr {max($xg0, $xg1) + 0.1}] [expr {$yg + 0.145}]
-        rect m2 [expr {$xm - 0.1}] $ym [expr {$xm + 0.1}] $yg
-    }
+    # gates to the middle node: a strip along the gate contacts and one drop to the middle
+    lassign [pin sr$k G0] xg0 yg
+    lassign [pin sr$k G1] xg1 yg
+    rect m2 [expr {min($xg0, $xg1) - 0.1}] [expr {$yg - 0.145}] [expr {max($xg0, $xg1) + 0.1}] [expr {$yg + 0.145}]
+    rect m2 [expr {$x_mid - 0.1}] $y_mid_stack [expr {$x_mid + 0.1}] $yg
 
     # ends: D0 is where the element begins, the mirror of D0 about the middle is where it ends
-    foreach e [list sr$k lr$k] {
-        lassign [pin $e D0] xb yb
-        lassign [pin $e S1] xm ym
-        set begin($e) [list $xb $yb]
-        set end($e) [list [expr {2 * $xm - $xb}] $yb]
-    }
+    lassign [pin sr$k D0] xb yb
+    set begin(sr$k) [list $xb $yb]
+    set end(sr$k) [list [expr {2 * $x_mid - $xb}] $yb]
 
     # the narrow element's contacts carry too little Metal1 on their own
-    foreach node [list $begin(sr$k) $end(sr$k) [pin sr$k S1]] {
+    foreach node [list $begin(sr$k) $end(sr$k) [list $x_mid $y_mid_stack]] {
         lassign $node x y
         rect m1 [expr {$x - 0.15}] [expr {$y - 0.18}] [expr {$x + 0.15}] [expr {$y + 0.18}]
     }
 
-    # well tap right of the ladder, tied to the ladder's gates on Metal2 below its drain pads
-    lassign [pin lr$k G0] xg0 yg
-    lassign [pin lr$k G1] xg1 yg
-    set x_tap_left [expr {[lindex $bl 2] - 0.31 + $tap_gap}]
-    set x_tap [expr {$x_tap_left + $tap_w / 2.0}]
-    set y_tap [expr {$y0 + 0.31 + $ladder_w / 2.0}]
-    rect nsd $x_tap_left [expr {$y0 + 0.31}] [expr {$x_tap_left + $tap_w}] $y_ladder_top
-    rect nsc [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] [expr {$x_tap + 0.08}] [expr {$y_tap + 0.08}]
-    vias $x_tap $y_tap 1 2
-    set y_link [expr {$yg - 0.4}]
-    rect m2 [expr {min($xg0, $xg1) - 0.1}] $y_link [expr {$x_tap + 0.2}] [expr {$yg - 0.15}]
-    rect m2 [expr {$x_tap - 0.2}] $y_link [expr {$x_tap + 0.2}] $y_tap
-    rect m2 [expr {min($xg0, $xg1) - 0.1}] $y_link [expr {max($xg0, $xg1) + 0.1}] [expr {$yg + 0.1}]
-    port_label w$k m1 $x_tap $y_tap
+    # ladder centred under the stack, S1 being the middle of its Activ
+    lassign [pin lr$k S1] x y_wk
+    place_pin lr$k S1 $x_mid $y_wk
+    lassign [pin lr$k D0] x y_upper
+    set y_lower [expr {2 * $y_wk - $y_upper}]
+    set begin(lr$k) [list $x_mid $y_lower]
+    set end(lr$k) [list $x_mid $y_upper]
+    set x_activ_left [expr {$x_mid - $ladder_w / 2.0}]
+    set x_activ_right [expr {$x_mid + $ladder_w / 2.0}]
 
-    # well: the stack's row full width, the ladder's row only as wide as the ladder and tap
-    set x2 [lindex $bs 2]
+    # both gate contacts and the middle diffusion joined on Metal1 left of the Activ
+    lassign [pin lr$k G0] x_gate y_gate0
+    lassign [pin lr$k G1] x_gate y_gate1
+    wire m1 0.21 $x_gate $y_gate0 $x_gate $y_gate1
+    wire m1 0.26 $x_gate $y_wk [expr {$x_activ_left + 0.1}] $y_wk
+
+    # well taps at both ends, 0.3 um clear of the gate poly (its end cap reaches 0.18 um past the
+    # Activ on the right)
+    set x_poly_left [expr {$x_gate - 0.15}]
+    set taps [list [expr {$x_poly_left - $tap_gap - $tap_w / 2.0}] \
+        [expr {$x_activ_right + 0.18 + $tap_gap + $tap_w / 2.0}]]
+    foreach x $taps {
+        rect nsd [expr {$x - $tap_w / 2.0}] [expr {$y0 + 0.31}] [expr {$x + $tap_w / 2.0}] $y_ladder_top
+        square nsc $x $y_wk 0.16
+        square m1 $x $y_wk 0.4
+    }
+    wire m1 0.26 [lindex $taps 0] $y_wk $x_gate $y_wk
+    wire m1 0.26 [expr {$x_activ_right - 0.1}] $y_wk [lindex $taps 1] $y_wk
+    port_label w$k m1 [lindex $taps 0] $y_wk
+
+    # well: the stack's row full width, the ladder's row only from tap to tap
     set y_split [lindex $bs 1]
     set y_top [lindex $bs 3]
-    rect nwell [lindex $bl 0] $y0 [expr {$x_tap_left + $tap_w + 0.24}] $y_split
-    rect nwell $x_row $y_split $x2 $y_top
-    set well($k) [list $x_row $y0 $x2 $y_top]
-
-    # The long stack would leave P+ up to 45 um from the tap above (LU.a allows 20), so two
-    # more taps sit in small bays of the ladder's row, under its middle and its far end.
-    lassign [pin sr$k S1] x_mid ym
-    set x_far [expr {max([lindex $begin(sr$k) 0], [lindex $end(sr$k) 0]) - 1.0}]
-    foreach x [list $x_mid $x_far] {
-        rect nwell [expr {$x - 0.45}] $y0 [expr {$x + 0.45}] $y_split
-        rect nsd [expr {$x - $tap_w / 2.0}] [expr {$y0 + 0.31}] [expr {$x + $tap_w / 2.0}] $y_ladder_top
-        rect nsc [expr {$x - 0.08}] [expr {$y_tap - 0.08}] [expr {$x + 0.08}] [expr {$y_tap + 0.08}]
-        square m1 $x $y_tap 0.4
-    }
+    rect nwell [expr {[lindex $taps 0] - $tap_w / 2.0 - 0.24}] $y0 \
+        [expr {[lindex $taps 1] + $tap_w / 2.0 + 0.24}] $y_split
+    rect nwell $x_row $y_split [lindex $bs 2] $y_top
+    set well($k) [list $x_row $y0 [lindex $bs 2] $y_top]
 
     set tops($k) $y_top
     set y_well [expr {$y_top + $well_gap}]
@@ -519,16 +530,15 @@ for {set k 1} {$k < 6} {incr k} {
     }
 }
 
-# out into element 1 of both from a Metal3 track under the first row, so that it passes
-# under the ladder column that leaves element 1
-set y_out_feed [expr {[lindex $well(1) 1] - 0.6}]
+# outb into element 1 of both from a Metal3 track under the first row
+set y_outb_feed [expr {[lindex $well(1) 1] - 0.6}]
 foreach e {sr1 lr1} {
     lassign $begin($e) x y
     vias $x $y 2 3
-    wire m3 0.3 $x $y_out_feed $x $y
+    wire m3 0.3 $x $y_outb_feed $x $y
 }
-wire m3 0.3 $x_out $y_out_feed [expr {max([lindex $begin(sr1) 0], [lindex $begin(lr1) 0])}] $y_out_feed
-vias $x_out $y_out_feed 3 4
+wire m3 0.3 $x_outb $y_outb_feed [expr {max([lindex $begin(sr1) 0], [lindex $begin(lr1) 0])}] $y_outb_feed
+vias $x_outb $y_outb_feed 3 4
 
 # vbase out of ladder element 6 on a Metal3 stub; in out of stack element 6 over the top
 # of the last well, clear of the ladder
@@ -548,8 +558,9 @@ vias $x_in $y_in_feed 3 4
 # trunks
 wire m4 1.0 $x_in $y_above(in) $x_in [expr {max($y_in_exit, $y_in_feed)}]
 wire m4 1.0 $x_vbase $y_below(vbase) $x_vbase $y_vbase_end
-wire m4 1.0 $x_out $y_below(out) $x_out [expr {max($y_out_exit, $y_out_feed)}]
+wire m4 1.0 $x_out $y_below(out) $x_out $y_out_exit
 wire m4 1.0 $x_z $y_below(z) $x_z $y_z_exit
+wire m4 1.0 $x_outb $y_below(out) $x_outb $y_outb_feed
 
 # internal nets under their schematic names, which the benches use for initial guesses
 for {set k 1} {$k <= 6} {incr k} {
@@ -573,7 +584,8 @@ foreach net {t z range_b settle_b} {
 port_label vssa m1 $x_vssa $y_vssa
 port_label vdda m1 $x_vdda $y_vdda
 port_label in m4 $x_in $y_in_exit
-port_label out m4 $x_out $y_out_feed
+port_label out m4 $x_out $y_out_exit
+port_label outb m4 $x_outb $y_outb_feed
 port_label vbase m4 $x_vbase $y_dummy_tie
 port_label range m3 [expr {$x_dev - 3.5}] $y_mid(range)
 port_label settle m3 [expr {$x_dev - 3.5}] $y_mid(settle)

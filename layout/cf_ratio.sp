@@ -13,7 +13,8 @@ vsettle settle 0 0
 vout out 0 pwl(0 0 20u 0.8 50u 0.8 51u 0.7)
 vin in 0 pwl(0 0 20u 0.8)
 
-xdut vdda 0 in out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
+* the DC path's top follows out through dc_buf, so it is tied to out here
+xdut vdda 0 in out out vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 .include $ROOT/spice/charge_amp.spice
 xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 

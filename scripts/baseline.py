@@ -6,16 +6,14 @@ the typical one, in this folder, and the shift is printed in mV for each range. 
 is the one that the settle switch leaves after a ramped power-up, read 30 to 50 us after it opens,
 because ngspice finds no direct operating point for the stack's POhm nodes at every corner."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from akepyr_meas.spice import run_deck, spiceinit, typical_header  # noqa: E402
+from akepyr_meas.rest import compare_with_typical  # noqa: E402
+from akepyr_meas.spice import run_deck  # noqa: E402
 from akepyr_meas.waveforms import WaveformError  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
 
 DECK = """Akepyr rest output, {label}
 .include {header}
@@ -38,24 +36,12 @@ echo "rest_mv = $&rest_mv"
 """
 
 
+def transient_rest_mv(folder, name, text):
+    return run_deck(folder, name, text, ["rest_mv"])["rest_mv"]
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    (folder / "typical.spice").write_text(typical_header(header.read_text()))
-    spiceinit(folder)
-    harness = (ROOT / "benches" / "amp.inc").read_text().replace("$ROOT", str(ROOT))
-    shifts = []
-    for range_name, level in (("lo", "0"), ("hi", "1")):
-        rest = {}
-        for label, used in (("corner", header), ("typical", folder / "typical.spice")):
-            deck = DECK.format(label=f"{label}, range {range_name}", header=used, netlist=netlist,
-                               harness=harness.replace("rangev=0", f"rangev={level}"))
-            rest[label] = run_deck(folder, f"rest_{range_name}_{label}", deck, ["rest_mv"])["rest_mv"]
-        print(f"rest_{range_name}_mv = {rest['corner']:.3f}")
-        shifts.append(rest["corner"] - rest["typical"])
-    for shift in shifts:
-        print(f"shift_mv = {shift:.3f}")
+    compare_with_typical(DECK, transient_rest_mv)
     return 0
 
 

@@ -11,7 +11,7 @@ ROW_FILES = [Path("signoff/akepyr.toml"), Path("signoff/akepyr.limits.toml")]
 
 # shortest bench of each block, in the order of the report
 BENCHES = [("ota_open_loop", "ca_ota"), ("bias", "bias_gen"), ("ramp", "ramp_gen"),
-           ("comp_trip", "comparator"), ("gain", "ca_core")]
+           ("comp_trip", "comparator"), ("gain", "ca_core"), ("rest", "dc_buf")]
 
 
 def crossing_corners():

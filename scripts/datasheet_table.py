@@ -84,6 +84,7 @@ EXTRACTED = "extracted ca_core, other blocks schematic"
 SOURCES = {
     "gain": EXTRACTED, "noise": EXTRACTED + ", .noise estimate", "droop": EXTRACTED,
     "baseline": EXTRACTED, "stability": EXTRACTED, "element_static": EXTRACTED,
+    "rest": EXTRACTED + ", DC operating point",
     "convert": "transistors (" + EXTRACTED + "), logic in d_cosim",
     "convert_mid": "transistors (" + EXTRACTED + "), logic in d_cosim",
     "ripple": "transistors (" + EXTRACTED + "), logic in d_cosim",
@@ -92,7 +93,7 @@ SOURCES = {
     "model": "model, from block runs at the corner",
     "ctrl_bench": "logic in Verilator around the model", "ctrl_reset": "logic in Icarus",
     "flow": "routed logic, OpenSTA at the flow's slow and fast corners",
-    "ota_open_loop": "schematic OTA, the core's capacitors and a bound on its DC conductance",
+    "ota_open_loop": "schematic OTA, the core's capacitors and the DC conductance on out",
     "ramp": "schematic", "comp_trip": "schematic", "bias": "schematic",
     "comp_offset": "schematic, mismatch at typ", "ramp_match": "schematic, mismatch at typ",
 }
@@ -150,6 +151,8 @@ def cells(row, values, spec):
         return ["", f"{number(min(samples))} to {number(max(samples))} ({len(wheres)} samples)", ""]
     bench, name = row["figure"].split(".")
     corners = row.get("corners", CORNERS)
+    if "at" in row:
+        return [at_cell(by_where, corner, row["at"]) for corner in CORNERS]
     out = []
     for corner in CORNERS:
         found = by_where.get(corner) or printed(spec, bench, corner, name)
@@ -160,6 +163,21 @@ def cells(row, values, spec):
         else:
             out.append(" / ".join(number(value) for value in found))
     return out
+
+
+def at_cell(by_where, corner, at):
+    """A corner's values of a row run at several temperatures, in the order of its at list, each
+    the largest in size of the values printed there (one a range), for example
+    "-0.55 / 0.55 / 146.5" at -40, 27 and 85 C."""
+    if list(at) != ["temp"]:
+        raise SystemExit(f"datasheet_table: no table form for a row run at {', '.join(at)}")
+    parts = []
+    for temp in at["temp"]:
+        found = by_where.get(f"{corner} temp={float(temp)}")
+        if not found:
+            return "no value"
+        parts.append(number(max((float(value) for value in found), key=abs)))
+    return " / ".join(parts)
 
 
 def rows_table(spec, run):
@@ -208,19 +226,23 @@ def command_table(spec, run, bench, figures, kind=None):
 ELECTRON_C = 1.602176634e-19
 
 
-def one_printed(spec, bench, corner, name):
-    """A figure that the deck itself printed once in its run log."""
-    path = spec / bench / corner / "run.log"
+def one_printed(spec, bench, where, name, log="run.log"):
+    """A figure that a bench printed once in its log at where (a corner, or a corner's folder
+    such as slow_cold_temp_85.0 for a row run at several temperatures)."""
+    path = spec / bench / where / log
     if not path.exists():
         raise SystemExit(f"datasheet_table: no {path}")
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", path.read_text())
     if len(found) != 1:
-        raise SystemExit(f"datasheet_table: {bench} printed {name} {len(found)} times at {corner}")
+        raise SystemExit(f"datasheet_table: {bench} printed {name} {len(found)} times at {where}")
     return float(found[0])
 
 
+REST_TEMPS = (-40, 27, 85)
+
+
 def dc_table(spec, run):
-    """The DC path and the input-referred noise at each corner, from the element, noise and
+    """The DC path and the input-referred noise at each corner, from the rest, element and
     model benches of the run."""
     rows = {key: [] for key in ("baseline", "stack", "tau", "noise_fc", "noise_e")}
     for corner in CORNERS:
@@ -230,13 +252,17 @@ def dc_table(spec, run):
         noise_v = float(model["noise_estimate_lo_mv"]) * 1e-3
         stack_a = one_printed(spec, "element_static", corner, "stack_pa") * 1e-12
         swing_v = one_printed(spec, "element_static", corner, "swing_mv") * 1e-3
-        rows["baseline"].append(one_printed(spec, "noise", corner, "rest_out_mv"))
+        rows["baseline"].append(" / ".join(
+            number(one_printed(spec, "rest", f"{corner}_temp_{float(temp)}", "rest_lo_mv",
+                               "command.log"))
+            for temp in REST_TEMPS))
         rows["stack"].append(stack_a * 1e12)
         rows["tau"].append(swing_v / (stack_a * gain_v_per_c))
         rows["noise_fc"].append(noise_v / gain_v_per_c * 1e15)
         rows["noise_e"].append(noise_v / gain_v_per_c / ELECTRON_C)
     words = [
-        ("baseline", "long-term rest output against vbase, 0.6 pC range (DC operating point)", "mV"),
+        ("baseline", "long-term rest output against vbase, 0.6 pC range, at -40 / 27 / 85 C "
+         "(DC operating point)", "mV"),
         ("stack", "stack current at full swing, 0.6 pC range", "pA"),
         ("tau", "time constant of the DC path at full swing, 0.6 pC range", "s"),
         ("noise_fc", "input-referred charge noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate)",
@@ -246,7 +272,8 @@ def dc_table(spec, run):
     lines = [MARK.format("dc"), "", f"From {run}.", "",
              "| quantity | unit | slow_cold | typ | fast_hot |", "|---|---|---|---|---|"]
     for key, text, unit in words:
-        lines.append(f"| {text} | {unit} | " + " | ".join(number(v) for v in rows[key]) + " |")
+        lines.append(f"| {text} | {unit} | "
+                     + " | ".join(v if isinstance(v, str) else number(v) for v in rows[key]) + " |")
     lines += ["", END]
     return "\n".join(lines)
 

@@ -1,7 +1,8 @@
 * ca_core: switched Cf bank, pseudo-resistor stack with its well ladder, and the settle T
 * w1 to w6 are the ladder's middle nodes, which are also the stack wells. They are ports so that
-* the level above can hang each well's diode to substrate on them.
-.subckt ca_core vdda vssa in out vbase range settle w1 w2 w3 w4 w5 w6
+* the level above can hang each well's diode to substrate on them. outb is the buffered copy of
+* out (dc_buf) that feeds the top of the stack and of the ladder.
+.subckt ca_core vdda vssa in out outb vbase range settle w1 w2 w3 w4 w5 w6
 
 * inner Cf units, always in (0.6 pC range)
 * Every unit has its bottom plate (MINUS) on in. The kit's cap_cmim puts 55 mOhm in series with PLUS,
@@ -33,7 +34,7 @@ xmzo_p z range_b out vdda sg13_lv_pmos w=2u l=0.13u
 xmzb_n z range_b vbase vssa sg13_lv_nmos w=2u l=0.13u         ; z to vbase, 0.6 pC range
 xmzb_p z range vbase vdda sg13_lv_pmos w=2u l=0.13u
 
-* pseudo-resistor stack, out to in
+* pseudo-resistor stack, outb to in
 * Each element is two PMOS back to back with the gate on the middle node and the well on the
 * matching ladder node, so no well leakage flows through the stack. The devices are thick oxide:
 * a thin-oxide stack long enough for the droop limit (0.15u/40u) tunnels through its gate overlap
@@ -41,7 +42,7 @@ xmzb_p z range vbase vdda sg13_lv_pmos w=2u l=0.13u
 * 0.5 fA, so ngspice found no operating point of the stack at typ.
 * At full swing each element's current is the subthreshold current of its Vgs = 0 device, which
 * falls with W/L, so the stack is made longer and not deeper.
-xmr1a out m1 m1 w1 sg13_hv_pmos w=0.3u l=24u      ; 32 fA at full swing at fast_hot, tau 19 s
+xmr1a outb m1 m1 w1 sg13_hv_pmos w=0.3u l=24u      ; 32 fA at full swing at fast_hot, tau 19 s
 xmr1b s1 m1 m1 w1 sg13_hv_pmos w=0.3u l=24u
 xmr2a s1 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u
 xmr2b s2 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u
@@ -54,27 +55,30 @@ xmr5b s5 m5 m5 w5 sg13_hv_pmos w=0.3u l=24u
 xmr6a s5 m6 m6 w6 sg13_hv_pmos w=0.3u l=24u
 xmr6b in m6 m6 w6 sg13_hv_pmos w=0.3u l=24u
 
-* well ladder, out to vbase
+* well ladder, outb to vbase
 * Each element's middle node wk is its own gate, source and well, and the well of stack element k.
-* Uniform like the stack, the ladder splits out - vbase as the stack splits out - in, and its
-* current feeds every well's leakage to substrate from out and vbase. Short devices keep the gate
-* area on each floating node small, because the kit's gate-current model steps in units that grow
-* with gate area and a wide long ladder left no operating point that Newton could settle.
-* The long stack's wells leak about 10 pA each at fast_hot. With a 0.5u/1u ladder that current
-* skewed the split to 138 mV on the element next to vbase, and with 1u/0.35u the sagging wells
-* still left out 6 mV above vbase at the DC rest point.
-xml1a out w1 w1 w1 sg13_lv_pmos w=2u l=0.35u      ; thin oxide, 0.7 um2 of gate a device
-xml1b l1 w1 w1 w1 sg13_lv_pmos w=2u l=0.35u
-xml2a l1 w2 w2 w2 sg13_lv_pmos w=2u l=0.35u
-xml2b l2 w2 w2 w2 sg13_lv_pmos w=2u l=0.35u
-xml3a l2 w3 w3 w3 sg13_lv_pmos w=2u l=0.35u
-xml3b l3 w3 w3 w3 sg13_lv_pmos w=2u l=0.35u
-xml4a l3 w4 w4 w4 sg13_lv_pmos w=2u l=0.35u
-xml4b l4 w4 w4 w4 sg13_lv_pmos w=2u l=0.35u
-xml5a l4 w5 w5 w5 sg13_lv_pmos w=2u l=0.35u
-xml5b l5 w5 w5 w5 sg13_lv_pmos w=2u l=0.35u
-xml6a l5 w6 w6 w6 sg13_lv_pmos w=2u l=0.35u
-xml6b vbase w6 w6 w6 sg13_lv_pmos w=2u l=0.35u
+* Uniform like the stack, the ladder splits outb - vbase as the stack splits outb - in, and its
+* current feeds every well's leakage to substrate. At rest each well sits below its stack node by
+* that leakage over the ladder's conductance, and at 85 C with slow devices the stack follows its
+* wells so closely that 5 mV of sag lift the rest output by about 34 mV. The ladder is therefore
+* wide, and dc_buf, not the OTA, drives it.
+* One finger a device, and short: the gate current that the kit's model gives every device comes
+* in steps that grow with gate area, and on the wells, which only the ladder holds, eight 4 um
+* fingers a device slowed the static transient at slow_cold more than tenfold, and 16u/0.35u
+* left one operating point of 36 on the transient fallback. Fingers wider than about 16 um fall
+* into a weaker model bin (a 32 um finger carries less than a 2 um one).
+xml1a outb w1 w1 w1 sg13_lv_pmos w=16u l=0.25u     ; 290 pA at 75 mV with ss devices at 85 C
+xml1b l1 w1 w1 w1 sg13_lv_pmos w=16u l=0.25u
+xml2a l1 w2 w2 w2 sg13_lv_pmos w=16u l=0.25u
+xml2b l2 w2 w2 w2 sg13_lv_pmos w=16u l=0.25u
+xml3a l2 w3 w3 w3 sg13_lv_pmos w=16u l=0.25u
+xml3b l3 w3 w3 w3 sg13_lv_pmos w=16u l=0.25u
+xml4a l3 w4 w4 w4 sg13_lv_pmos w=16u l=0.25u
+xml4b l4 w4 w4 w4 sg13_lv_pmos w=16u l=0.25u
+xml5a l4 w5 w5 w5 sg13_lv_pmos w=16u l=0.25u
+xml5b l5 w5 w5 w5 sg13_lv_pmos w=16u l=0.25u
+xml6a l5 w6 w6 w6 sg13_lv_pmos w=16u l=0.25u
+xml6b vbase w6 w6 w6 sg13_lv_pmos w=16u l=0.25u
 
 * settle T: in to t to out, t held at vbase while open
 * Open, both series gates sit at vdda, so the thick-oxide device on in is beyond cutoff with no

@@ -14,7 +14,9 @@ the quantisation noise at vout falls from 0.51 to 0.13 mV rms. Everything analog
                  | range switches, stack,|          |               |-(2 stages)---|-- comp --> akepyr_ctrl --> code[9:0], valid
  vbase ----------| settle switch         |          | ramp --C_R-- Y+              |      ^          |
                  | ca_ota (NMOS in, FC)  |          +------------------------------+      |  clk     ramp_rst, ramp_slow, az, sel, settle
-                 +-----------------------+              ^ ramp_gen (PMOS source, C_RAMP) <-+ 320 kHz
+                 | dc_buf: vout -> outb, |              ^ ramp_gen (PMOS source, C_RAMP) <-+ 320 kHz
+                 | the stack's top       |
+                 +-----------------------+
  iref --> bias_gen --> bias lines and 0.5 uA current lines to every block
 ```
 
@@ -152,7 +154,7 @@ signoff's release bars, under which nothing may be open.
 
 | path | contents |
 |---|---|
-| `spice/` | one leaf block a file (`ca_ota`, `ca_core`, `bias_gen`, `ramp_gen`, `comparator`) and the plain parents `charge_amp` and `akepyr` |
+| `spice/` | one leaf block a file (`ca_ota`, `ca_core`, `dc_buf`, `bias_gen`, `ramp_gen`, `comparator`) and the plain parents `charge_amp` and `akepyr` |
 | `rtl/akepyr_ctrl.sv` | conversion logic |
 | `model/` | real-number model of the channel around the real logic, its sweep top and its lamp top for the model bench |
 | `verif/` | logic bench around the model (Verilator) and reset test (Icarus) |
@@ -161,7 +163,7 @@ signoff's release bars, under which nothing may be open.
 | `benches/` | ngspice decks, one a bench; `channel.inc` is the whole channel with its logic and `amp.inc` the charge amplifier with its bias and load |
 | `layout/` | Magic script that draws ca_core, the bank-ratio deck of its own configuration, and the PNG renderer |
 | `crossings/` | configuration of the design runs outside CI (corner crossings, leakage, vbase ripple, loop gain from tones) |
-| `scripts/baseline.py` | rest-output bench at the run's corner against typical 27 C |
+| `scripts/baseline.py`, `rest.py` | rest output at the run's corner against typical 27 C, 40 us after settle opens and once the DC path has settled (DC operating point) |
 | `scripts/model.py` | model bench: block runs, the generated parameter include, INL sweeps and agreement in both modes, then the lamp runs |
 | `scripts/lamp.py` | lamp runs of the model bench: lamps with zero at each lamp-on edge, the DC path's loss, and the DC input capacity |
 | `scripts/flow.sh`, `ctrl_bench.sh`, `ctrl_reset.sh` | the logic's command benches |

@@ -164,7 +164,7 @@ level, and over the slow range's 3.3 ms that spread the trip error by 3.8 mV at 
 ### The input node and its DC path
 
 The amplifier input `in` is a fA node. Its only DC path is a stack of six pseudo-resistor
-elements from out to in, each two PMOS back to back with the gate on the middle node, so that a
+elements from outb (a buffered copy of out) to in, each two PMOS back to back with the gate on the middle node, so that a
 rest offset stays small while a charge on C_F is held for seconds: the stack carries at most
 48 fA at full swing at every corner, a time constant of at least 12.5 s, so a 250 ms half-period
 of a lamp loses at most 1 % of its charge. Any
@@ -175,9 +175,17 @@ POhm-scale in the cold, so every source of leakage into in is removed where it s
   current. A thin-oxide pair tunnels 0.2 to 1.8 pA over the corners.
 - The settle switch across C_F is a T. Its device on in is thick oxide (sg13_hv_pmos 0.3u/8u)
   with its gate at vdda while open, and the inner node of the T is held at vbase.
-- The stack's n-wells are fed from a well ladder (six short thin-oxide elements, 2u/0.35u, from
-  out to vbase), so each stack well sits at its element's middle node and the wells' leakage to
-  substrate comes from out and vbase rather than through the stack.
+- The stack's n-wells are fed from a well ladder (six thin-oxide elements of two 16u/0.25u
+  devices, from outb to vbase), so each stack well sits at its element's middle node and the
+  wells' leakage to substrate comes from outb and vbase rather than through the stack. At 85 C
+  each well leaks about 7 pA to substrate on every process corner, while the ladder's devices
+  with zero gate drive are 15 times weaker with slow transistors than with fast ones. The stack's
+  junctions then carry about as much as its channels, so its nodes follow their wells, and
+  wells that sag 5 mV below their elements lift the rest output by about 34 mV. The
+  ladder is therefore wide, and it hangs, like the top of the stack, from outb, a copy of out
+  made by dc_buf, a five-transistor unity-gain buffer on a quarter of a bias unit. The buffer,
+  not the OTA, carries the ladder's current, and its offset (up to 7 mV) moves only the
+  long-term rest output, because the stack and its wells move together.
 - The stack devices themselves are thick oxide (sg13_hv_pmos 0.3u/24u). A thin-oxide stack long
   enough for the droop limit left no operating point that ngspice could find
   (`doc/failures.md`). At full swing each element's current is set by its device with zero gate
@@ -231,9 +239,10 @@ start from a ramped supply with settle high, as the chip does after reset, so th
 operating point is the all-zero one; the amplifier decks ramp over 150 us, so the closed settle
 T can bring in along with vbase. Small-signal benches (`noise`, `stability`) put the simulator's
 ground on vbase and count a figure only when ngspice found the operating point by DC analysis.
-The OTA's gain bench (`ota_open_loop`) loads the OTA with the core's capacitors and folds in a
-bound on the core's DC conductance, because with the stack in its loop no operating point was
-found at slow_cold. A transient deck that sets a looser abstol of its own does so only where its
+The OTA's gain bench (`ota_open_loop`) loads the OTA with the core's capacitors and folds in the
+DC conductance of what sits on out (the open range switch, the open settle device and dc_buf's
+input), because the DC path hangs from outb and with it in the loop no operating point was found
+at slow_cold. A transient deck that sets a looser abstol of its own does so only where its
 error bound is under 1 % of its limit and a run at 1e-16 at every corner gave the same figures;
 `doc/tolerances.md` keeps those comparisons. It also records two exceptions: at slow_cold the
 comparator bench at 1e-16 did not finish in 30 minutes, and the model's curve decks at 1e-16 came
@@ -406,17 +415,19 @@ loss, but no run here has measured it.
 
 The baseline rows read the rest output 30 to 50 us after settle opens, so they give what the
 settle T leaves behind and cannot see leakage, which acts over the DC path's time constant. Once
-the stack has settled the output rests at vbase + Vos (1 + G_T / G_stack) + I_in R_stack, with
-Vos the OTA's offset, G_T the open settle T's conductance, G_stack the stack's and I_in the net
-current into in from every other source. The table gives that long-term rest for the nominal
-circuit as the DC operating point of the noise bench, and the DC path's time constant at full
-swing, tau = swing / (I_stack x charge gain), with the stack current at full swing (row
-`stack_current`). That current is also the largest DC input current that the channel can carry
-at full scale. With a lamp and `zero` at every period the channel carries far less: a DC input
-current charges C_F from rest in every period, and the lamp table gives the current that moves
-the rest code by 1 LSB over one 500 ms period (about 2.3 fC in the 0.6 pC range). With less DC
-capacity than the first cut had, the rest output also takes longer to follow a change of
-leakage, over tau.
+the stack has settled, outb rests at vbase + Vos (1 + G_T / G_stack) + I_in R_stack, with Vos the
+OTA's offset, G_T the open settle T's conductance, G_stack the stack's and I_in the net current
+into in from every other source, and out rests below outb by dc_buf's offset. At 85 C with slow
+transistors the wells' sag adds to that (the DC path above). Row `rest_settled` holds this
+long-term rest within 50 mV of its typical value at -40, 27 and 85 C on each process corner, from
+the DC operating point of the amplifier with settle open. The table gives it in the 0.6 pC range,
+and the DC path's time constant at full swing, tau = swing / (I_stack x charge gain), with the
+stack current at full swing (row `stack_current`). That current is also the largest DC input
+current that the channel can carry at full scale. With a lamp and `zero` at every period the
+channel carries far less: a DC input current charges C_F from rest in every period, and the lamp
+table gives the current that moves the rest code by 1 LSB over one 500 ms period (about 2.3 fC
+in the 0.6 pC range). With less DC capacity than the first cut had, the rest output also takes
+longer to follow a change of leakage, over tau.
 
 <!-- dc table, generated by scripts/datasheet_table.py; do not edit by hand -->
 
@@ -432,15 +443,17 @@ From the run of `.ci/run` on a clean clone of 4818167 (2026-12-24, ca_core extra
 
 <!-- end of generated table -->
 
-The terms of the long-term rest come from `make leak` (schematic, outside CI), which rests the
-core for 500 s with in, out and vbase at 0.8 V and reads each device's currents over the last
-100 s. On 826ab25 it gave, at slow_cold / typ / fast_hot: net current into in 1.8e-22 / -2.2e-21
-/ -3.7e-17 A (the stack's drain junction on in dominates), G_T / G_stack 0.23 / 0.32 / 0.93,
-and a stack resistance at rest of 4404 / 1.28 / 0.0103 POhm from the devices' own conductances,
-which leave out the 1e-15 S that the PSP cards add across every channel. I_in R_stack is then
-below 1 mV at every corner. The long stack is twelve times weaker while the open T is unchanged,
-so the T now adds up to 93 % (fast_hot) to the OTA's offset in the long-term rest, against 6 %
-with the 0.3u/2u stack.
+Some terms of the long-term rest come from `make leak` (schematic, outside CI), which rests the
+core for 500 s with in, out and vbase at 0.8 V and outb from dc_buf, and reads each device's
+currents over the last 100 s. On the circuits of this datasheet it gave, at slow_cold / typ /
+fast_hot: net current into in 7.9e-22 / 3.2e-19 / 3.8e-17 A (the stack's drain junction on in
+dominates), G_T / G_stack 0.49 / 0.34 / 0.94, and a stack resistance at rest of 9673 / 1.35 /
+0.0104 POhm from the devices' own conductances, which leave out the 1e-15 S that the PSP cards add
+across every channel. I_in R_stack is then 7.6 / 0.43 / 0.40 mV, and with the PSP floor in the
+stack's resistance it is below 1 mV at every one of these corners. The bench runs only at these
+three corners, so it does not show the wells' sag with slow transistors at 85 C, which
+`rest_settled` covers. The open T adds up to 94 % (fast_hot) to
+the OTA's offset in the long-term rest.
 
 ### Detector return and vbase
 
@@ -506,9 +519,9 @@ The kit's PSP cards put 1e-15 S across every MOS channel, so no stack element lo
 1 POhm in simulation; the physical stack at -40 C is larger still. Leakage that the kit does not
 model (the MIM dielectric, surfaces) bounds every claim below 1 fA at `in`. The stack's n-well
 diodes are in the simulation at the area and edge of the drawn wells. The OTA's gain rows come
-from the OTA with the core's capacitors as load and a bound on the core's DC conductance folded
-in (at most 0.12 of the OTA's output conductance, at fast_hot at the 0.80 V level), not from the
-OTA with the stack in its loop, for which ngspice found no operating point at slow_cold. In the whole-channel benches the clock
+from the OTA with the core's capacitors as load and the DC conductance on out folded in (at most
+0.0064 of the OTA's output conductance, at fast_hot at the 0.80 V level), not from the OTA with
+the stack in its loop, for which ngspice found no operating point at slow_cold. In the whole-channel benches the clock
 reaches the logic as an event source rather than as a 2 ns pulse through 1 kOhm, because it
 drives no analog node (`doc/tolerances.md`). The model's slow-range INL carries about 0.1 LSB of
 numerical uncertainty from its transfer curves: with curves from 1e-16 runs it read 0.38, 0.20
