@@ -48,16 +48,21 @@ tran 1u 0.83 0 1m
 option
 wrdata discharge.dat v(out) v(in)
 let pre = 1
+let pre_in = 1
 let top = 1
 let late = 1
 meas tran pre find v(out) at=19u
+meas tran pre_in find v(in) at=19u
 meas tran top find v(out) at=42u
 meas tran late find v(out) at=0.52
 let swing_mv = 1e3 * (top - pre)
 let drop_mv = 1e3 * (late - top)
-* akepyr_meas.post confirms the figures from the log, as for the noise deck's operating point
+* akepyr_meas.post confirms the figures from the log, as for the noise deck's operating point;
+* the rest check is the noise deck's: in within 5 mV of vbase and out within the baseline limit,
+* 50 mV (dc_buf's offset puts the rest up to 13 mV below vbase at fast_hot)
 let rest_mv = 1e3 * pre
-if abs(rest_mv) < 5 & abs(swing_mv) > 100
+let rest_in_mv = 1e3 * pre_in
+if abs(rest_in_mv) < 5 & abs(rest_mv) < 50 & abs(swing_mv) > 100
   echo "unconfirmed_discharge_rest_mv = $&rest_mv"
   echo "unconfirmed_discharge_swing_mv = $&swing_mv"
   echo "unconfirmed_discharge_drop_mv = $&drop_mv"
