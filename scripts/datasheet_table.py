@@ -168,12 +168,12 @@ def cells(row, values, spec):
 def at_cell(by_where, corner, at):
     """A corner's values of a row run at several temperatures, in the order of its at list, each
     the largest in size of the values printed there (one a range), for example
-    "-0.55 / 0.55 / 146.5" at -40, 27 and 85 C."""
+    "4.26 / 3.903 / 21.21" at -40, 27 and 85 C."""
     if list(at) != ["temp"]:
         raise SystemExit(f"datasheet_table: no table form for a row run at {', '.join(at)}")
     parts = []
     for temp in at["temp"]:
-        found = by_where.get(f"{corner} temp={float(temp)}")
+        found = by_where.get(f"{corner} temp={temp}")
         if not found:
             return "no value"
         parts.append(number(max((float(value) for value in found), key=abs)))
@@ -253,7 +253,7 @@ def dc_table(spec, run):
         stack_a = one_printed(spec, "element_static", corner, "stack_pa") * 1e-12
         swing_v = one_printed(spec, "element_static", corner, "swing_mv") * 1e-3
         rows["baseline"].append(" / ".join(
-            number(one_printed(spec, "rest", f"{corner}_temp_{float(temp)}", "rest_lo_mv",
+            number(one_printed(spec, "rest", f"{corner}_temp_{temp}", "rest_lo_mv",
                                "command.log"))
             for temp in REST_TEMPS))
         rows["stack"].append(stack_a * 1e12)

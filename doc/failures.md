@@ -79,7 +79,7 @@ Figures come from schematic simulations at the corner named.
 
 **No noise or loop-gain figure at fast_hot with the long stack.** The small-signal benches refused their rest point: out sat 6.2 mV above vbase at the DC operating point, over the benches' 5 mV check. The sagging wells drew about 0.2 fA per junction through a stack twelve times more resistive. The 2u/0.35u ladder brings out to +1.21 mV; a 4u ladder overshoots to -2.6 mV.
 
-**Rest output 146 mV high with slow devices at 85 C.** With ss devices, 1.08 V and 85 C the DC operating point of the amplifier put out 146 mV above vbase (row `rest_settled`, extracted core), and 31 mV at tt, 1.2 V and 85 C. The wells leak about 7.6 pA each to substrate at 85 C on every process corner, while the 2u/0.35u ladder's devices with zero gate drive carry 42 pA at 75 mV with ss devices against 633 pA with ff ones, so the wells sagged by up to 45 mV at rest. At 85 C the stack's junctions carry about as much as its channels, so its nodes follow their wells, and the loop lifted out until the ladder brought the well next to in back up to in. In scratch runs on the extracted netlist, wells held 5 mV below their elements moved the rest by 34 mV there, and a 4x wider ladder still gave +37 mV. A ladder wide enough to hold the wells within a few mV would have loaded the OTA with 4 to 17 nS at fast_hot, against its own 10 nS. The stack and the ladder now hang from outb, a copy of out made by a small unity-gain buffer (dc_buf), so the buffer carries the ladder's current, and the buffer's offset moves only the long-term rest, because the stack and its wells move together. Three details cost runs. The ladder drawn as 96 fingers of 4 um slowed the static element transient at slow_cold from 6 to over 60 minutes, and 24 fingers of 16 um were also slow, while 12 single fingers run as fast as before; fingers wider than about 16 um fall into a weaker model bin. At 16u/0.35u one operating point of 36 fell back to a transient one, and 16u/0.25u converged in all of them. A buffer with its pair cascoded to vbase had under 1.1 mV of offset but left operating points at -40 C unconverged, and with the cascodes on outb it stayed off through the supply ramp, so dc_buf is a plain five-transistor stage, whose offset is -3 to +7 mV at rest over the corners. The long-term rest now moves by -10.4 to +21.2 mV from its typical value at -40, 27 and 85 C on each process corner (extracted core, scratch run before CI).
+**Rest output 146 mV high with slow devices at 85 C.** With ss devices, 1.08 V and 85 C the DC operating point of the amplifier put out 146 mV above vbase (row `rest_settled`, extracted core), and 31 mV at tt, 1.2 V and 85 C. The wells leak about 7.6 pA each to substrate at 85 C on every process corner, while the 2u/0.35u ladder's devices with zero gate drive carry 42 pA at 75 mV with ss devices against 633 pA with ff ones, so the wells sagged by up to 45 mV at rest. At 85 C the stack's junctions carry about as much as its channels, so its nodes follow their wells, and the loop lifted out until the ladder brought the well next to in back up to in. In scratch runs on the extracted netlist, wells held 5 mV below their elements moved the rest by 34 mV there, and a 4x wider ladder still gave +37 mV. A ladder wide enough to hold the wells within a few mV would have loaded the OTA with 4 to 17 nS at fast_hot, against its own 10 nS. The stack and the ladder now hang from outb, a copy of out made by a small unity-gain buffer (dc_buf), so the buffer carries the ladder's current, and the buffer's offset moves only the long-term rest, because the stack and its wells move together. Three details cost runs. The ladder drawn as 96 fingers of 4 um slowed the static element transient at slow_cold from 6 to over 60 minutes, and 24 fingers of 16 um were also slow, while 12 single fingers run as fast as before; fingers wider than about 16 um fall into a weaker model bin. At 16u/0.35u one operating point of 36 fell back to a transient one, and 16u/0.25u converged in all of them. A buffer with its pair cascoded to vbase had under 1.1 mV of offset but left operating points at -40 C unconverged, and with the cascodes on outb it stayed off through the supply ramp, so dc_buf is a plain five-transistor stage, whose offset is -3 to +7 mV at rest over the corners. In the CI run of e2596e6 the long-term rest moves by -10.4 to +21.2 mV from its typical value at -40, 27 and 85 C on each process corner, +21.2 mV with ss devices at 85 C (extracted core, row `rest_settled`).
 
 **Stack rest windows no longer agreeing at slow_cold.** With the long stack the element bench's two rest windows (100 to 200 s and 400 to 500 s) differ by up to 12 mV at slow_cold, so the deck no longer prints the rest figures and the element voltage 10 us after the step there. The full-swing windows agree and both row figures print. A rest of 2000 s settles to within 1.7 mV but costs 682 CPU s, so the deck keeps its 500 s rest and the two figures are left out at slow_cold.
 
