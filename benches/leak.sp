@@ -26,7 +26,7 @@ iref vdda iref dc 0 pwl(0 0 {t_ramp} 0.5u)
 xbias vdda 0 iref vbn vcn vbp vcp ibc ibr bias_gen
 rbc ibc 0 1meg
 rbr ibr 0 1meg
-xbuf vdda 0 out outb vbase vbn dc_buf
+xbuf vdda 0 out outb vbn dc_buf
 
 * gear, as in the static bench
 .options method=gear

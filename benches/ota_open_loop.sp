@@ -53,7 +53,7 @@ vprobe probe near dc 0 ac 1
 xrange_n 0 vss near vss sg13_lv_nmos w=2u l=0.13u
 xrange_p 0 vdda near vdda sg13_lv_pmos w=2u l=0.13u
 xsettle 0 vdda near 0 sg13_lv_pmos w=1u l=0.13u
-xbuf vdda vss near outb 0 vbn dc_buf
+xbuf vdda vss near outb vbn dc_buf
 .endif
 .ends core_elements
 

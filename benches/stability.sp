@@ -24,7 +24,7 @@ rsettle settle0 settle 1k
 
 * amplifier with the injection between in and inn
 xota vdda vss vbase inn out vbn vcn vbp vcp ca_ota
-xbuf vdda vss out outb vbase vbn dc_buf
+xbuf vdda vss out outb vbn dc_buf
 xcore vdda vss in out outb vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 xwells vss vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 cdet in vss 20p

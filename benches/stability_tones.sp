@@ -38,7 +38,7 @@ rsettle settle0 settle 1k
 
 * amplifier with the loop broken between in and inn
 xota vdda 0 vbase inn out vbn vcn vbp vcp ca_ota
-xbuf vdda 0 out outb vbase vbn dc_buf
+xbuf vdda 0 out outb vbn dc_buf
 xcore vdda 0 in out outb vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 xwells 0 vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 cdet in 0 20p

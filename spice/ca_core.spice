@@ -42,7 +42,7 @@ xmzb_p z range vbase vdda sg13_lv_pmos w=2u l=0.13u
 * 0.5 fA, so ngspice found no operating point of the stack at typ.
 * At full swing each element's current is the subthreshold current of its Vgs = 0 device, which
 * falls with W/L, so the stack is made longer and not deeper.
-xmr1a outb m1 m1 w1 sg13_hv_pmos w=0.3u l=24u      ; 32 fA at full swing at fast_hot, tau 19 s
+xmr1a outb m1 m1 w1 sg13_hv_pmos w=0.3u l=24u      ; 31 fA at full swing at fast_hot, tau 19 s
 xmr1b s1 m1 m1 w1 sg13_hv_pmos w=0.3u l=24u
 xmr2a s1 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u
 xmr2b s2 m2 m2 w2 sg13_hv_pmos w=0.3u l=24u

@@ -2,7 +2,7 @@
 * well diodes
 .subckt charge_amp vdda vssa in out vbase range settle vbn vcn vbp vcp
 xota vdda vssa vbase in out vbn vcn vbp vcp ca_ota
-xbuf vdda vssa out outb vbase vbn dc_buf
+xbuf vdda vssa out outb vbn dc_buf
 xcore vdda vssa in out outb vbase range settle w1 w2 w3 w4 w5 w6 ca_core
 xwells vssa vbase w1 w2 w3 w4 w5 w6 ca_core_wells
 

@@ -3,7 +3,7 @@
 * offset moves only the long-term rest output, because the stack and the ladder hang from the same
 * node and the wells keep tracking the stack. Conductances beside the devices are from the rest
 * operating point at typ, 27 C (rest bench deck); there outb sits 1.66 mV above out.
-.subckt dc_buf vdda vssa out outb vbase vbn
+.subckt dc_buf vdda vssa out outb vbn
 
 * tail and input pair
 xmtail tail vbn vssa vssa sg13_lv_nmos w=1u l=8u       ; half a bias unit: 0.25 uA, 0.12 uA a side
