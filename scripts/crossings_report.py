@@ -53,7 +53,6 @@ class Run:
         self.exit = None
         self.figures = {}
         self.error = None
-        truncated = None
         self.verdicts = {}
         self.values = {}
         if self.log is None:
@@ -63,46 +62,66 @@ class Run:
         exits = re.findall(r"(?m)^exit (\d+)$", self.log)
         self.exit = int(exits[-1]) if exits else None
 
-        # signoff's first line lists what the deck printed, or why it printed nothing
-        summary = re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", self.log)
-        if summary is None:
+        # signoff's first line lists what the deck printed, or why it printed nothing; a bench
+        # whose rows run at several temperatures prints one such line a temperature
+        summaries = re.findall(rf"(?m)^{re.escape(bench)} {re.escape(corner)}( temp=\S+)?: (.*)$",
+                               self.log)
+        if not summaries:
             self.error = "signoff printed no result line"
-        else:
-            # signoff lists the first figures only and counts the rest; those come from run.log
-            text = summary.group(1)
-            truncated = re.search(r" and \d+ more$", text)
-            if truncated:
-                text = text[:truncated.start()]
-            pairs = [item.split("=", 1) for item in text.split(", ")]
-            figure = re.compile(r"\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?$")
-            if not all(figure.match(item) for item in text.split(", ")):
-                self.error = text
-            else:
-                self.figures = {name.strip(): value.strip() for name, value in pairs}
+            # a run that stopped part way may still have printed a few figures before it did
+            run_log = self.folder / "spec" / bench / corner / "run.log"
+            if run_log.exists():
+                self.figures = {name: f"{value} (failed run)"
+                                for name, value in printed_figures(run_log)}
+        for temp, text in summaries:
+            where = corner + (f"_temp_{temp.split('=')[1]}" if temp else "")
+            suffix = f" at {temp.split('=')[1]} C" if temp else ""
+            figures = self.summary_figures(text, self.folder / "spec" / bench / where / "run.log")
+            self.figures.update({name + suffix: value for name, value in figures.items()})
         if self.error is None and not self.figures:
             self.error = "printed nothing"
-
-        run_log = self.folder / "spec" / bench / corner / "run.log"
-        if self.error is None and truncated:
-            if not run_log.exists():
-                self.error = "figures cut short and no run.log"
-            else:
-                for name, value in printed_figures(run_log):
-                    self.figures.setdefault(name, value)
-
-        # a run that stopped part way may still have printed a few figures before it did
-        if self.error is not None and run_log.exists():
-            for name, value in printed_figures(run_log):
-                self.figures[name] = f"{value} (failed run)"
 
         for match in re.finditer(r"(?m)^row (\w+), ([^:]+):", self.log):
             self.verdicts[match.group(1)] = match.group(2)
         values_path = self.folder / "spec" / "values.csv"
         if values_path.exists():
             with open(values_path) as handle:
+                at_temps = {}
                 for record in csv.DictReader(handle):
                     if record["where"] == corner:
                         self.values[record["row"]] = record["value"]
+                    elif record["where"].startswith(f"{corner} temp="):
+                        temp = record["where"].split("=", 1)[1]
+                        at_temps.setdefault(record["row"], {}).setdefault(temp, []).append(
+                            float(record["value"]))
+                # a row run at several temperatures: the largest value in size at each, in order
+                for row, by_temp in at_temps.items():
+                    self.values[row] = " / ".join(f"{max(found, key=abs):g}"
+                                                  for found in by_temp.values()) + \
+                        f" at {' / '.join(by_temp)} C"
+
+    def summary_figures(self, text, run_log):
+        """The figures of one result line; signoff lists the first figures only and counts the
+        rest, which then come from run_log. A line that is not all figures is the run's error."""
+        truncated = re.search(r" and \d+ more$", text)
+        if truncated:
+            text = text[:truncated.start()]
+        figure = re.compile(r"\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?$")
+        if not all(figure.match(item) for item in text.split(", ")):
+            self.error = text
+            # a run that stopped part way may still have printed a few figures before it did
+            if run_log.exists():
+                return {name: f"{value} (failed run)" for name, value in printed_figures(run_log)}
+            return {}
+        figures = {name.strip(): value.strip()
+                   for name, value in (item.split("=", 1) for item in text.split(", "))}
+        if truncated:
+            if not run_log.exists():
+                self.error = "figures cut short and no run.log"
+            else:
+                for name, value in printed_figures(run_log):
+                    figures.setdefault(name, value)
+        return figures
 
     def state(self):
         if self.log is None:
@@ -140,7 +159,9 @@ def report(build):
              "other block is a schematic with estimated wire loads, and the charge amplifier is "
              "ca_ota with ca_core. "
              "A row is met or missed as signoff sim printed it, and a run that failed or printed "
-             "nothing is listed as such.", "",
+             "nothing is listed as such. A row that names its own temperatures runs at each of "
+             "them, with the crossing's process, supplies and passives in place of its "
+             "temperature.", "",
              f"The runs were made on revision {revision(build)}.", "",
              "| corner | process | vdda (V) | vddd (V) | temp (C) | res, cap, hbt |",
              "|---|---|---|---|---|---|"]
