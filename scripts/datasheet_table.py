@@ -228,7 +228,7 @@ ELECTRON_C = 1.602176634e-19
 
 def one_printed(spec, bench, where, name, log="run.log"):
     """A figure that a bench printed once in its log at where (a corner, or a corner's folder
-    such as slow_cold_temp_85.0 for a row run at several temperatures)."""
+    such as slow_cold_temp_85 for a row run at several temperatures)."""
     path = spec / bench / where / log
     if not path.exists():
         raise SystemExit(f"datasheet_table: no {path}")
@@ -238,13 +238,19 @@ def one_printed(spec, bench, where, name, log="run.log"):
     return float(found[0])
 
 
-REST_TEMPS = (-40, 27, 85)
+def rest_temps():
+    """The temperatures at which the rest bench's row runs, from its at list."""
+    temps = [row["at"]["temp"] for row in rows() if row["figure"].startswith("rest.")]
+    if len(temps) != 1:
+        raise SystemExit(f"datasheet_table: {len(temps)} rows of the rest bench, expected one")
+    return temps[0]
 
 
 def dc_table(spec, run):
     """The DC path and the input-referred noise at each corner, from the rest, element and
     model benches of the run."""
-    rows = {key: [] for key in ("baseline", "stack", "tau", "noise_fc", "noise_e")}
+    temps = rest_temps()
+    table = {key: [] for key in ("baseline", "stack", "tau", "noise_fc", "noise_e")}
     for corner in CORNERS:
         model = dict(re.findall(r"(?m)^(\w+) = (\S+)$",
                                 (spec / "model" / corner / "command.log").read_text()))
@@ -252,17 +258,17 @@ def dc_table(spec, run):
         noise_v = float(model["noise_estimate_lo_mv"]) * 1e-3
         stack_a = one_printed(spec, "element_static", corner, "stack_pa") * 1e-12
         swing_v = one_printed(spec, "element_static", corner, "swing_mv") * 1e-3
-        rows["baseline"].append(" / ".join(
+        table["baseline"].append(" / ".join(
             number(one_printed(spec, "rest", f"{corner}_temp_{temp}", "rest_lo_mv",
                                "command.log"))
-            for temp in REST_TEMPS))
-        rows["stack"].append(stack_a * 1e12)
-        rows["tau"].append(swing_v / (stack_a * gain_v_per_c))
-        rows["noise_fc"].append(noise_v / gain_v_per_c * 1e15)
-        rows["noise_e"].append(noise_v / gain_v_per_c / ELECTRON_C)
+            for temp in temps))
+        table["stack"].append(stack_a * 1e12)
+        table["tau"].append(swing_v / (stack_a * gain_v_per_c))
+        table["noise_fc"].append(noise_v / gain_v_per_c * 1e15)
+        table["noise_e"].append(noise_v / gain_v_per_c / ELECTRON_C)
     words = [
-        ("baseline", "long-term rest output against vbase, 0.6 pC range, at -40 / 27 / 85 C "
-         "(DC operating point)", "mV"),
+        ("baseline", "long-term rest output against vbase, 0.6 pC range, at "
+         f"{' / '.join(str(temp) for temp in temps)} C (DC operating point)", "mV"),
         ("stack", "stack current at full swing, 0.6 pC range", "pA"),
         ("tau", "time constant of the DC path at full swing, 0.6 pC range", "s"),
         ("noise_fc", "input-referred charge noise 1 Hz to 10 kHz, 0.6 pC range (.noise estimate)",
@@ -273,7 +279,7 @@ def dc_table(spec, run):
              "| quantity | unit | slow_cold | typ | fast_hot |", "|---|---|---|---|---|"]
     for key, text, unit in words:
         lines.append(f"| {text} | {unit} | "
-                     + " | ".join(v if isinstance(v, str) else number(v) for v in rows[key]) + " |")
+                     + " | ".join(v if isinstance(v, str) else number(v) for v in table[key]) + " |")
     lines += ["", END]
     return "\n".join(lines)
 

@@ -28,7 +28,8 @@ the model's characteristics and the plots. The table below is the datasheet's, w
 the same run by `scripts/datasheet_table.py`.
 
 Figures from one run of `.ci/run` on a clean clone of fa4813d, which differs from this tree only
-in this README and the datasheet's tables: 16 minutes 37 s on 8 cores and 84.9 CPU minutes
+in this README, the datasheet's tables and `scripts/datasheet_table.py`, which CI does not run
+(it wrote the same tables before and after): 16 minutes 37 s on 8 cores and 84.9 CPU minutes
 (5034 s user, 60 s sys, for the whole of `.ci/run`, within the 100 CPU minutes that `make check`
 must stay under), with nothing else running on the machine. The run of e2596e6 before it (the
 same figures, before dc_buf's unused port was dropped and the crossings report mended) took 81.8
